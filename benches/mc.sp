@@ -1,0 +1,24 @@
+* mc: one mismatch sample, quiescent output and wide-range bandwidth
+.include ../cells/hp_frontend.spice
+.include fixture.spice
+.param range_bit=0
+
+xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+isig VDD IIN dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let vq_v = v(out)
+print vq_v
+ac dec 20 100k 1g
+let tz = db(v(out))
+meas ac tz_db find tz at=100k
+let limit = tz_db - 3
+meas ac bw_hz when tz=limit fall=1
+let bw_mhz = bw_hz/1e6
+print bw_mhz
+let pass = (op1.vq_v ge 0.5) and (op1.vq_v le 1.3) and (bw_mhz ge 34)
+print pass
+.endc
+.end

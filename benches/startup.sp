@@ -1,0 +1,44 @@
+* startup: supply ramp, then EN rising, both ranges
+.include ../cells/hp_frontend.spice
+.include fixture.spice
+.param en_start=0 t_en=3u supply_start=0
+
+* The supply ramps over 1 us. EN rises at 3 us, a wide-range and a narrow-range
+* chain side by side (the narrow one at CODE = 4, VFINE = 0.6 V).
+xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+isig VDD IIN 0
+
+xnarrow VDD VSS IIN_N OUT_N EN RANGE_N CODE2 CODE1 CODE0 VFINE IREF_N hp_frontend
+cpd_n VDD IIN_N 2p
+idark_n VDD IIN_N 1n
+iref_n 0 IREF_N 10u
+vrange_n range_n_drive 0 {vdd}
+rrange_n range_n_drive RANGE_N 1k
+cload_n OUT_N VSS 2p
+
+.control
+set num_threads=1
+tran 1n 18u 0 5n
+
+* power-down operating point just before EN rises
+meas tran iref_off_v find v(iref) at=2.9u
+meas tran iin_off_v find v(iin) at=2.9u
+meas tran tout_off_v find v(xwide.xchain.tout) at=2.9u
+meas tran gout_off_v find v(xwide.xchain.gout) at=2.9u
+meas tran out_off_v find v(out) at=2.9u
+meas tran supply_off_ua avg i(vsupply) from=2.5u to=2.9u
+
+* Last time OUT is outside the quiescent window (0.5 to 1.3 V): the distance
+* from the window's centre crosses its half-width for the last time.
+let outside_wide = abs(v(out) - 0.9) - 0.4
+let outside_narrow = abs(v(out_n) - 0.9) - 0.4
+meas tran enter_wide when outside_wide=0 cross=last
+meas tran enter_narrow when outside_narrow=0 cross=last
+let settle_us = (enter_wide - 3u)*1e6
+print settle_us
+let settle_us = (enter_narrow - 3u)*1e6
+print settle_us
+meas tran out_final_wide find v(out) at=18u
+meas tran out_final_narrow find v(out_n) at=18u
+.endc
+.end
