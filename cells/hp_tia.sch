@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {cascode, vdsat under 0.17 V at ff_hot} 150 -308 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN2 L=0.5 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN2 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l9 sig_type=std_logic lab=TOUT}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l11 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {current cap, 40 x the reference} 150 -168 0 0 0.2 0.2 {}
+T {current cap at about 400 uA, set by RREF over RDEG, long for low flicker} 150 -168 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -20 2 0 {name=RDEG W=5.73 L=12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l13 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l14 sig_type=std_logic lab=XM}
@@ -44,15 +44,15 @@ C {devices/lab_pin.sym} 20 150 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {input NMOS, triode below the cap} 150 112 0 0 0.2 0.2 {}
 T {feedback} 1000 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 -440 2 0 {name=RT W=1.41 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 -440 2 0 {name=RT W=1.41 L=20.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=l20 sig_type=std_logic lab=TOUT}
 C {devices/lab_pin.sym} 1020 -410 0 1 {name=l21 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1040 -440 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {about 5.6 kOhm for 74 dBOhm} 1110 -448 0 0 0.2 0.2 {}
+T {about 5.0 kOhm, centres the chain at 74 dBOhm} 1110 -448 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -300 0 0 {name=CF model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l23 sig_type=std_logic lab=TOUT}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l24 sig_type=std_logic lab=FB}
-T {about 0.14 pF, phase margin 68 to 72 deg} 1090 -308 0 0 0.2 0.2 {}
+T {about 0.14 pF, phase margin 64 to 71 deg} 1090 -308 0 0 0.2 0.2 {}
 T {power-down} 1000 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -80 0 0 {name=MPU1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l25 sig_type=std_logic lab=IIN}

@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix that went into the circuit or bench.
+
+Standard-threshold PMOS input leaves no headroom
+------------------------------------------------
+
+*Seen:* with pfet_01v8 as the TIA input device, VSG at 400 uA was 1.13 to
+1.34 V across the corners, so the input and TOUT sat at 0.3 V at ss_cold and
+the NMOS current cap had no room to work.
+
+*Cause:* the standard PMOS threshold is about 1 V in this kit.
+
+*Fix:* MP1, MP2, M3 and the follower are pfet_01v8_lvt. MP1 has L = 0.6 um,
+which raises its threshold at ff_hot enough for MP1 and MP2 to stay saturated
+at 1.98 V.
+
+MP1 in triode under a fixed cascode bias
+----------------------------------------
+
+*Seen:* the TIA's open-loop gain was only 11 to 20 V/V and the transimpedance
+fell 1.3 kOhm short of Rt - 1/gm.
+
+*Cause:* VBP was set by a fixed drop from VDD, so MP1 got 0.13 V of VSD while
+its saturation voltage was 0.2 to 0.3 V.
+
+*Fix:* VBP comes from a diode (MBP) at about twelve times MP2's current
+density, so MP1's VSD follows its own saturation voltage plus 30 to 60 mV at
+every corner. The loop gain is now 30 to 45 dB.
+
+Bias flicker noise through the current cap
+------------------------------------------
+
+*Seen:* 18.7 nA rms narrow-range input noise at tt and 26.7 nA at ff_hot,
+against 10 nA.
+
+*Cause:* the small reference diode (2/0.5 um) and the mirrors of the VBF
+branch contributed most of it as flicker noise, multiplied by the 40:1 cap and
+the 15:1 buffer mirror.
+
+*Fix:* large-area bias devices (8/4 um and 16/4 um), a long-channel buffer
+source and diode, 0.28 V of resistor degeneration under the reference and the
+cap, and a 0.5 us RC filter on VBN. The figure is now under 9 nA at every
+corner.
+
+Gain expansion at full scale
+----------------------------
+
+*Seen:* the transimpedance from the 50 uA step was 76.3 dBOhm at ss_cold
+while the small-signal figure was 75.6 dBOhm.
+
+*Cause:* the gain stage's current more than doubles over full scale, so its
+1/gm falls and its gain rises along the step.
+
+*Fix:* M3 widened from 100 to 300 um, which moves it deeper into weak
+inversion and raises its degeneration factor, and Rt lowered to re-centre the
+chain. The step and small-signal figures now differ by 0.2 to 0.4 dB and THD
+improved from -37.6 to better than -40 dBc.
+
+Floating bank branches stop the operating point
+-----------------------------------------------
+
+*Seen:* ngspice reported "out of range for cosh" in the varactor model on
+transient runs at some corners, which voids the run.
+
+*Cause:* an open branch node had no DC path but leakage, and the first Newton
+step from a zero start drove it hundreds of volts away.
+
+*Fix:* each branch has a small NMOS that holds its node at VSS while the
+branch is open, driven by a local inverter. The first Newton step can still
+overflow the kit's varactor expression, so every simulation goes straight to
+gmin and source stepping (ngspice option noopiter).
+
+Trim bandwidth read against a reference too close to the pole
+-------------------------------------------------------------
+
+*Seen:* the stand-in test of the trim search read its known single pole
+0.8 % high.
+
+*Cause:* the -3 dB level was taken against the response at 200 kHz, which is
+already attenuated by a 2 MHz pole.
+
+*Fix:* the trim search takes its reference at 10 kHz.
+
+Start-up bench started from a full supply
+-----------------------------------------
+
+*Seen:* the stand-in test of the start-up bench found the supply at full
+voltage in the operating point, with the ramp starting only after it.
+
+*Cause:* ngspice uses a source's dc value, not its value at time zero, for
+the transient's operating point.
+
+*Fix:* the fixture's supply has the same dc value as its ramp's start.
