@@ -15,10 +15,12 @@ let gout_v = v(xdut.xchain.gout)
 let tout_v = v(xdut.xchain.tout)
 print gout_v tout_v
 
-* device probes: the TIA current cap and the gain stage current
+* device probes: the TIA current and the drop across MN1, which stays small
+* while MN2 sets the current, and the gain stage current
 let tia_current_ua = 1e6*@m.xdut.xchain.xtia.xmn2.msky130_fd_pr__nfet_01v8[id]
+let mn1_vds_mv = 1e3*@m.xdut.xchain.xtia.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]
 let gain_current_ua = 1e6*@m.xdut.xchain.xgain.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-print tia_current_ua gain_current_ua
+print tia_current_ua mn1_vds_mv gain_current_ua
 
 tran 0.5n 5u 0 1n
 meas tran vq_v avg v(out) from=1.5u to=1.95u

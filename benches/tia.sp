@@ -1,0 +1,26 @@
+* tia: the terms of the TIA's transimpedance, Z_TIA = Rt - 1/gm_T
+.include ../cells/hp_frontend.spice
+.include fixture.spice
+.param range_bit=0
+
+xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+isig VDD IIN dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 10k 10k
+
+* At 10 kHz the photocurrent flows through Rt, and IIN moves by 1/gm_T
+* per unit of it while the amplifier takes the current up.
+let ztia_ohm = mag(v(xdut.xchain.tout))
+let rt_ohm = mag(v(xdut.xchain.tout) - v(iin))
+let inverse_gm_ohm = rt_ohm - ztia_ohm
+print ztia_ohm rt_ohm inverse_gm_ohm
+
+* device probes: MP1's own transconductance
+op
+let gm_t_ms = 1e3*@m.xdut.xchain.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let inverse_gm_device_ohm = 1e3/gm_t_ms
+print gm_t_ms inverse_gm_device_ohm
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of the front end was reviewed before design by readers who had no
+part in it, working from the specification, the plan and the kit's model
+files. Their findings are R1 to R11 below. A second reading of the plan added
+C1 and C2. Each line gives the failing case, its severity, what was done,
+and the run or test that covers it. A run named as ``signoff ... BENCH`` is
+part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
+says ``make sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The budget left out the TIA's own 1/gm. With a 200 uA cap the chain
+       fell to 70.3 dBOhm at ff_hot.
+     - high
+     - The cap is about 400 uA (300 to 380 uA measured). With the kit's lvt
+       PMOS, gm_T is 2.3 to 3.0 mS rather than the planned 5 mS, so 1/gm_T
+       is 340 to 590 Ohm. Rt (about 5.0 kOhm) is centred on the measured
+       terms, and the chain spans 72.5 to 75.5 dBOhm over the corners.
+     - ``ac_wide`` and ``ac_narrow`` at every corner; the ``tia`` deck prints
+       Z_TIA, Rt and 1/gm_T (``make sim`` at tt, ``signoff sim`` at any corner)
+   * - R2
+     - The TIA loop could not be broken, so its phase margin was unmeasurable.
+     - high
+     - hp_tia has an FB port. The loop deck builds the chain (hp_chain) with
+       a Tian probe between FB and IIN.
+     - ``loop``, both ranges, every corner; fault ``tia_without_cf`` fails
+       pm_wide (44 deg at ss_cold)
+   * - R3
+     - M3 in a VDD well loses about 1.6 dB to body effect.
+     - high
+     - M3 sits in its own n-well tied to its source (body on S5).
+     - ``ac_wide`` at tt (gain_db); ``tran`` prints gout_v at every corner
+   * - R4
+     - The varactor was on the wrong side of its C-V curve, so VFINE above
+       0.3 V did nothing and a 2 MHz target could fall between codes.
+     - medium
+     - Gate on VFINE and n-well on the branch node. Each 8-unit branch tunes
+       by 18 % at ss_cold.
+     - ``trim`` prints each code's reach at VFINE = 0 and 1.8 V at every
+       corner; ``make plots`` draws the tuning curves at tt and ss_cold
+   * - R5
+     - Bias noise reaches the input through MN2, times the mirror ratio.
+     - medium
+     - MN2 and the reference are degenerated (0.28 V), VBN has a 0.8 us RC
+       filter, the bias devices are large, and the buffer's mirror is 1:5.
+       The worst figure is 8.3 nA rms (ff_hot).
+     - ``noise`` prints the largest contributors, referred to the input, at
+       every corner
+   * - R6
+     - Bandwidth and margin were budgeted with an op-amp model.
+     - medium
+     - Cf (about 0.14 pF) was sized on the transistor loop: 62 to 70 deg,
+       and the wide range reaches 92 MHz or more.
+     - ``loop`` and ``ac_wide`` at ss_hot and ff_cold, as at every corner
+   * - R7
+     - A two-pole model misses a four-pole chain by 8 to 15 %.
+     - medium
+     - Waits for the real-number model; the TIA is damped to 62 to 70 deg so
+       that the plan's mapping can hold.
+     - not built yet (listed in signoff/pending as model and model_bw)
+   * - R8
+     - A decoder with no clock gives the flow no slack to report.
+     - medium
+     - Waits for the SystemVerilog of hp_ctrl and its flow script.
+     - not built yet (listed as logic, flow and the flow rows)
+   * - R9
+     - GOUT collapses at ss_cold if the inverter runs below its cap.
+     - medium
+     - MN1 (40/0.15 lvt) stays in triode with 5 to 60 mV across it, so MN2
+       sets the current at every corner. GOUT is 0.35 to 0.47 V, above the
+       plan's 0.42 V at ff_hot, ss_hot and tt, because the wider M3 runs at a
+       larger VSG difference. OUT and the varactor bias stay inside their
+       windows, so the plan's GOUT window is not kept as a row.
+     - ``tran`` prints gout_v, tia_current_ua and mn1_vds_mv at every corner;
+       ``trim`` at ss_cold
+   * - R10
+     - Power-down left IREF and IIN undefined.
+     - low
+     - EN_B shunts IREF and pulls IIN and TOUT to VDD, VBP and VBF to VDD, and
+       OUT to VSS.
+     - ``startup`` prints iref_off_v, iin_off_v, tout_off_v, gout_off_v,
+       out_off_v and supply_off_ua at every corner
+   * - R11
+     - The plan did not say how drawn cells are checked and simulated.
+     - high
+     - Waits for the layouts of hp_tia, hp_gain and hp_bank.
+     - not built yet (listed as layout_hp_tia, layout_hp_gain,
+       layout_hp_bank, fault_layout)
+   * - C1
+     - A chain that clips at 50 uA passes every binding row at the corners
+       other than tt, since only tran_tz reads the large-signal gain and it
+       runs at tt alone.
+     - high
+     - A project row, tran_tz_corners, holds the step's transimpedance to
+       72 to 76 dBOhm at every corner. It is met (72.9 to 75.7 dBOhm).
+     - ``tran`` at every corner
+   * - C2
+     - The trim row passes at every corner even with the varactors stuck.
+     - high
+     - The trim search prints each code's reach at both ends of VFINE. Project
+       rows require adjacent codes to overlap (trim_overlap) and 3 % of room
+       at each end of the bank (trim_span_high, trim_span_low).
+     - ``trim`` at every corner; fault ``bank_vfine_to_vss`` fails
+       trim_overlap
