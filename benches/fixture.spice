@@ -1,6 +1,5 @@
-* Bench surroundings shared by every deck: supply, photodiode model, reference
-* current, control inputs and the ADC's sampling load. Each deck sets the
-* parameters below and adds its own photocurrent source isig from VDD into IIN.
+* Surroundings of the front end, shared by the benches
+* Each deck adds its own photocurrent source isig from VDD into IIN.
 .param range_bit=0 code=4 vfine=0.6 en_start=1 t_en=1u supply_start=1
 
 * supply, ramped over 1 us from supply_start*vdd

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Runs the trim search deck on the cells under test; prints its figures.
+# Trim search on the cells under test
 set -euo pipefail
 
 deck="$SIGNOFF_DIR/trim.sp"

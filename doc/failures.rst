@@ -38,12 +38,13 @@ against 10 nA.
 
 *Cause:* the small reference diode (2/0.5 um) and the mirrors of the VBF
 branch contributed most of it as flicker noise, multiplied by the 40:1 cap and
-the 15:1 buffer mirror.
+a 30:1 buffer mirror.
 
-*Fix:* large-area bias devices (8/4 um and 16/4 um), a long-channel buffer
-source and diode, 0.28 V of resistor degeneration under the reference and the
-cap, and a 0.5 us RC filter on VBN. The figure is now under 9 nA at every
-corner.
+*Fix:* large-area bias devices (16/8 um for the reference and its mirrors),
+a long-channel MN2 (120/1 um), a long-channel buffer source and diode with a
+1:5 mirror from a 60 uA branch, 0.28 V of resistor degeneration under the
+reference and the cap, and a 0.8 us RC filter on VBN. The worst corner is now
+8.3 nA (ff_hot).
 
 Gain expansion at full scale
 ----------------------------
@@ -57,7 +58,7 @@ while the small-signal figure was 75.6 dBOhm.
 *Fix:* M3 widened from 100 to 300 um, which moves it deeper into weak
 inversion and raises its degeneration factor, and Rt lowered to re-centre the
 chain. The step and small-signal figures now differ by 0.2 to 0.4 dB and THD
-improved from -37.6 to better than -40 dBc.
+improved from -37.6 to -41.4 dBc or better.
 
 Floating bank branches stop the operating point
 -----------------------------------------------
@@ -72,6 +73,19 @@ step from a zero start drove it hundreds of volts away.
 branch is open, driven by a local inverter. The first Newton step can still
 overflow the kit's varactor expression, so every simulation goes straight to
 gmin and source stepping (ngspice option noopiter).
+
+Bank too small at ff_cold
+-------------------------
+
+*Seen:* the trim search could not get below 2.02 MHz at ff_cold, so the
+bank had no room at its low end (-0.9 % against the 3 % wanted).
+
+*Cause:* RD was 6.6 kOhm, not the 8 kOhm planned, because one contact head of
+each short res_high_po unit adds about 220 Ohm that had been left out of the
+unit's value.
+
+*Fix:* the unit of Rs and RD is 3.2 um long instead of 2.4 um, so RD is
+about 8.1 kOhm and the bank keeps 17 % of room at ff_cold.
 
 Trim bandwidth read against a reference too close to the pole
 -------------------------------------------------------------
