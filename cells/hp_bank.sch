@@ -257,3 +257,16 @@ C {devices/lab_pin.sym} 4160 -660 0 0 {name=l946 sig_type=std_logic lab=SELB0}
 C {devices/lab_pin.sym} 4200 -630 0 1 {name=l947 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4200 -660 0 1 {name=l948 sig_type=std_logic lab=VSS}
 T {holds B0 at VSS while open} 4140 -610 0 0 0.15 0.15 {}
+C {devices/capa.sym} -400 -200 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -400 -230 0 0 {name=lw10a sig_type=std_logic lab=SELB3}
+C {devices/lab_pin.sym} -400 -170 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -320 -200 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -320 -230 0 0 {name=lw11a sig_type=std_logic lab=SELB2}
+C {devices/lab_pin.sym} -320 -170 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -240 -200 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -240 -230 0 0 {name=lw12a sig_type=std_logic lab=SELB1}
+C {devices/lab_pin.sym} -240 -170 0 0 {name=lw12b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -160 -200 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -160 -230 0 0 {name=lw13a sig_type=std_logic lab=SELB0}
+C {devices/lab_pin.sym} -160 -170 0 0 {name=lw13b sig_type=std_logic lab=VSS}
+T {inverter outputs, estimated until the cell is drawn} -420 -140 0 0 0.2 0.2 {}

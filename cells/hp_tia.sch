@@ -52,7 +52,7 @@ T {about 5.0 kOhm, centres the chain at 74 dBOhm} 1110 -448 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -300 0 0 {name=CF model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l23 sig_type=std_logic lab=TOUT}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l24 sig_type=std_logic lab=FB}
-T {about 0.14 pF, phase margin 64 to 71 deg} 1090 -308 0 0 0.2 0.2 {}
+T {about 0.14 pF, phase margin 62 to 70 deg} 1230 -308 0 0 0.2 0.2 {}
 T {power-down} 1000 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -80 0 0 {name=MPU1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l25 sig_type=std_logic lab=IIN}

@@ -25,7 +25,9 @@ says ``make sim``.
      - The cap is about 400 uA (300 to 380 uA measured). With the kit's lvt
        PMOS, gm_T is 2.3 to 3.0 mS rather than the planned 5 mS, so 1/gm_T
        is 340 to 590 Ohm. Rt (about 5.0 kOhm) is centred on the measured
-       terms, and the chain spans 72.5 to 75.5 dBOhm over the corners.
+       terms, and the chain spans 72.5 to 75.5 dBOhm over the corners. The
+       loop gain is 30 to 45 dB, so the planned 40 dB holds only at ss_cold
+       and tt is at 37 dB; its error is inside the measured terms.
      - ``ac_wide`` and ``ac_narrow`` at every corner; the ``tia`` deck prints
        Z_TIA, Rt and 1/gm_T (``make sim`` at tt, ``signoff sim`` at any corner)
    * - R2
