@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the front end was reviewed before design by readers who had no
-part in it, working from the specification, the plan and the kit's model
-files. Their findings are R1 to R11 below. A second reading of the plan added
-C1 and C2. Each line gives the failing case, its severity, what was done,
+The architecture plan of the front end was reviewed before design, by
+reading and hand calculation from the specification, the plan and the kit's
+model files. The findings are R1 to R11 below, and a second reading of the
+plan added C1 and C2. Each line gives the failing case, its severity, what was done,
 and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
@@ -62,7 +62,7 @@ says ``make sim``.
      - Bandwidth and margin were budgeted with an op-amp model.
      - medium
      - Cf (about 0.14 pF) was sized on the transistor loop: 62 to 70 deg,
-       and the wide range reaches 92 MHz or more.
+       and the wide range reaches 91 MHz or more.
      - ``loop`` and ``ac_wide`` at ss_hot and ff_cold, as at every corner
    * - R7
      - A two-pole model misses a four-pole chain by 8 to 15 %.

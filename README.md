@@ -46,29 +46,29 @@ its limit, as the sign-off tool reports it; the range spans the five corners.
 |---|---|---|---|---|---|---|
 | transimpedance, wide range | 72 to 76 dBOhm | 74.12 | 75.48 (ss_hot) | 72.55 to 75.48 | schematic | ac_wide |
 | transimpedance, narrow range | 72 to 76 dBOhm | 74.11 | 75.47 (ss_hot) | 72.54 to 75.47 | schematic | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 105.9 | 92.5 (ff_hot) | 92.5 to 126.0 | schematic | ac_wide |
+| wide-range bandwidth | at least 40 MHz | 104.8 | 91.6 (ff_hot) | 91.6 to 124.6 | schematic | ac_wide |
 | narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | schematic | trim |
 | phase margin, wide range | at least 50 deg | 63.9 | 62.8 (ss_cold) | 62.8 to 69.1 | schematic | loop |
-| phase margin, narrow range | at least 50 deg | 64.5 | 62.3 (ss_cold) | 62.3 to 69.9 | schematic | loop |
+| phase margin, narrow range | at least 50 deg | 64.4 | 62.2 (ss_cold) | 62.2 to 69.9 | schematic | loop |
 | input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.46 | 8.28 (ff_hot) | 4.85 to 8.28 | schematic | noise |
 | quiescent OUT | 0.5 to 1.3 V | 0.885 | 0.749 (ff_hot) | 0.749 to 1.009 | schematic | tran |
 | OUT at 50 uA | 0.3 to 1.5 V | 1.148 | 1.312 (ss_cold) | 0.970 to 1.312 | schematic | tran |
 | transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.44 | 74.44 | tt only | schematic | tran |
 | the same at every corner (project row) | 72 to 76 dBOhm | 74.44 | 75.69 (ss_hot) | 72.92 to 75.69 | schematic | tran |
-| start-up from EN, both ranges | at most 10 us | 1.35 | 1.71 (ff_hot) | 0.72 to 1.71 | schematic | startup |
+| start-up from EN, both ranges | at most 10 us | 1.35 wide, 1.45 narrow | 1.71 (ff_hot) | 0.72 to 1.71 | schematic | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | schematic | tran |
-| mismatch yield, 100 samples | at least 0.97 | | 1.00 at ss_hot and ss_cold | schematic | | mc |
+| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | schematic | mc |
 | THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.8 to -41.4 | schematic | thd |
 | overlap of adjacent codes (project row) | at least 0 % | 9.9 | 5.3 (ss_hot) | 5.3 to 16.3 | schematic | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 47.5 | 14.1 (ss_hot) | 14.1 to 95.8 | schematic | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 47.4 | 14.1 (ss_hot) | 14.1 to 95.6 | schematic | trim |
 | room below 2 MHz at code 7 (project row) | at least 3 % | 35.2 | 17.0 (ff_cold) | 17.0 to 48.2 | schematic | trim |
-| model against transistors, bandwidth | at most 10 % | | | none | | not built |
-| control logic bench and reset test | 0 failures | | | none | | not built |
-| flow slack and violations | 0 or better | | | none | | not built |
+| model against transistors, bandwidth | at most 10 % | | | | none | not built |
+| control logic bench and reset test | 0 failures | | | | none | not built |
+| flow slack and violations | 0 or better | | | | none | not built |
 
 In the mismatch runs the quiescent OUT stayed within 0.900 to 0.917 V at
 ss_hot and 1.002 to 1.017 V at ss_cold, and the wide-range bandwidth within
-90.7 to 94.2 MHz and 120.5 to 124.5 MHz.
+89.8 to 93.2 MHz and 119.0 to 122.8 MHz.
 
 The terms of the transimpedance are printed at every corner by ac_wide (TIA,
 gain stage and buffer in dB) and by the tia deck (Z_TIA, Rt and 1/gm_T), so
