@@ -115,8 +115,8 @@ sky130A kit under $PDK_ROOT.
 
 CI (`.ci/run`) installs rsync, make and pytest, copies the locked limits
 with `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and
-prints signoff/pending. A whole CI run on a clean clone took 87 s on 8 cores,
-of which the sign-off took about 65 s.
+prints signoff/pending. Two whole CI runs on a clean clone took 71 s and 87 s
+on 8 cores, of which the sign-off took 65 to 70 s.
 
 ## Layout of the tree
 
