@@ -23,6 +23,7 @@ HEAD = f"""* curves
 .include {ROOT}/benches/fixture.spice
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 """
+AC_SOURCE = "isig VDD IIN dc 0 ac 1"
 
 
 def run(name, params, source, analysis, vectors):
@@ -37,10 +38,10 @@ def run(name, params, source, analysis, vectors):
 
 def transimpedance():
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    data = run("ac_wide", ".param range_bit=0", "isig VDD IIN dc 0 ac 1", "ac dec 40 1k 1g", ["vdb(out)"])
+    data = run("ac_wide", ".param range_bit=0", AC_SOURCE, "ac dec 40 1k 1g", ["vdb(out)"])
     axis.semilogx(data[:, 0], data[:, 1], label="wide range")
     for code, vfine in ((0, 0), (4, 0.6), (7, 1.8)):
-        data = run(f"ac_narrow_{code}", f".param range_bit=1 code={code} vfine={vfine}", "isig VDD IIN dc 0 ac 1",
+        data = run(f"ac_narrow_{code}", f".param range_bit=1 code={code} vfine={vfine}", AC_SOURCE,
                    "ac dec 40 1k 1g", ["vdb(out)"])
         axis.semilogx(data[:, 0], data[:, 1], label=f"narrow, CODE {code}, VFINE {vfine} V")
     axis.set(xlabel="frequency (Hz)", ylabel="transimpedance (dBOhm)", ylim=(40, 80), title=f"Transimpedance at {CORNER}")
@@ -51,7 +52,7 @@ def transimpedance():
 
 def noise():
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    data = run("noise", ".param range_bit=1 code=4 vfine=0.6", "isig VDD IIN dc 0 ac 1",
+    data = run("noise", ".param range_bit=1 code=4 vfine=0.6", AC_SOURCE,
                "noise v(out) isig dec 20 1k 10meg\nsetplot noise1", ["inoise_spectrum"])
     axis.loglog(data[:, 0], data[:, 1] * 1e12)
     axis.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)", title=f"Narrow-range input noise at {CORNER}, CODE 4, VFINE 0.6 V")
@@ -76,7 +77,7 @@ def tuning():
     for code in range(8):
         reach = []
         for vfine in voltages:
-            data = run(f"tune_{code}", f".param range_bit=1 code={code} vfine={vfine:.2f}", "isig VDD IIN dc 0 ac 1",
+            data = run(f"tune_{code}", f".param range_bit=1 code={code} vfine={vfine:.2f}", AC_SOURCE,
                        "ac dec 100 10k 20meg\nmeas ac reference find vdb(out) at=10k\n"
                        "meas ac corner_hz when vdb(out)=reference-3 fall=1\nlet bandwidth = corner_hz + 0*frequency", ["bandwidth"])
             reach.append(data[0, 1])
