@@ -17,21 +17,5 @@ noise v(out) isig dec 20 1k 2meg 1
 setplot noise2
 let in_rms_na = inoise_total*1e9
 print in_rms_na
-
-* device probes: the largest contributors, referred to the input through
-* the midband gain
-let scale = 1e9/ac1.tz_ohm
-let rt_na = onoise_total_r.xdut.xchain.xtia.xrt.rbody*scale
-let mp1_na = onoise_total.m.xdut.xchain.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt*scale
-let mn2_na = onoise_total.m.xdut.xchain.xtia.xmn2.msky130_fd_pr__nfet_01v8*scale
-let mbn_na = onoise_total.m.xdut.xchain.xbias.xmbn.msky130_fd_pr__nfet_01v8*scale
-let rref_na = onoise_total_r.xdut.xchain.xbias.xrref.rbody*scale
-let rf_na = onoise_total_r.xdut.xchain.xbias.xrf.rbody*scale
-let mnf_na = onoise_total.m.xdut.xchain.xbias.xmnf.msky130_fd_pr__nfet_01v8*scale
-let mbf_na = onoise_total.m.xdut.xchain.xbias.xmbf.msky130_fd_pr__pfet_01v8_lvt*scale
-let m3_na = onoise_total.m.xdut.xchain.xgain.xm3.msky130_fd_pr__pfet_01v8_lvt*scale
-let mf_na = onoise_total.m.xdut.xchain.xbuffer.xmf.msky130_fd_pr__pfet_01v8_lvt*scale
-let mcs_na = onoise_total.m.xdut.xchain.xbuffer.xmcs.msky130_fd_pr__pfet_01v8_lvt*scale
-print rt_na mp1_na mn2_na mbn_na rref_na rf_na mnf_na mbf_na m3_na mf_na mcs_na
 .endc
 .end

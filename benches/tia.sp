@@ -16,11 +16,5 @@ let ztia_ohm = mag(v(xdut.xchain.tout))
 let rt_ohm = mag(v(xdut.xchain.tout) - v(iin))
 let inverse_gm_ohm = rt_ohm - ztia_ohm
 print ztia_ohm rt_ohm inverse_gm_ohm
-
-* device probes: MP1's own transconductance
-op
-let gm_t_ms = 1e3*@m.xdut.xchain.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let inverse_gm_device_ohm = 1e3/gm_t_ms
-print gm_t_ms inverse_gm_device_ohm
 .endc
 .end

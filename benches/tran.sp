@@ -9,18 +9,17 @@ isig VDD IIN dc 0 pwl(0 0 2u 0 2.002u 50u 4u 50u 4.002u 0)
 .control
 set num_threads=1
 
-* operating point of the gain stage
 op
 let gout_v = v(xdut.xchain.gout)
 let tout_v = v(xdut.xchain.tout)
 print gout_v tout_v
 
-* device probes: the TIA current and the drop across MN1, which stays small
-* while MN2 sets the current, and the gain stage current
-let tia_current_ua = 1e6*@m.xdut.xchain.xtia.xmn2.msky130_fd_pr__nfet_01v8[id]
-let mn1_vds_mv = 1e3*@m.xdut.xchain.xtia.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds]
-let gain_current_ua = 1e6*@m.xdut.xchain.xgain.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-print tia_current_ua mn1_vds_mv gain_current_ua
+* inner nets: the TIA current shows as the drop across RDEG, MN1's drain is
+* XM, and the gain stage current shows as the drop across Rs
+let rdeg_drop_mv = 1e3*(v(xdut.xchain.xtia.xn) - v(xdut.xchain.xtia.xm))
+let mn1_vds_mv = 1e3*v(xdut.xchain.xtia.xm)
+let rs_drop_v = v(vdd) - v(xdut.xchain.xgain.s5)
+print rdeg_drop_mv mn1_vds_mv rs_drop_v
 
 tran 0.5n 5u 0 1n
 meas tran vq_v avg v(out) from=1.5u to=1.95u

@@ -108,3 +108,26 @@ voltage in the operating point, with the ramp starting only after it.
 the transient's operating point.
 
 *Fix:* the fixture's supply has the same dc value as its ramp's start.
+
+Trim search voided at a crossing by gmin stepping
+-------------------------------------------------
+
+*Seen:* at ff, 1.62 V, 85 C with low R and C (a crossing, not a sign-off
+corner), the trim search printed "out of range for cosh" in a branch-1
+varactor at code 5, which voids the run. The same operating point solved
+alone at code 5 without the error, and the error moved between codes and
+cases as the hold-down NMOS was resized (four, none and six of 56 code and
+VFINE cases for widths of 0.42, 1 and 2 um).
+
+*Cause:* ngspice's dynamic gmin stepping, which the option noopiter starts
+at once, passes through states in which the kit varactor's charge expression
+is evaluated with about 100 V across it. The circuit's own operating
+point is well defined (the open branch node sits at VSS through its
+hold-down), so no device size cures it, only the path to it.
+
+*Fix:* the operating point is found by source stepping alone (ngspice options
+noopiter and gminsteps=0), which ramps every source from zero, so that no node
+leaves the supply range on the way. All 56 cases of code and VFINE at that
+crossing, and every bench at the seven crossings and five corners, then run
+without an error. The crossing is kept as a project row
+(trim_fast_low_supply).

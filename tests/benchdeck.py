@@ -26,12 +26,13 @@ def assemble(bench, standin, params=""):
     """The bench deck with the stand-in ahead of the real cells.
 
     ngspice keeps the first definition of a subcircuit, so the stand-in's
-    hp_frontend or hp_chain wins. Probes of kit devices that a stand-in does
-    not have (@m...[id], per-device noise) are dropped with their prints."""
+    hp_frontend or hp_chain wins. Blocks that read the inner nets of the
+    real cells, which a stand-in does not have, are dropped with their
+    prints."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body, probes = [], False
     for line in lines[1:]:
-        probes = line.startswith("* device probes") or probes and line.strip() != ""
+        probes = line.startswith("* inner nets") or probes and line.strip() != ""
         if probes:
             continue
         match = re.match(r"\.include\s+(\S+)", line)

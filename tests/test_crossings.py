@@ -1,0 +1,33 @@
+"""The crossings table, on logs written for the test in tests/cases/crossings."""
+
+import pytest
+
+import crossings
+
+CASES = crossings.Path(__file__).parent / "cases" / "crossings"
+
+
+def test_figures_and_misses_in_both_orders():
+    for names in (["ss_cold_low_rc", "ff_hot_1v62"], ["ff_hot_1v62", "ss_cold_low_rc"]):
+        lines, misses = crossings.table(CASES, names)
+        assert sorted(misses) == [("bw_narrow_trim", "ss_cold_low_rc"), ("pm_wide", "ss_cold_low_rc")]
+        text = "\n".join(lines)
+        assert "48.5 (missed on the schematic)" in text
+        assert "72.42\n" in text and "75.01\n" in text
+        assert "no value (not measured)" in text
+        assert "not run" in text
+
+
+def test_log_without_rows_fails():
+    with pytest.raises(SystemExit, match="holds no row"):
+        crossings.table(CASES, ["ss_hot_low_rc"])
+
+
+def test_missing_log_fails():
+    with pytest.raises(FileNotFoundError):
+        crossings.table(CASES, ["ss_hot_1v98"])
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(SystemExit, match="unknown crossing"):
+        crossings.main(CASES, ["unlisted_corner"])

@@ -1,0 +1,94 @@
+"""Writes doc/crossings.rst from the logs of `make crossings`.
+
+Each log holds the rows that one `signoff sim` call printed at one crossing.
+The table quotes the sign-off tool's figure and verdict for every row."""
+
+import re
+import sys
+from pathlib import Path
+
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+# what a crossing is, in the order of `make crossings`
+CROSSINGS = {
+    "ss_cold_low_rc": "ss, 1.62 V, -40 C, low R and C",
+    "ss_hot_low_rc": "ss, 1.62 V, 85 C, low R and C",
+    "ff_hot_1v62": "ff, 1.62 V, 85 C, low R and C",
+    "ff_cold_high_rc": "ff, 1.98 V, -40 C, high R and C",
+    "ff_hot_high_rc": "ff, 1.98 V, 85 C, high R and C",
+    "ss_cold_1v98": "ss, 1.98 V, -40 C, high R and C",
+    "ss_hot_1v98": "ss, 1.98 V, 85 C, high R and C",
+}
+
+
+def read(log):
+    """Row name to (figure text, verdict) for one crossing's log."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = ROW.match(line)
+        if not match:
+            continue
+        name, verdict, rest = match.groups()
+        if verdict.startswith("not measured"):
+            found[name] = ("no value", "not measured")
+            continue
+        number = NUMBER.match(rest)
+        if not number:
+            raise SystemExit(f"crossings: no figure in '{line}' of {log}")
+        found[name] = (f"{float(number[0]):.4g}", verdict)
+    if not found:
+        raise SystemExit(f"crossings: {log} holds no row; the run did not finish")
+    return found
+
+
+def table(folder, names):
+    results = {name: read(Path(folder) / f"{name}.log") for name in names}
+    rows = []
+    for found in results.values():
+        rows += [row for row in found if row not in rows]
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
+    lines += [f"     - {name}" for name in names]
+    for row in rows:
+        lines.append(f"   * - {row}")
+        for name in names:
+            figure, verdict = results[name].get(row, ("not run", ""))
+            mark = "" if verdict.startswith("met") or not verdict else f" ({verdict})"
+            lines.append(f"     - {figure}{mark}")
+    misses = [(row, name) for name in names for row, (_, verdict) in results[name].items() if not verdict.startswith("met")]
+    return lines, misses
+
+
+def main(folder, names):
+    unknown = [name for name in names if name not in CROSSINGS]
+    if unknown:
+        raise SystemExit(f"crossings: unknown crossing {' '.join(unknown)}")
+    lines, misses = table(folder, names)
+    out = [
+        "Crossings",
+        "=========",
+        "",
+        "This file is written by tools/crossings.py from the logs of ``make crossings``,",
+        "which runs the chain's benches through crossings/humanpulse.toml at the",
+        "crossings below, beyond the five sign-off corners. Each figure is the",
+        "sign-off tool's own, judged against the same limits as at the corners.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Process, supply, temperature, passives",
+    ]
+    for name in names:
+        out += [f"   * - {name}", f"     - {CROSSINGS[name]}"]
+    out += ["", "Figures, with any verdict other than met in parentheses:", ""] + lines + [""]
+    if misses:
+        out += ["Rows not met:", ""] + [f"- {row} at {name}" for row, name in misses] + [""]
+    else:
+        out += ["Every row was met at every crossing.", ""]
+    sys.stdout.write("\n".join(out))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2:])
