@@ -13,17 +13,12 @@ C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=SEL0}
 C {devices/iopin.sym} -400 -460 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -420 0 0 {name=p8 lab=VSS}
 T {An open branch is held at VSS, so its node never floats} -420 -360 0 0 0.2 0.2 {}
-T {Cw0 to Cw3 are wire load estimates until the cell is drawn} -420 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -500 0 0 {name=M3 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -530 0 1 {name=l17 sig_type=std_logic lab=GOUT}
 C {devices/lab_pin.sym} 80 -470 0 1 {name=l18 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 40 -500 0 0 {name=l19 sig_type=std_logic lab=SEL3}
 C {devices/lab_pin.sym} 80 -500 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {Ron 35 ohm tt, 65 ohm worst, under 0.8 % of RD} 0 -450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 60 -250 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 -280 0 0 {name=l23 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 60 -220 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {routing estimate, grows with the units} 0 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -250 0 0 {name=C0 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -280 0 0 {name=l27 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 240 -220 0 0 {name=l28 sig_type=std_logic lab=VSS}
@@ -102,10 +97,6 @@ C {devices/lab_pin.sym} 1980 -470 0 1 {name=l100 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1940 -500 0 0 {name=l101 sig_type=std_logic lab=SEL2}
 C {devices/lab_pin.sym} 1980 -500 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {half of M3 for half the branch} 1900 -450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1960 -250 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1960 -280 0 0 {name=l105 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 1960 -220 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {routing estimate, grows with the units} 1900 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 -250 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 -280 0 0 {name=l109 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 2140 -220 0 0 {name=l110 sig_type=std_logic lab=VSS}
@@ -148,10 +139,6 @@ C {devices/lab_pin.sym} 3080 -470 0 1 {name=l146 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3040 -500 0 0 {name=l147 sig_type=std_logic lab=SEL1}
 C {devices/lab_pin.sym} 3080 -500 0 1 {name=l148 sig_type=std_logic lab=VSS}
 T {quarter of M3} 3000 -450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3060 -250 0 0 {name=Cw1 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3060 -280 0 0 {name=l151 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 3060 -220 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {routing estimate, grows with the units} 3000 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3240 -250 0 0 {name=C12 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3240 -280 0 0 {name=l155 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 3240 -220 0 0 {name=l156 sig_type=std_logic lab=VSS}
@@ -176,10 +163,6 @@ C {devices/lab_pin.sym} 3780 -470 0 1 {name=l174 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 3740 -500 0 0 {name=l175 sig_type=std_logic lab=SEL0}
 C {devices/lab_pin.sym} 3780 -500 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {eighth of M3, even nf keeps GOUT on the inner drains} 3700 -450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 3760 -250 0 0 {name=Cw0 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3760 -280 0 0 {name=l179 sig_type=std_logic lab=B0}
-C {devices/lab_pin.sym} 3760 -220 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {routing estimate, grows with the units} 3700 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3940 -250 0 0 {name=C14 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3940 -280 0 0 {name=l183 sig_type=std_logic lab=B0}
 C {devices/lab_pin.sym} 3940 -220 0 0 {name=l184 sig_type=std_logic lab=VSS}
@@ -257,16 +240,3 @@ C {devices/lab_pin.sym} 4160 -660 0 0 {name=l946 sig_type=std_logic lab=SELB0}
 C {devices/lab_pin.sym} 4200 -630 0 1 {name=l947 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4200 -660 0 1 {name=l948 sig_type=std_logic lab=VSS}
 T {holds B0 at VSS while open} 4140 -610 0 0 0.15 0.15 {}
-C {devices/capa.sym} -400 -200 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -400 -230 0 0 {name=lw10a sig_type=std_logic lab=SELB3}
-C {devices/lab_pin.sym} -400 -170 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -320 -200 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -320 -230 0 0 {name=lw11a sig_type=std_logic lab=SELB2}
-C {devices/lab_pin.sym} -320 -170 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -240 -200 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -240 -230 0 0 {name=lw12a sig_type=std_logic lab=SELB1}
-C {devices/lab_pin.sym} -240 -170 0 0 {name=lw12b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -160 -200 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -160 -230 0 0 {name=lw13a sig_type=std_logic lab=SELB0}
-C {devices/lab_pin.sym} -160 -170 0 0 {name=lw13b sig_type=std_logic lab=VSS}
-T {inverter outputs, estimated until the cell is drawn} -420 -140 0 0 0.2 0.2 {}

@@ -82,42 +82,3 @@ C {devices/lab_pin.sym} 1020 -20 0 1 {name=l41 sig_type=std_logic lab=D7}
 C {devices/lab_pin.sym} 1020 40 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 10 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {unit of RD} 1110 2 0 0 0.2 0.2 {}
-T {wire loads} -20 -20 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 80 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 50 0 1 {name=l44 sig_type=std_logic lab=S5}
-C {devices/lab_pin.sym} 0 110 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 70 72 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 200 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 170 0 0 {name=lw2a sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 0 230 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 80 200 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 80 170 0 0 {name=lw3a sig_type=std_logic lab=S2}
-C {devices/lab_pin.sym} 80 230 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 160 200 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 170 0 0 {name=lw4a sig_type=std_logic lab=S3}
-C {devices/lab_pin.sym} 160 230 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 240 200 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 240 170 0 0 {name=lw5a sig_type=std_logic lab=S4}
-C {devices/lab_pin.sym} 240 230 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 320 200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 170 0 0 {name=lw6a sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 320 230 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 200 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 170 0 0 {name=lw7a sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 400 230 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 480 200 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 170 0 0 {name=lw8a sig_type=std_logic lab=D3}
-C {devices/lab_pin.sym} 480 230 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 560 200 0 0 {name=Cw9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 170 0 0 {name=lw9a sig_type=std_logic lab=D4}
-C {devices/lab_pin.sym} 560 230 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 640 200 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 170 0 0 {name=lw10a sig_type=std_logic lab=D5}
-C {devices/lab_pin.sym} 640 230 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 720 200 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 170 0 0 {name=lw11a sig_type=std_logic lab=D6}
-C {devices/lab_pin.sym} 720 230 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 200 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 170 0 0 {name=lw12a sig_type=std_logic lab=D7}
-C {devices/lab_pin.sym} 800 230 0 0 {name=lw12b sig_type=std_logic lab=VSS}
-T {between resistor units, estimated until the cell is drawn} -20 260 0 0 0.2 0.2 {}

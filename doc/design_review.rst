@@ -4,7 +4,9 @@ Design review
 The architecture plan of the front end was reviewed before design, by
 reading and hand calculation from the specification, the plan and the kit's
 model files. The findings are R1 to R11 below, and a second reading of the
-plan added C1 and C2. Each line gives the failing case, its severity, what was done,
+plan added C1 and C2. After the first circuit, the plan's sections on
+crossings, layout, the model, the logic and the flow had a review of their
+own (R12 to R16), and the first run at the crossings added X1. Each line gives the failing case, its severity, what was done,
 and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
@@ -103,8 +105,9 @@ says ``make sim``.
        other than tt, since only tran_tz reads the large-signal gain and it
        runs at tt alone.
      - high
-     - A project row, tran_tz_corners, holds the step's transimpedance to
-       72 to 76 dBOhm at every corner. It is met (72.9 to 75.7 dBOhm).
+     - The step's transimpedance is held to 72 to 76 dBOhm at every corner,
+       first by a project row and now by the locked row tran_tz_all, which
+       replaced it.
      - ``tran`` at every corner
    * - C2
      - The trim row passes at every corner even with the varactors stuck.
@@ -114,3 +117,47 @@ says ``make sim``.
        at each end of the bank (trim_span_high, trim_span_low).
      - ``trim`` at every corner; fault ``bank_vfine_to_vss`` fails
        trim_overlap
+   * - X1
+     - The trim search is voided at ff, 1.62 V, 85 C with low R and C: the
+       kit varactor's cosh overflows in branch 1 during gmin stepping.
+     - high
+     - The operating point is found by source stepping alone (options
+       noopiter and gminsteps=0). Resizing the hold-down did not cure it
+       (Design failures, "Trim search voided at a crossing by gmin
+       stepping").
+     - ``make crossings`` (the Crossings table); project row
+       trim_fast_low_supply runs the trim search at that crossing in every
+       ``signoff run``
+   * - R12
+     - Row benches read device names that extraction renumbers.
+     - high
+     - The row benches read nets only (tran prints the drops across RDEG and
+       Rs and MN1's drain). The device currents, gm_T and the per-device
+       noise moved to the probes bench, which no row uses and ``make
+       probes`` runs on the schematic.
+     - every row bench in ``signoff run signoff/humanpulse.toml``, on the
+       extraction of the drawn cells
+   * - R13
+     - Two real poles miss this chain by 12 to 18 %.
+     - high
+     - Waits for the real-number model, which takes the TIA as a complex
+       pair from its block run.
+     - not built yet (model, model_bw in signoff/pending)
+   * - R14
+     - The Cf fault plants nothing once hp_tia is drawn.
+     - high
+     - tia_without_cf removes Cf from the schematic and from the layout
+       script, and its build remakes both.
+     - fault ``tia_without_cf`` fails pm_wide with hp_tia simulated from
+       its extraction
+   * - R15
+     - The stock sky130hd power grid does not fit a five-gate core.
+     - medium
+     - Waits for the flow script, which will set DIE_AREA and CORE_AREA.
+       This was read from the flow's scripts and not tried.
+     - not built yet (flow and the flow rows in signoff/pending)
+   * - R16
+     - A fixed Euler step moves the model's poles.
+     - low
+     - Waits for the model, which will use the exact update of each pole.
+     - not built yet (model in signoff/pending)
