@@ -49,15 +49,19 @@ sim: netlists
 probes: netlists
 	signoff sim signoff/humanpulse.toml probes --corner tt,ss_cold,ff_hot --schematic
 
-# the chain's benches at the crossings of process, supply, temperature and
-# passives beyond the sign-off corners; outside CI, results in doc/crossings.rst
+# each configuration's benches at the crossings of process, supply,
+# temperature and passives beyond the sign-off corners (crossings/corners.toml);
+# outside CI, results in doc/crossings.rst
 CROSSINGS = ss_cold_low_rc ss_hot_low_rc ff_hot_1v62 ff_cold_high_rc ff_hot_high_rc ss_cold_1v98 ss_hot_1v98
-CROSSING_BENCHES = ac_wide ac_narrow loop noise tran startup trim
+CROSSING_BENCHES = humanpulse:ac_wide,ac_narrow,loop,noise,tran,startup,trim hp_tia:tia_block hp_gain:gain_block hp_bank:bank_block
 
 crossings: netlists layout
 	@rm -rf build/crossings && mkdir -p build/crossings
-	printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} sh -c \
-	  'signoff sim crossings/humanpulse.toml $(CROSSING_BENCHES) --corner {} --out build/crossings/{} > build/crossings/{}.log 2>&1; true'
+	for crossing in $(CROSSINGS); do for run in $(CROSSING_BENCHES); do \
+	  echo $${run%%:*} $$crossing $${run#*:} | tr , ' '; done; done | \
+	  xargs -P 3 -L 1 sh -c 'config=$$0 crossing=$$1; shift; \
+	    signoff sim crossings/$$config.toml "$$@" --corner $$crossing --out build/crossings/$$config.$$crossing \
+	    > build/crossings/$$config.$$crossing.log 2>&1; true'
 	python3 tools/crossings.py build/crossings $(CROSSINGS) > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
 

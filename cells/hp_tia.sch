@@ -78,20 +78,3 @@ C {devices/lab_pin.sym} 980 280 0 0 {name=l38 sig_type=std_logic lab=EN_B}
 C {devices/lab_pin.sym} 1020 310 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {EN inverter for the pull-ups} 1150 272 0 0 0.2 0.2 {}
-T {wire loads} -20 280 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 380 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l41 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 0 410 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 70 372 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 490 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 460 0 1 {name=l43 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 0 520 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 70 482 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l45 sig_type=std_logic lab=XM}
-C {devices/lab_pin.sym} 0 630 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 70 592 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 710 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 680 0 1 {name=l47 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 0 740 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 70 702 0 0 0.2 0.2 {}

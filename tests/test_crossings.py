@@ -16,6 +16,7 @@ def test_figures_and_misses_in_both_orders():
         assert "72.42\n" in text and "75.01\n" in text
         assert "no value (not measured)" in text
         assert "not run" in text
+        assert "- 71.7" in text
 
 
 def test_log_without_rows_fails():
@@ -24,8 +25,12 @@ def test_log_without_rows_fails():
 
 
 def test_missing_log_fails():
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(SystemExit, match="no log"):
         crossings.table(CASES, ["ss_hot_1v98"])
+
+
+def test_netlists_named_per_configuration():
+    assert crossings.netlists(CASES) == ["hp_tia: Extracted netlists", "humanpulse: Schematic of hp_ctrl"]
 
 
 def test_unknown_crossing_fails():

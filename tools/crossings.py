@@ -1,7 +1,8 @@
 """Writes doc/crossings.rst from the logs of `make crossings`.
 
-Each log holds the rows that one `signoff sim` call printed at one crossing.
-The table quotes the sign-off tool's figure and verdict for every row."""
+Each log, CONFIG.CROSSING.log, holds the rows that one `signoff sim` call
+printed at one crossing. The table quotes the sign-off tool's figure and
+verdict for every row."""
 
 import re
 import sys
@@ -42,8 +43,30 @@ def read(log):
     return found
 
 
+def netlists(folder):
+    """What each configuration simulated, from the last line of its runs."""
+    found = set()
+    for log in sorted(Path(folder).glob("*.log")):
+        for line in Path(log).read_text().splitlines():
+            if line.startswith("Not a sign-off."):
+                config = log.name.split(".")[0]
+                found.add(f"{config}: {line.removeprefix('Not a sign-off.').split(';')[0].strip()}")
+    return sorted(found)
+
+
+def gather(folder, name):
+    """Every row printed at one crossing, over the configurations' logs."""
+    logs = sorted(Path(folder).glob(f"*.{name}.log"))
+    if not logs:
+        raise SystemExit(f"crossings: no log of {name} in {folder}")
+    found = {}
+    for log in logs:
+        found.update(read(log))
+    return found
+
+
 def table(folder, names):
-    results = {name: read(Path(folder) / f"{name}.log") for name in names}
+    results = {name: gather(folder, name) for name in names}
     rows = []
     for found in results.values():
         rows += [row for row in found if row not in rows]
@@ -70,9 +93,16 @@ def main(folder, names):
         "=========",
         "",
         "This file is written by tools/crossings.py from the logs of ``make crossings``,",
-        "which runs the chain's benches through crossings/humanpulse.toml at the",
-        "crossings below, beyond the five sign-off corners. Each figure is the",
-        "sign-off tool's own, judged against the same limits as at the corners.",
+        "which runs the chain's benches (crossings/humanpulse.toml) and each drawn",
+        "cell's own bench (crossings/hp_tia.toml and so on) at the crossings below,",
+        "beyond the five sign-off corners. Each figure and verdict is the sign-off",
+        "tool's own, against the same limits as at the corners, on the netlists that",
+        "its runs name:",
+        "",
+    ]
+    out += [f"- {line}" for line in netlists(folder)]
+    out += [
+        "",
         "",
         ".. list-table::",
         "   :header-rows: 1",
