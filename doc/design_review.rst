@@ -38,7 +38,7 @@ says ``make sim``.
      - hp_tia has an FB port. The loop deck builds the chain (hp_chain) with
        a Tian probe between FB and IIN.
      - ``loop``, both ranges, every corner; fault ``tia_without_cf`` fails
-       pm_wide (44 deg at ss_cold)
+       pm_wide (40.1 deg at ss_cold, with hp_tia extracted)
    * - R3
      - M3 in a VDD well loses about 1.6 dB to body effect.
      - high
@@ -58,13 +58,14 @@ says ``make sim``.
      - MN2 and the reference are degenerated (0.28 V), VBN has a 0.8 us RC
        filter, the bias devices are large, and the buffer's mirror is 1:5.
        The worst figure is 8.3 nA rms (ff_hot).
-     - ``noise`` prints the largest contributors, referred to the input, at
-       every corner
+     - ``noise`` at every corner; ``make probes`` prints the largest
+       contributors, referred to the input, at tt, ss_cold and ff_hot
    * - R6
      - Bandwidth and margin were budgeted with an op-amp model.
      - medium
-     - Cf (about 0.14 pF) was sized on the transistor loop: 62 to 70 deg,
-       and the wide range reaches 91 MHz or more.
+     - Cf (about 0.14 pF) was sized on the transistor loop: 62 to 70 deg on
+       the schematic, 59 to 68 deg with the core extracted, and the wide
+       range reaches 81.8 MHz or more.
      - ``loop`` and ``ac_wide`` at ss_hot and ff_cold, as at every corner
    * - R7
      - A two-pole model misses a four-pole chain by 8 to 15 %.
@@ -85,8 +86,8 @@ says ``make sim``.
        plan's 0.42 V at ff_hot, ss_hot and tt, because the wider M3 runs at a
        larger VSG difference. OUT and the varactor bias stay inside their
        windows, so the plan's GOUT window is not kept as a row.
-     - ``tran`` prints gout_v, tia_current_ua and mn1_vds_mv at every corner;
-       ``trim`` at ss_cold
+     - ``tran`` prints gout_v, the drop across RDEG and mn1_vds_mv at every
+       corner; ``make probes`` prints the TIA current; ``trim`` at ss_cold
    * - R10
      - Power-down left IREF and IIN undefined.
      - low
@@ -97,9 +98,13 @@ says ``make sim``.
    * - R11
      - The plan did not say how drawn cells are checked and simulated.
      - high
-     - Waits for the layouts of hp_tia, hp_gain and hp_bank.
-     - not built yet (listed as layout_hp_tia, layout_hp_gain,
-       layout_hp_bank, fault_layout)
+     - hp_tia, hp_gain and hp_bank are drawn. Each has ``layout`` and
+       ``parasitics = "c"`` in signoff/humanpulse.toml, so every row of the
+       chain simulates their extraction, and a configuration of its own with
+       DRC, LVS, extraction and one row on the block.
+     - ``signoff run`` on signoff/hp_tia.toml (ztia), signoff/hp_gain.toml
+       (gain) and signoff/hp_bank.toml (bank_span); fault
+       ``gain_well_to_vdd`` fails lvs of hp_gain
    * - C1
      - A chain that clips at 50 uA passes every binding row at the corners
        other than tt, since only tran_tz reads the large-signal gain and it
@@ -121,8 +126,9 @@ says ``make sim``.
      - The trim search is voided at ff, 1.62 V, 85 C with low R and C: the
        kit varactor's cosh overflows in branch 1 during gmin stepping.
      - high
-     - The operating point is found by source stepping alone (options
-       noopiter and gminsteps=0). Resizing the hold-down did not cure it
+     - The operating point is found by gmin stepping in steps of 2
+       (options noopiter and gminfactor=2). Resizing the hold-down did not
+       cure it, and source stepping alone failed in mismatch samples
        (Design failures, "Trim search voided at a crossing by gmin
        stepping").
      - ``make crossings`` (the Crossings table); project row

@@ -115,19 +115,22 @@ Trim search voided at a crossing by gmin stepping
 *Seen:* at ff, 1.62 V, 85 C with low R and C (a crossing, not a sign-off
 corner), the trim search printed "out of range for cosh" in a branch-1
 varactor at code 5, which voids the run. The same operating point solved
-alone at code 5 without the error, and the error moved between codes and
-cases as the hold-down NMOS was resized (four, none and six of 56 code and
-VFINE cases for widths of 0.42, 1 and 2 um).
+alone without the error, and the error moved between codes and cases as
+the hold-down NMOS was resized (four, none and six of 56 code and VFINE cases
+for widths of 0.42, 1 and 2 um), so no device size was the cure.
 
-*Cause:* ngspice's dynamic gmin stepping, which the option noopiter starts
-at once, passes through states in which the kit varactor's charge expression
-is evaluated with about 100 V across it. The circuit's own operating
-point is well defined (the open branch node sits at VSS through its
-hold-down), so no device size cures it, only the path to it.
+*Cause:* the kit varactor's charge expression takes the cosh of its
+gate-to-well voltage over 0.125 V, which overflows beyond about 89 V. Its
+internal node is tied to the well only by a resistor whose value depends on
+that same voltage, and ngspice's homotopies for the operating point (dynamic
+gmin stepping with its default factor of 10, and source stepping) take
+Newton steps of about 100 V on that node in some cases. The circuit's own
+operating point is well defined. Source stepping alone, tried first, cured
+the crossing but failed in 56 of the 200 mismatch samples with the drawn
+bank, and 100 kOhm from each branch node to VSS did not cure those, so the
+branch nodes were not floating.
 
-*Fix:* the operating point is found by source stepping alone (ngspice options
-noopiter and gminsteps=0), which ramps every source from zero, so that no node
-leaves the supply range on the way. All 56 cases of code and VFINE at that
-crossing, and every bench at the seven crossings and five corners, then run
-without an error. The crossing is kept as a project row
-(trim_fast_low_supply).
+*Fix:* the operating point is found by dynamic gmin stepping in steps of 2
+(ngspice options noopiter and gminfactor=2). All 56 code and VFINE cases at
+the crossing and the mismatch samples that had failed then ran without the
+error, and the crossing is kept as a project row (trim_fast_low_supply).

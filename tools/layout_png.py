@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 900
+WIDTH = 640
 
 
 def draw(gds, png):

@@ -8,10 +8,12 @@ pole is set by a tunable capacitor bank. The bank combines binary-weighted
 MIM branches (the coarse code) with a MOS varactor in each branch, tuned by a
 fine voltage, and needs no inductive peaking.
 
-This release is the first cut on transistors: every analog block is an
-xschem schematic of kit devices, simulated at five corners and with mismatch.
-Nothing is drawn yet, and the model, the control logic's SystemVerilog and
-its flow come later (see Open items).
+In this release the core of the chain is drawn: hp_tia (with Rt and Cf),
+hp_gain and hp_bank are laid out in Magic from the kit's device generators,
+checked for DRC and LVS, and every row of the chain is simulated on their
+extracted netlists. The bias generator, the buffer and the decoder stay
+schematic, and the model, the decoder's SystemVerilog and its flow come later
+(see Open items).
 
 ## Block diagram
 
@@ -37,45 +39,68 @@ range, and a body-tied PMOS follower drives OUT.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/humanpulse.toml` of
-this tree on the schematic netlists, since no cell is drawn yet. The run
-column names the bench of that run. "Worst" is the corner value nearest
-its limit, as the sign-off tool reports it; the range spans the five corners.
+Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
+of this tree. That run simulates hp_tia, hp_gain and hp_bank from their
+extraction (capacitance only, so the resistors keep their drawn values) and
+hp_bias, hp_buffer and hp_ctrl from their schematics, as its notes say; the
+source column reads "extracted" for such a row. The run column names the
+bench. "Worst" is the corner value nearest its limit, as the sign-off tool
+reports it, and the range spans the five corners.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 74.12 | 75.48 (ss_hot) | 72.55 to 75.48 | schematic | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 74.11 | 75.47 (ss_hot) | 72.54 to 75.47 | schematic | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 104.8 | 91.6 (ff_hot) | 91.6 to 124.6 | schematic | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | schematic | trim |
-| phase margin, wide range | at least 50 deg | 63.9 | 62.8 (ss_cold) | 62.8 to 69.1 | schematic | loop |
-| phase margin, narrow range | at least 50 deg | 64.4 | 62.2 (ss_cold) | 62.2 to 69.9 | schematic | loop |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.46 | 8.28 (ff_hot) | 4.85 to 8.28 | schematic | noise |
-| quiescent OUT | 0.5 to 1.3 V | 0.885 | 0.749 (ff_hot) | 0.749 to 1.009 | schematic | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.148 | 1.312 (ss_cold) | 0.970 to 1.312 | schematic | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.44 | 74.44 | tt only | schematic | tran |
-| the same at every corner (project row) | 72 to 76 dBOhm | 74.44 | 75.69 (ss_hot) | 72.92 to 75.69 | schematic | tran |
-| start-up from EN, both ranges | at most 10 us | 1.35 wide, 1.45 narrow | 1.71 (ff_hot) | 0.72 to 1.71 | schematic | startup |
-| power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | schematic | tran |
-| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | schematic | mc |
-| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.8 to -41.4 | schematic | thd |
-| overlap of adjacent codes (project row) | at least 0 % | 9.9 | 5.3 (ss_hot) | 5.3 to 16.3 | schematic | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 47.4 | 14.1 (ss_hot) | 14.1 to 95.6 | schematic | trim |
-| room below 2 MHz at code 7 (project row) | at least 3 % | 35.2 | 17.0 (ff_cold) | 17.0 to 48.2 | schematic | trim |
+| transimpedance, wide range | 72 to 76 dBOhm | 74.13 | 75.49 (ss_hot) | 72.56 to 75.49 | extracted | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.12 | 75.47 (ss_hot) | 72.55 to 75.47 | extracted | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 93.1 | 81.8 (ss_hot) | 81.8 to 110.2 | extracted | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted | trim |
+| phase margin, wide range | at least 50 deg | 62.1 | 60.9 (ss_cold) | 60.9 to 67.5 | extracted | loop |
+| phase margin, narrow range | at least 50 deg | 62.0 | 58.9 (ss_cold) | 58.9 to 68.2 | extracted | loop |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.47 | 8.29 (ff_hot) | 4.85 to 8.29 | extracted | noise |
+| quiescent OUT | 0.5 to 1.3 V | 0.885 | 0.750 (ff_hot) | 0.750 to 1.007 | extracted | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.148 | 1.311 (ss_cold) | 0.971 to 1.311 | extracted | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.45 | 74.45 | tt only | extracted | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.45 | 75.70 (ss_hot) | 72.93 to 75.70 | extracted | tran |
+| start-up from EN, both ranges | at most 10 us | 1.35 wide, 1.46 narrow | 1.71 (ff_hot) | 0.73 to 1.71 | extracted | startup |
+| power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted | tran |
+| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | extracted | mc |
+| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.8 to -41.4 | extracted | thd |
+| overlap of adjacent codes (project row) | at least 0 % | 8.3 | 4.0 (ss_hot) | 4.0 to 14.0 | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 37.5 | 7.1 (ss_hot) | 7.1 to 81.0 | extracted | trim |
+| room below 2 MHz at code 7 (project row) | at least 3 % | 38.5 | 21.6 (ff_cold) | 21.6 to 50.7 | extracted | trim |
+| trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
 | model against transistors, bandwidth | at most 10 % | | | | none | not built |
 | control logic bench and reset test | 0 failures | | | | none | not built |
 | flow slack and violations | 0 or better | | | | none | not built |
 
-In the mismatch runs the quiescent OUT stayed within 0.900 to 0.917 V at
-ss_hot and 1.002 to 1.017 V at ss_cold, and the wide-range bandwidth within
-89.8 to 93.2 MHz and 119.0 to 122.8 MHz.
+In the mismatch runs the quiescent OUT stayed within 0.898 to 0.916 V at
+ss_hot and 0.999 to 1.015 V at ss_cold, and the wide-range bandwidth within
+79.7 to 83.2 MHz and 105.9 to 109.1 MHz.
+
+Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
+signoff/hp_gain.toml, signoff/hp_bank.toml) with DRC, LVS, extraction and one
+row on that block, whose limits divide the 72 to 76 dBOhm window as the gain
+budget of the architecture plan does. The block benches bias their cell as
+the chain does, with kit devices in the bench where the neighbour stays
+schematic (a copy of MP1 as a diode sets TOUT for hp_gain, and the reference
+diodes of hp_bias set VBN and VBP for hp_tia), so that each row judges drawn
+cells alone. These figures come from `signoff run` on each configuration.
+
+| figure | limit | tt | worst | range over corners | source | run |
+|---|---|---|---|---|---|---|
+| Z_TIA at 100 kHz, hp_tia loaded by hp_gain | 71.34 to 74.56 dBOhm | 73.10 | 74.51 (ss_hot) | 71.49 to 74.51 | extracted | hp_tia: tia_block |
+| gain of hp_gain at 100 kHz | 1.32 to 1.84 dB | 1.53 | 1.49 (ff_hot) | 1.49 to 1.60 | extracted | hp_gain: gain_block |
+| bank span, code 7 at 1.8 V over code 0 at 0 V | at least 1.91 | 2.24 | 2.18 (ss_hot) | 2.18 to 2.31 | extracted | hp_bank: bank_block |
 
 The terms of the transimpedance are printed at every corner by ac_wide (TIA,
 gain stage and buffer in dB) and by the tia deck (Z_TIA, Rt and 1/gm_T), so
 that a drift shows where it starts. At tt the TIA gives 4.52 kOhm from an Rt of
-4.98 kOhm and 1/gm_T of 0.46 kOhm (`make sim`, tia).
+4.98 kOhm and 1/gm_T of 0.46 kOhm (`make sim`, tia). Device currents, MP1's
+gm and the noise of each device are read on the schematic only, since
+extraction renumbers devices: `make probes` runs that bench at tt, ss_cold and
+ff_hot (at tt, 362 uA in the TIA, 53 uA in the gain stage and gm_T = 2.64 mS).
 
-Curves at tt, made by `make plots` (tools/curves.py writes them):
+Curves at tt with the core extracted, made by `make plots` (tools/curves.py
+writes them):
 
 ![transimpedance](doc/img/transimpedance_tt.png)
 ![bank tuning](doc/img/tuning_tt.png)
@@ -83,6 +108,64 @@ Curves at tt, made by `make plots` (tools/curves.py writes them):
 ![step](doc/img/step_tt.png)
 
 The tuning curves at ss_cold are in doc/img/tuning_ss_cold.png.
+
+## Layout
+
+The three cells are drawn by short Magic scripts (layout/*.tcl) that place
+the kit's own device generators and wire them. `make layout` writes
+build/layout/CELL.mag and CELL.gds, and `make pictures` draws the pictures
+below from them. Sizes and wiring capacitance are the figures of `signoff run`
+on each cell's configuration.
+
+| cell | size | area_um2 | wiring_fF | floorplan |
+|---|---|---|---|---|
+| hp_tia | 49.7 x 38.6 um | 1917 | 314 | MP1 over MP2 in one n-well, MN2 and MN1 below with RDEG beside MN1, Rt as one strip with a dummy on each side, Cf below Rt |
+| hp_gain | 33.1 x 25.5 um | 844 | 151 | 13 units of Rs and RD in one row, X D S D S D D S D D S D S D X, M3 below in its own n-well tapped to S5 |
+| hp_bank | 127.3 x 124.6 um | 15862 | 1020 | 4 x 4 MIM units in common centroid (A B C A / A D A B / B A X A / A C B A), each with its varactor on its left, switches and hold-downs along the bottom |
+
+![hp_tia](doc/img/layout_hp_tia.png)
+![hp_gain](doc/img/layout_hp_gain.png)
+![hp_bank](doc/img/layout_hp_bank.png)
+
+Where the drawing departs from the plan's floorplan:
+
+- MP1 and MP2 do not share diffusion. The generator draws one device at a
+  time and their fingers differ in width (5 and 10 um), so they abut in one
+  n-well and XP is joined by short straps.
+- RDEG lies on its side beside MN1, under MN2, which keeps XN, XM and IIN
+  short.
+- M3 is drawn as two rows of 30 fingers, which LVS merges into the
+  schematic's 60 fingers.
+- Each varactor sits on the left of its MIM unit, since the MIM generator
+  always puts the bottom-plate strap on the right. The varactors are drawn
+  without their guard ring, whose n-well failed varac.5, and their substrate
+  terminal reaches VSS through the substrate taps of the edge devices.
+- LVS merges each series string, so it cannot check the interleaving of Rs
+  and RD, nor the common centroid of the bank. Both are read from the scripts.
+
+Extraction adds about 48 to 64 fF to each bank unit, which lowers the room
+above 2 MHz at code 0 from 14 % to 7 % at ss_hot, and about 0.1 pF to TOUT and
+50 fF to GOUT, which lowers the wide-range bandwidth from 104.8 to 93.1 MHz
+at tt.
+
+Magic's full rules flag licon.16 (every tap contacted) in the middle of each
+varactor in hp_bank. A lone cap_var_lvt from the kit's own generator fails
+in the same way, because the kit's Magic technology counts the varactor's
+diffusion as a tap, while the kit's KLayout deck, which the same DRC check
+runs, finds nothing. The item stays open in signoff/pending with a 'tool:'
+reason.
+
+## Crossings
+
+Beyond the five sign-off corners, `make crossings` runs the chain's benches
+and each drawn cell's bench at seven crossings that the specification's
+ranges allow: slow at both temperatures with fast passives, fast at 85 C and
+1.62 V, fast with slow passives at both temperatures, and slow at 1.98 V at
+both temperatures. It runs outside CI and writes doc/crossings.rst, failures
+included. One case failed on the first cut: the trim search at fast, 85 C and
+1.62 V was voided by an overflow in the kit varactor during the operating
+point search. It was mended in the simulator settings (doc/failures.rst) and
+is kept as the project row trim_fast_low_supply.
 
 ## Pins
 
@@ -104,45 +187,65 @@ units, so a trim search over CODE and VFINE sets the 2 MHz pole.
 
 The project needs the `signoff` command of this machine; it is the
 project's sign-off, and only a run whose last line is SIGNOFF PASS is signed
-off. It also needs ngspice, xschem, make, Python 3 with pytest, and the
-sky130A kit under $PDK_ROOT.
+off. It also needs ngspice, xschem, Magic, Netgen, KLayout, make, Python 3
+with pytest, and the sky130A kit under $PDK_ROOT.
 
 - `make sim` builds the netlists from the schematics and runs the main
   benches at tt.
-- `make check` builds the netlists, runs the project's tests (pytest) and
-  runs `signoff run` on each configuration in signoff/. CI runs this.
-- `make plots` redraws the curves in doc/img.
+- `make layout` runs the layout scripts into build/layout.
+- `make check` builds the netlists and the layouts, runs the project's tests
+  (pytest) and runs `signoff run` on each configuration in signoff/. CI runs
+  this.
+- `make probes` reads device currents, gm_T and per-device noise on the
+  schematics.
+- `make crossings` runs the benches at the crossings (outside CI, several
+  minutes) and rewrites doc/crossings.rst.
+- `make plots` redraws the curves in doc/img, and `make pictures` the layout
+  pictures (with the Python in $PYTHON_EXE, which has the klayout module).
 
-CI (`.ci/run`) installs rsync, make and pytest, copies the locked limits
-with `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and
-prints signoff/pending. Two whole CI runs on a clean clone took 71 s and 87 s
-on 8 cores, of which the sign-off took 65 to 70 s.
+CI (`.ci/run`) installs rsync, make and pytest, checks that the tools of this
+machine are there, copies the locked limits with
+`rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
+signoff/pending. A whole CI run on a clean clone took CI_TIME on 8 cores.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the top level |
-| benches | ngspice decks, one per bench, the shared fixture, and the trim search |
-| signoff | the configuration, the locked limits and the list of open items |
-| tests | pytest cases of the benches' measurements on stand-in circuits, and the planted faults |
-| tools | the curve generator |
-| doc | design review, design failures and the curves |
+| layout | the Magic scripts of hp_tia, hp_gain and hp_bank |
+| benches | ngspice decks, one per bench, the shared fixture, the trim search and the block benches of the drawn cells |
+| signoff | the configurations, the locked limits and the list of open items |
+| crossings | configurations that run the benches at the crossings, outside CI |
+| tests | pytest cases of the benches' measurements and of the crossings table, and the planted faults |
+| tools | the curve, crossings-table and layout-picture generators |
+| doc | design review, design failures, crossings, the curves and the layout pictures |
 
 The benches' measurements are tested on stand-in front ends with known
 answers (tests/cases): a single pole, a two-pole loop, a square-law output, an
 RC start-up, a noisy resistor and a tunable pole for the trim search,
-including a garbled netlist that must fail. The per-device noise and device
-current probes are dropped in those tests, since a stand-in has no such
-devices; they are read only in the sign-off runs.
+including a garbled netlist that must fail. The lines of a bench that read
+the inner nets of the real cells are dropped in those tests, since a stand-in
+has no such nets; they are read only in the sign-off runs.
 
 The schematics were first typed out from the first-cut SPICE by a conversion
 script that is not part of the project; since then they are edited as the
 design's sources. hp_ctrl.spice and hp_frontend.spice are hand-written.
 
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project,
+and each must turn a passing check into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| tia_without_cf | Cf left out of hp_tia, in the schematic and the layout script | pm_wide, on the extracted hp_tia |
+| bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level | trim_overlap |
+| gain_well_to_vdd | M3's n-well tap strapped to VDD in the layout of hp_gain | lvs of hp_gain |
+
 ## Open items
 
 signoff/pending lists what is not built or not met yet: the real-number
-model, the control logic's SystemVerilog, bench and flow, the three layouts
-(and so every row on the extracted layout), and the planted faults that come
-with them. CI prints the list.
+model and its planted fault, the control logic's SystemVerilog, bench, flow
+and planted fault, and one 'tool:' item, the licon.16 flags of Magic's full
+rules on the kit's varactors in hp_bank. CI prints the list.
