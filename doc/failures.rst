@@ -132,5 +132,7 @@ branch nodes were not floating.
 
 *Fix:* the operating point is found by dynamic gmin stepping in steps of 2
 (ngspice options noopiter and gminfactor=2). All 56 code and VFINE cases at
-the crossing and the mismatch samples that had failed then ran without the
-error, and the crossing is kept as a project row (trim_fast_low_supply).
+the crossing, the six failed mismatch samples that were tried alone, and then
+every run of the next `signoff run` (all 200 mismatch samples among them) and
+of `make crossings` ran without the error. The crossing is kept as a project
+row (trim_fast_low_supply).
