@@ -136,3 +136,43 @@ the crossing, the six failed mismatch samples that were tried alone, and then
 every run of the next `signoff run` (all 200 mismatch samples among them) and
 of `make crossings` ran without the error. The crossing is kept as a project
 row (trim_fast_low_supply).
+
+Block rows judged on schematic neighbours
+-----------------------------------------
+
+*Seen:* the first benches of hp_tia and hp_gain drove their cell from the
+schematic bias generator and TIA and loaded it with the schematic buffer, and
+`signoff run` on the cell's own configuration failed the block row with "has
+no layout yet; met on the schematic", although the figure was inside its
+limits.
+
+*Cause:* a configuration of kind analog judges its rows on drawn cells only,
+and hp_bias and hp_buffer stay schematic in this release.
+
+*Fix:* the block benches bias their cell with kit devices in the bench, as
+the chain does: the reference diodes of hp_bias for VBN and VBP of hp_tia, a
+copy of MP1 as a diode at 350 uA for the TOUT level of hp_gain, and the
+drawn hp_gain as the TIA's load.
+
+Varactor guard ring against varac.5
+-----------------------------------
+
+*Seen:* each cap_var_lvt drawn by the kit's generator with its guard ring
+failed varac.5 (n-well enclosure of the varactor poly, 0.15 um) in hp_bank.
+
+*Cause:* the generated n-well encloses the gate contact heads by 15 nm, and
+it cannot grow inside the generated guard ring.
+
+*Fix:* the varactors are drawn without their guard ring and with a larger
+n-well. Their substrate terminal reaches VSS through the substrate taps of
+the edge devices, and LVS matches.
+
+Abutting guard rings of generated devices
+-----------------------------------------
+
+*Seen:* in hp_tia, overlapping the guard rings of two generated devices to
+share them gave licon faults, since the two cells' contact arrays do not
+line up.
+
+*Fix:* the rings are kept 0.1 um apart, the n-well is painted over the gap,
+and the facing sides are joined by metal 1 bands.
