@@ -38,7 +38,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 pictures: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout doc/img $(LAYOUT_CELLS)
 
-# main benches at the typical corner, on the schematic netlists
+# main benches at the typical corner
 SIM_BENCHES = tia ac_wide ac_narrow loop noise tran startup trim thd
 
 sim: netlists
