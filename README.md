@@ -206,7 +206,8 @@ with pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make and pytest, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. A whole CI run on a clean clone, with an empty HOME, took 149 s on 8 cores.
+signoff/pending. Two whole CI runs on a clean clone, with an empty HOME, took 149 s and 161 s
+on 8 cores.
 
 ## Layout of the tree
 
