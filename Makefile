@@ -52,7 +52,7 @@ probes: netlists
 # each configuration's benches at the crossings of process, supply,
 # temperature and passives beyond the sign-off corners (crossings/corners.toml);
 # outside CI, results in doc/crossings.rst
-CROSSINGS = ss_cold_low_rc ss_hot_low_rc ff_hot_1v62 ff_cold_high_rc ff_hot_high_rc ss_cold_1v98 ss_hot_1v98
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
 CROSSING_BENCHES = humanpulse:ac_wide,ac_narrow,loop,noise,tran,startup,trim hp_tia:tia_block hp_gain:gain_block hp_bank:bank_block
 
 crossings: netlists layout

@@ -6,21 +6,21 @@ verdict for every row."""
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
-# what a crossing is, in the order of `make crossings`
-CROSSINGS = {
-    "ss_cold_low_rc": "ss, 1.62 V, -40 C, low R and C",
-    "ss_hot_low_rc": "ss, 1.62 V, 85 C, low R and C",
-    "ff_hot_1v62": "ff, 1.62 V, 85 C, low R and C",
-    "ff_cold_high_rc": "ff, 1.98 V, -40 C, high R and C",
-    "ff_hot_high_rc": "ff, 1.98 V, 85 C, high R and C",
-    "ss_cold_1v98": "ss, 1.98 V, -40 C, high R and C",
-    "ss_hot_1v98": "ss, 1.98 V, 85 C, high R and C",
-}
+CORNERS = Path(__file__).resolve().parents[1] / "crossings" / "corners.toml"
+
+
+def crossings(corners=CORNERS):
+    """Each crossing's name and what it is, in the order of crossings/corners.toml."""
+    with open(corners, "rb") as file:
+        entries = tomllib.load(file)["corner"]
+    return {entry["name"]: f"{entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C, {entry['res']} R and C"
+            for entry in entries}
 
 
 def read(log):
@@ -84,7 +84,8 @@ def table(folder, names):
 
 
 def main(folder, names):
-    unknown = [name for name in names if name not in CROSSINGS]
+    known = crossings()
+    unknown = [name for name in names if name not in known]
     if unknown:
         raise SystemExit(f"crossings: unknown crossing {' '.join(unknown)}")
     lines, misses = table(folder, names)
@@ -111,7 +112,7 @@ def main(folder, names):
         "     - Process, supply, temperature, passives",
     ]
     for name in names:
-        out += [f"   * - {name}", f"     - {CROSSINGS[name]}"]
+        out += [f"   * - {name}", f"     - {known[name]}"]
     out += ["", "Figures, with any verdict other than met in parentheses:", ""] + lines + [""]
     if misses:
         out += ["Rows not met:", ""] + [f"- {row} at {name}" for row, name in misses] + [""]

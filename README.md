@@ -216,7 +216,7 @@ on 8 cores.
 | cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the top level |
 | layout | the Magic scripts of hp_tia, hp_gain and hp_bank |
 | benches | ngspice decks, one per bench, the shared fixture, the trim search and the block benches of the drawn cells |
-| signoff | the configurations, the locked limits and the list of open items |
+| signoff | the configurations, the locked limits, the sign-off corners shared by the drawn cells (blocks/corners.toml) and the list of open items |
 | crossings | configurations that run the benches at the crossings, outside CI |
 | tests | pytest cases of the benches' measurements and of the crossings table, and the planted faults |
 | tools | the curve, crossings-table and layout-picture generators |
