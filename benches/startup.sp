@@ -26,7 +26,11 @@ meas tran iin_off_v find v(iin) at=2.9u
 meas tran tout_off_v find v(xwide.xchain.tout) at=2.9u
 meas tran gout_off_v find v(xwide.xchain.gout) at=2.9u
 meas tran out_off_v find v(out) at=2.9u
-meas tran supply_off_ua avg i(vsupply) from=2.5u to=2.9u
+meas tran supply_off_a avg i(vsupply) from=2.5u to=2.9u
+
+* both front ends hang on the one supply
+let off_current_ua = -1e6*supply_off_a/2
+print off_current_ua
 
 * Last time OUT is outside the quiescent window (0.5 to 1.3 V): the distance
 * from the window's centre crosses its half-width for the last time.

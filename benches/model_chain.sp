@@ -1,0 +1,53 @@
+* model_chain: the transistor chain that the model is read against
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/hp_frontend.spice
+.include @ROOT@/benches/fixture.spice
+.param range_bit=0 code=4 vfine=0.6 en_start=1 t_en=1u
+
+xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+isig VDD IIN dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point, EN high and low
+op
+let vq_v = v(out)
+let tout_v = v(xdut.xchain.tout)
+let idd_on_a = -i(vsupply)
+print vq_v tout_v idd_on_a
+alterparam en_start = 0
+reset
+op
+let idd_off_a = -i(vsupply)
+print idd_off_a
+
+* wide range: TIA at TOUT and the whole chain at OUT
+alterparam en_start = 1
+reset
+ac dec 40 10k 1g
+let tia_re = real(v(xdut.xchain.tout))
+let tia_im = imag(v(xdut.xchain.tout))
+let chain_mag = mag(v(out))
+let chain_ph = 180/pi*cph(v(out))
+wrdata @DIR@/chain_wide.txt tia_re tia_im chain_mag chain_ph
+
+* narrow range at CODE 4, VFINE 0.6 V, as the noise row reads it
+alterparam range_bit = 1
+reset
+option noisemode=1
+noise v(out) isig dec 20 1k 10meg
+setplot previous
+wrdata @DIR@/chain_noise.txt inoise_spectrum
+
+* start-up from EN in the wide range
+alterparam range_bit = 0
+alterparam en_start = 0
+reset
+tran 2n 6u 0 5n
+wrdata @DIR@/chain_startup.txt v(out)
+.endc
+.end

@@ -1,0 +1,945 @@
+humanpulse-frontend datasheet
+=============================
+
+humanpulse-frontend is a photodiode transimpedance front end in the SKY130
+PDK (sky130A). It turns the current of an external photodiode into a
+single-ended voltage for a microcontroller's ADC, with a midband
+transimpedance of 74 dBOhm in two ranges that a pin selects. The wide range
+serves modulated near-infrared light. The narrow range puts a tunable
+capacitor bank on the load of the gain stage, and a bank code together with
+a fine voltage sets its pole to 2 MHz for pulse readings.
+
+The chain is DC-coupled. The photodiode's cathode sits at VDD and its anode
+drives IIN, so light pushes current into IIN and OUT rises.
+
+::
+
+              VDD                          VFINE   SEL3..SEL0
+               |                             |        |
+    photodiode |                       +-----+--------+----+
+    (cathode)  |                       |  hp_bank          |  8:4:2:1 MIM branches,
+               v IIN   +----------+    |  (on GOUT)        |  one varactor each
+    anode -----+------>| hp_tia   |    +---------+---------+
+          FB joined    | Rt || Cf |--TOUT--> hp_gain --GOUT--> hp_buffer --> OUT (2 pF)
+          to IIN       +----+-----+                               ^
+                            | VBN VBP                             | VBF
+    IREF (10 uA in) --> hp_bias ----------------------------------+
+    EN RANGE CODE2..0 --> hp_ctrl --> SEL3..SEL0, EN_B
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Block
+     - Function
+     - In this release
+   * - hp_tia
+     - Cascoded inverter TIA with Rt (res_high_po) and Cf (cap_mim_m3_1)
+       from TOUT to the input
+     - drawn in Magic, simulated from its extraction
+   * - hp_gain
+     - Source-degenerated PMOS common source, Rs and RD from one
+       res_high_po unit
+     - drawn, simulated from its extraction
+   * - hp_bank
+     - Four switched branches of 8, 4, 2 and 1 MIM units on GOUT, each unit
+       with a cap_var_lvt varactor whose gate is on VFINE
+     - drawn, simulated from its extraction
+   * - hp_bias
+     - Mirrors of IREF for the TIA current cap (VBN), the TIA cascode (VBP)
+       and the buffer (VBF)
+     - schematic
+   * - hp_buffer
+     - Body-tied PMOS source follower with a PMOS current source
+     - schematic
+   * - hp_ctrl
+     - Decoder of sky130_fd_sc_hd cells, SEL3 = EN and RANGE,
+       SEL2..SEL0 = EN and RANGE and CODE2..CODE0, EN_B = not EN
+     - schematic
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 40 24
+
+   * - Name
+     - Direction
+     - Type
+     - Description
+     - Level
+   * - VDD
+     - supply
+     - power
+     - Positive supply. The photodiode's cathode is tied here.
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+     - Ground
+     - 0 V
+   * - IIN
+     - input
+     - analog current
+     - Photodiode anode. Current into the pin raises OUT. The TIA holds
+       the pin at its quiescent level, which sets the photodiode's reverse
+       bias.
+     - 0 to 50 uA of photocurrent
+   * - OUT
+     - output
+     - analog voltage
+     - Output to the ADC's sampling capacitor
+     - quiescent 0.5 to 1.3 V, full scale 0.3 to 1.5 V (the specification's
+       windows)
+   * - EN
+     - input
+     - digital
+     - High runs the chain, low powers every block down
+     - CMOS, 0 V or VDD
+   * - RANGE
+     - input
+     - digital
+     - 0 selects the wide range, 1 the narrow range
+     - CMOS, 0 V or VDD
+   * - CODE2, CODE1, CODE0
+     - input
+     - digital
+     - Bank code, CODE2 the most significant bit. It acts only in the
+       narrow range.
+     - CMOS, 0 V or VDD
+   * - VFINE
+     - input
+     - analog voltage
+     - Fine tuning of the bank. It drives only the varactor gates.
+     - 0 to 1.8 V
+   * - IREF
+     - input
+     - analog current
+     - Reference current into an NMOS diode in hp_bias
+     - 10 uA into the pin
+
+Operating conditions
+--------------------
+
+These are the specification's conditions. Every bench of the chain applies
+them through a common fixture, which also drives EN, RANGE, CODE2..CODE0 and VFINE
+through 1 kOhm each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 10 10 10 24
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply, VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - Photodiode junction capacitance
+     -
+     - 2
+     -
+     - pF
+     - from IIN to VDD
+   * - Photodiode dark current
+     -
+     - 1
+     -
+     - nA
+     -
+   * - Signal photocurrent
+     - 0
+     -
+     - 50
+     - uA
+     -
+   * - Reference current into IREF
+     -
+     - 10
+     -
+     - uA
+     -
+   * - Fine tuning voltage, VFINE
+     - 0
+     -
+     - 1.8
+     - V
+     -
+   * - Load on OUT
+     -
+     - 2
+     -
+     - pF
+     - ADC sampling capacitor
+
+The figures below are taken at five sign-off corners. The two slow corners
+pair slow transistors with high resistance and capacitance, and the two fast
+corners pair fast transistors with low resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+
+Beyond these, ``make crossings`` runs the chain's benches at seven crossings
+of process, supply, temperature and passives that the specification's ranges
+allow (slow transistors with fast passives, for example). Every row was met
+there, as the Crossings document records.
+
+Electrical characteristics
+--------------------------
+
+Typ is the tt corner, and min and max are the extremes over the five corners.
+Every figure here comes from one ``signoff run signoff/humanpulse.toml`` of
+this tree, written "sign-off" in the run column and followed by the bench
+that printed the figure. That run simulates hp_tia, hp_gain and hp_bank from
+their capacitance-only extraction and hp_bias, hp_buffer and hp_ctrl from
+their schematics, and "extracted" in the source column means that.
+Note that the sign-off tool's own table marks these rows "met on the
+schematic", as three of the six blocks are schematic. The extraction adds
+wiring capacitance but no wiring resistance.
+
+Unless a row says otherwise, the photodiode carries its 1 nA dark current,
+OUT is loaded with 2 pF, and the narrow range is set to CODE = 4 and
+VFINE = 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 7 7 7 7 12 9 11
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - Transimpedance, wide range
+     - RANGE = 0, 100 kHz
+     - 72.56
+     - 74.13
+     - 75.49
+     - dBOhm
+     - 72 to 76
+     - extracted
+     - sign-off, ac_wide
+   * - Transimpedance, narrow range
+     - RANGE = 1, 100 kHz
+     - 72.55
+     - 74.12
+     - 75.47
+     - dBOhm
+     - 72 to 76
+     - extracted
+     - sign-off, ac_narrow
+   * - Transimpedance from a 50 uA step
+     - RANGE = 0, settled step of 0 to 50 uA with 2 ns edges
+     - 72.93
+     - 74.45
+     - 75.70
+     - dBOhm
+     - 72 to 76
+     - extracted
+     - sign-off, tran
+   * - Bandwidth, wide range
+     - RANGE = 0, -3 dB from the 100 kHz value
+     - 81.8
+     - 93.1
+     - 110.2
+     - MHz
+     - at least 40
+     - extracted
+     - sign-off, ac_wide
+   * - Peaking, wide range
+     - RANGE = 0, largest value above 100 kHz over the 100 kHz value
+     - 0.23
+     - 0.54
+     - 0.61
+     - dB
+     -
+     - extracted
+     - sign-off, ac_wide
+   * - Bandwidth, narrow range, untrimmed
+     - RANGE = 1, -3 dB from the 100 kHz value
+     - 1.44
+     - 1.78
+     - 2.13
+     - MHz
+     -
+     - extracted
+     - sign-off, ac_narrow
+   * - Bandwidth, narrow range, trimmed
+     - RANGE = 1, CODE and VFINE from the trim search
+     - 2.000
+     - 2.000
+     - 2.000
+     - MHz
+     - 1.9 to 2.1
+     - extracted
+     - sign-off, trim
+   * - TIA loop gain
+     - both ranges, 10 kHz
+     - 30.2
+     - 38.0
+     - 45.6
+     - dB
+     -
+     - extracted
+     - sign-off, loop
+   * - TIA loop phase margin, wide range
+     - RANGE = 0, loop broken between FB and IIN
+     - 60.9
+     - 62.1
+     - 67.4
+     - deg
+     - at least 50
+     - extracted
+     - sign-off, loop
+   * - TIA loop phase margin, narrow range
+     - RANGE = 1, loop broken between FB and IIN
+     - 58.9
+     - 62.0
+     - 68.2
+     - deg
+     - at least 50
+     - extracted
+     - sign-off, loop
+   * - Input-referred noise, narrow range
+     - RANGE = 1, .noise integrated from 1 kHz to 2 MHz
+     - 4.85
+     - 6.47
+     - 8.29
+     - nA rms
+     - at most 10
+     - extracted
+     - sign-off, noise
+   * - Quiescent OUT
+     - RANGE = 0, dark current only
+     - 0.750
+     - 0.885
+     - 1.007
+     - V
+     - 0.5 to 1.3
+     - extracted
+     - sign-off, tran
+   * - OUT at full scale
+     - RANGE = 0, 50 uA, settled
+     - 0.971
+     - 1.148
+     - 1.311
+     - V
+     - 0.3 to 1.5
+     - extracted
+     - sign-off, tran
+   * - Quiescent level of IIN
+     - RANGE = 0, dark current only, read as TOUT (IIN differs from it by
+       the dark current times Rt)
+     - 0.785
+     - 1.128
+     - 1.469
+     - V
+     -
+     - extracted
+     - sign-off, tran (tout_v)
+   * - Photodiode reverse bias
+     - VDD of the corner minus the quiescent level of IIN
+     - 0.51
+     - 0.67
+     - 0.84
+     - V
+     -
+     - extracted
+     - sign-off, tran (tout_v)
+   * - THD
+     - RANGE = 0, 25 uA +- 25 uA at 1 MHz
+     - -49.8
+     - -42.5
+     - -41.4
+     - dBc
+     - at most -40 (stretch)
+     - extracted
+     - sign-off, thd
+   * - Supply current, EN high
+     - RANGE = 0, dark current only
+     - 0.690
+     - 0.777
+     - 0.813
+     - mA
+     -
+     - extracted
+     - sign-off, tran (supply_current)
+   * - Power, EN high
+     - RANGE = 0, dark current only
+     - 1.12
+     - 1.40
+     - 1.61
+     - mW
+     - at most 3.0 at tt
+     - extracted
+     - sign-off, tran
+   * - Mismatch yield
+     - 100 fixed-seed samples at ss_hot and at ss_cold, quiescent window
+       and at least 34 MHz in the wide range
+     - 1.00
+     - not run
+     - 1.00
+     - share
+     - at least 0.97
+     - extracted
+     - sign-off, mc
+
+The untrimmed narrow-range bandwidth shows why the bank must be trimmed.
+The same setting gives 1.44 MHz at ss_hot and 2.13 MHz at ff_hot.
+
+In the mismatch samples, the quiescent OUT stayed within 0.898 to 0.916 V at
+ss_hot and 0.999 to 1.015 V at ss_cold, and the wide-range bandwidth within
+79.7 to 83.2 MHz and 105.9 to 109.1 MHz (sign-off, mc).
+
+The curves below were drawn at tt by ``make plots``, which runs
+``signoff sim signoff/humanpulse.toml curves`` on the same extracted netlists.
+
+.. figure:: img/transimpedance_tt.png
+   :alt: Transimpedance against frequency at tt, wide range and three narrow-range settings
+
+   Transimpedance at tt, wide range and narrow range at three bank settings.
+
+.. figure:: img/step_tt.png
+   :alt: OUT for a 50 uA photocurrent pulse at tt
+
+   OUT for a 50 uA photocurrent pulse in the wide range at tt.
+
+.. figure:: img/noise_tt.png
+   :alt: Input-referred noise density at tt in the narrow range
+
+   Input-referred noise density at tt, narrow range, CODE = 4 and
+   VFINE = 0.6 V.
+
+Narrow range and trim
+---------------------
+
+In the narrow range hp_ctrl closes the 8-unit branch of the bank, and
+CODE2..CODE0 close the 4, 2 and 1-unit branches, so GOUT carries 8 + CODE
+units. Each unit is a 20 x 20 um MIM capacitor with its own varactor, whose
+gate is on VFINE and whose n-well is on the branch node. Raising VFINE adds
+capacitance and lowers the pole. CODE gives the coarse steps, and VFINE moves
+the pole within each step. Open branches are held at VSS by a small NMOS, so
+no branch node floats.
+
+The tuning curves show the bandwidth against VFINE for every code. Most of
+the change lies between 0.3 and 1.2 V, and the curves are flat outside it.
+
+.. figure:: img/tuning_tt.png
+   :alt: Narrow-range bandwidth against VFINE for codes 0 to 7 at tt
+
+   Bank tuning at tt. The grey band is the 1.9 to 2.1 MHz window.
+
+.. figure:: img/tuning_ss_cold.png
+   :alt: Narrow-range bandwidth against VFINE for codes 0 to 7 at ss_cold
+
+   Bank tuning at ss_cold.
+
+Trim search
+~~~~~~~~~~~
+
+The trim bench finds the setting in the following steps, with the front end
+in the narrow range and each bandwidth read as the -3 dB point against the
+transimpedance at 10 kHz.
+
+1. Each code is run at VFINE = 0 (least capacitance, highest bandwidth) and
+   at VFINE = 1.8 V (most capacitance, lowest bandwidth). This gives the
+   reach of every code.
+2. The code whose reach holds 2.0 MHz with the most room at its nearer end
+   is chosen. If no code holds it, the nearest end of the bank stands.
+3. VFINE is bisected between 0 and 1.8 V in 12 steps. A bandwidth above
+   2.0 MHz raises VFINE and one below lowers it, so the last step is
+   1.8 V / 4096 (0.44 mV).
+4. The bandwidth is read once more at the chosen code and VFINE.
+
+The bench also prints how well the codes cover the target, and each of these
+is a project row. Overlap is the smallest overlap of adjacent codes' reaches
+as a share of 2 MHz, and the room at each end is the distance from 2 MHz to
+the end of the bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 10 12 12 24
+
+   * - Corner
+     - Code 0 at VFINE = 0 (MHz)
+     - Code 7 at VFINE = 1.8 V (MHz)
+     - Trim code
+     - Trim VFINE (V)
+     - Bandwidth (MHz)
+     - Overlap, room above, room below (%)
+   * - tt
+     - 2.750
+     - 1.231
+     - 2
+     - 0.703
+     - 2.000
+     - 8.3, 37.5, 38.5
+   * - ss_hot
+     - 2.143
+     - 0.987
+     - 0
+     - 0.804
+     - 2.000
+     - 4.0, 7.1, 50.6
+   * - ss_cold
+     - 2.251
+     - 1.035
+     - 0
+     - 0.829
+     - 2.000
+     - 4.2, 12.5, 48.2
+   * - ff_cold
+     - 3.620
+     - 1.569
+     - 5
+     - 0.557
+     - 2.000
+     - 14.0, 81.0, 21.5
+   * - ff_hot
+     - 3.451
+     - 1.497
+     - 5
+     - 0.567
+     - 2.000
+     - 13.4, 72.5, 25.1
+   * - ff_hot at 1.62 V
+     - 3.456
+     - 1.501
+     - 5
+     - 0.554
+     - 2.000
+     - 13.4, 72.8, 24.9
+
+Every figure in this table is extracted, from the trim bench of
+``signoff run signoff/humanpulse.toml``. The project rows ask for an overlap
+of at least 0 % and at least 3 % of room at each end. The last line is the
+project row trim_fast_low_supply, which runs the search at ff_hot with the
+supply at 1.62 V.
+
+The bank alone is checked by its own configuration. Its capacitance at code 7
+and VFINE = 1.8 V is 2.18 to 2.31 times that at code 0 and VFINE = 0 over the
+corners, 2.24 at tt, against at least 1.91 (extracted,
+``signoff run signoff/hp_bank.toml``, bench bank_block).
+
+Trim in production
+~~~~~~~~~~~~~~~~~~
+
+The setting changes from code 0 to code 5 across the corners, so every part
+must be trimmed at test. We suggest the integrating team repeats the bench's
+search on each part.
+
+1. Power the front end with EN high and RANGE = 1, and wait for start-up.
+2. Drive a small photocurrent through the photodiode (a modulated LED, for
+   example) and read the -3 dB frequency of OUT against a reference well
+   below the pole. The bench takes its reference at 10 kHz, because a
+   reference near 200 kHz already lies on the pole's slope and reads the
+   bandwidth high.
+3. Read the reach of each code at VFINE = 0 and 1.8 V, choose the code with
+   the most room, and bisect VFINE as above.
+4. Store CODE and the VFINE setting in the microcontroller's non-volatile
+   memory, and apply them at every power-up before the narrow range is used.
+
+Note that the setting found depends on temperature. The slow corners differ
+only in temperature, and the search picks code 0 at both, with VFINE at
+0.804 V at 85 C and 0.829 V at -40 C. At the fast corners it picks code 5,
+with 0.567 V at 85 C and 0.557 V at -40 C. Supply matters less, and at
+ff_hot the search gives 0.554 V at 1.62 V against 0.567 V at 1.98 V. How far
+the bandwidth of a fixed setting moves over temperature has not been
+simulated, so the team should either trim at the application's temperature or
+check the drift on silicon. In every bench CODE and VFINE are static, and a
+change of setting while the front end runs has not been simulated.
+
+Power-down and start-up
+-----------------------
+
+EN low switches off every bias branch and puts every node into a defined
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - With EN low
+   * - hp_ctrl
+     - EN_B goes high and every SEL goes low.
+   * - hp_bias
+     - A switch on EN_B shunts IREF to VSS and another pulls VBN to VSS.
+       VBP and VBF are pulled to VDD. The reference source keeps sourcing
+       its 10 uA into the shunt, so the system should turn it off to save
+       that current.
+   * - hp_tia
+     - IIN and TOUT are pulled to VDD, so Rt and Cf carry no current and the
+       photodiode sits at zero bias. MN2 is off with VBN at VSS.
+   * - hp_gain
+     - M3 is off with its gate (TOUT) at VDD, and GOUT falls to VSS through
+       RD.
+   * - hp_bank
+     - Every branch opens and its hold-down NMOS holds the branch node at
+       VSS.
+   * - hp_buffer
+     - The current source is off with VBF at VDD, and OUT is pulled to VSS.
+
+The startup bench ramps the supply from 0 over 1 us, holds EN low, and raises
+EN at 3 us with a 1 ns edge through 1 kOhm. It runs a wide-range and a
+narrow-range front end (CODE = 4, VFINE = 0.6 V) side by side on one supply,
+and reads the power-down state at 2.9 us. Start-up time is the time from EN
+rising until OUT enters the 0.5 to 1.3 V window and stays there. The figures
+were printed by ``signoff sim signoff/humanpulse.toml startup --corner
+CORNER``, run once at each corner on the same extracted netlists ("signoff
+sim" in the run column), and ``signoff run signoff/humanpulse.toml`` printed
+the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 7 9 7 7 10 7 9
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - Start-up time from EN, wide range
+     - RANGE = 0
+     - 0.73
+     - 1.35
+     - 1.64
+     - us
+     - at most 10
+     - extracted
+     - signoff sim, startup
+   * - Start-up time from EN, narrow range
+     - RANGE = 1
+     - 0.73
+     - 1.46
+     - 1.71
+     - us
+     - at most 10
+     - extracted
+     - signoff sim, startup
+   * - Supply current, EN low, two front ends
+     - the bench's supply, averaged from 2.5 to 2.9 us
+     - 0.33
+     - 18.1
+     - 4460
+     - nA
+     -
+     - extracted
+     - signoff sim, startup (supply_off_ua)
+   * - Supply current, EN low, one front end
+     - half of the row above, since both front ends are the same circuit
+       with every SEL low
+     - 0.17
+     - 9.0
+     - 2230
+     - nA
+     -
+     - extracted
+     - signoff sim, startup (supply_off_ua)
+   * - IREF pin voltage, EN low
+     -
+     - 3.3
+     - 4.6
+     - 6.4
+     - mV
+     -
+     - extracted
+     - signoff sim, startup (iref_off_v)
+   * - GOUT, EN low
+     -
+     - 0.87
+     - 69
+     - 15400
+     - uV
+     -
+     - extracted
+     - signoff sim, startup (gout_off_v)
+   * - OUT, EN low
+     -
+     - 0.0016
+     - 0.11
+     - 35
+     - uV
+     -
+     - extracted
+     - signoff sim, startup (out_off_v)
+
+IIN and TOUT read VDD at every corner. The power-down current is lowest at
+ss_cold and highest at ff_hot. Note that the bench prints supply_off_ua in
+amperes, despite its name.
+
+Real-number model
+-----------------
+
+The model stands in for the front end in the microcontroller's chip
+simulations. It is the SystemVerilog module hp_frontend_model in
+model/hp_frontend_model.sv, which instantiates the decoder hp_ctrl from
+rtl/hp_ctrl.sv, so that RANGE and CODE select the bank exactly as in the
+circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 62
+
+   * - Port
+     - Direction
+     - Type
+     - Description
+   * - IIN
+     - input
+     - real
+     - Photocurrent into the pin in A. Positive current makes OUT rise.
+   * - VDD
+     - input
+     - real
+     - Supply in V
+   * - VFINE
+     - input
+     - real
+     - Fine tuning voltage in V
+   * - EN
+     - input
+     - logic
+     - Low is power-down
+   * - RANGE
+     - input
+     - logic
+     - 0 wide, 1 narrow
+   * - CODE[2:0]
+     - input
+     - logic
+     - Bank code
+   * - OUT
+     - output
+     - real
+     - Output voltage in V
+   * - IDD
+     - output
+     - real
+     - Supply current in A. It is an extra port because a real port cannot
+       carry a current into VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - DT
+     - 50e-12
+     - Time step in s
+   * - PARAMS
+     - "model/params/tt.txt"
+     - Parameter file. The plusarg +hp_params=FILE overrides it.
+   * - NOISE
+     - 0
+     - 1 adds the input noise to IIN
+   * - SEED
+     - 1
+     - Seed of the noise
+
+The model follows the circuit's two poles per range. The TIA's closed loop
+is a complex pole pair with natural frequency f0_tia and quality factor
+q_tia. GOUT with the buffer is one real pole with the time constant::
+
+    tau_out = r_d (c_out + c_bank)
+
+The output is the following, clamped to 0 .. VDD, where i is IIN after both
+poles::
+
+    OUT = vq + z_tia gain_stage gain_buffer i
+
+The bank holds 8 + CODE units in the narrow range and none in the wide range,
+and each unit follows the varactor law fitted to the transistor runs::
+
+    c_unit(V) = c_unit_min + c_unit_span (1 + tanh((V - v_mid) / v_width)) / 2
+    c_bank    = units c_unit(VFINE)
+
+Each pole is updated exactly for an input held over one step, so the poles do
+not move with DT. The input noise density is::
+
+    in(f)^2 = in_white (1 + f_corner / f)
+
+With NOISE = 1 the model adds white and flicker noise current of that
+density to IIN, from the fixed seed SEED. IDD is idd_on_a with EN high and
+idd_off_a with EN low.
+
+With EN low, OUT is 0 and the poles' states are reset. After EN rises, OUT
+stays at 0 for t_start_s and then the linear model runs. An unknown EN, RANGE
+or CODE gives OUT = NaN, so that a floating control input shows at once. The
+model is linear between its clamps, so distortion and the gain change near
+full scale are in the transistor figures only.
+
+The parameter file holds one "key value" pair a line, and '#' starts a
+comment. The model bench writes one file a corner (model/params/CORNER.txt)
+from transistor block runs at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Meaning
+   * - vq_v
+     - Quiescent OUT in V
+   * - z_tia_ohm
+     - Midband transimpedance of the TIA in Ohm
+   * - f0_tia_hz, q_tia
+     - Natural frequency in Hz and quality factor of the TIA pole pair
+   * - gain_stage, gain_buffer
+     - Midband gain of hp_gain and of hp_buffer in V/V
+   * - r_d_ohm
+     - Resistance at GOUT in Ohm
+   * - c_out_f
+     - Fixed capacitance at GOUT, folded with the buffer, in F
+   * - c_unit_min_f, c_unit_span_f
+     - Least capacitance of one bank unit and its span over VFINE in F
+   * - v_mid_v, v_width_v
+     - Centre and width of the varactor transition in V
+   * - in_white_a2hz, f_corner_hz
+     - White input noise density in A^2/Hz and flicker corner in Hz
+   * - idd_on_a, idd_off_a
+     - Supply current with EN high and with EN low in A
+   * - t_start_s
+     - Start-up hold after EN rises in s
+
+The model compiles with Icarus Verilog, which needs -g2012 for real ports.
+A chip testbench instantiates it like this (the names outside the model are
+the testbench's own):
+
+.. code-block:: systemverilog
+
+   real photocurrent, supply, fine, out, supply_current;
+   logic enable, narrow;
+   logic [2:0] code;
+
+   hp_frontend_model #(.PARAMS("model/params/ss_hot.txt")) frontend (
+     .IIN(photocurrent), .VDD(supply), .VFINE(fine), .EN(enable),
+     .RANGE(narrow), .CODE(code), .OUT(out), .IDD(supply_current)
+   );
+
+and is built and run with
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/chip.vvp rtl/hp_ctrl.sv model/hp_frontend_model.sv chip_tb.sv
+   vvp build/chip.vvp +hp_params=model/params/ss_cold.txt
+
+To trim in a chip simulation, set RANGE = 1 and the CODE and VFINE that the
+trim search found at the same corner.
+
+The model's agreement with the transistors is given in the table of the model
+bench's figures below. The limits are the specification's for the same
+figure of the front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 8 8 14 9 11
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+     - Range over corners
+     - Source
+     - Run
+   * - Model bandwidth error against the transistors, wide range
+     - at most 10 %
+     -
+     -
+     -
+     - model
+     -
+   * - Model transimpedance, wide range, 100 kHz
+     - 72 to 76 dBOhm
+     -
+     -
+     -
+     - model
+     -
+   * - Model bandwidth, wide range
+     - at least 40 MHz
+     -
+     -
+     -
+     - model
+     -
+   * - Model narrow-range bandwidth at the trimmed setting
+     - 1.9 to 2.1 MHz
+     -
+     -
+     -
+     - model
+     -
+   * - Model input noise, narrow range, 1 kHz to 2 MHz
+     - at most 10 nA rms
+     -
+     -
+     -
+     - model
+     -
+
+Physical design
+---------------
+
+hp_tia, hp_gain and hp_bank are drawn from the kit's own device generators
+in Magic. Their areas are 1917, 844 and 15862 um^2 (``signoff run`` on
+signoff/hp_tia.toml, signoff/hp_gain.toml and signoff/hp_bank.toml). The
+bank's 16 units (15 and one dummy tied to VSS) form a 4 x 4 common-centroid
+array. hp_bias, hp_buffer, hp_ctrl and the top level are not drawn in this
+release, and the top level carries estimated wire loads between the blocks.
+The chain uses most of its transimpedance window, so a redraw of these cells
+must keep the width and length of every resistor.
