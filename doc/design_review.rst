@@ -70,14 +70,17 @@ says ``make sim``.
    * - R7
      - A two-pole model misses a four-pole chain by 8 to 15 %.
      - medium
-     - Waits for the real-number model; the TIA is damped to 62 to 70 deg so
-       that the plan's mapping can hold.
-     - not built yet (listed in signoff/pending as model and model_bw)
+     - The model takes the TIA as a complex pair and GOUT with the buffer as
+       one real pole, each fitted to its own block run (see R13).
+     - ``signoff ... model`` prints bw_error_pct at every corner (0.6 to
+       4.9 %)
    * - R8
      - A decoder with no clock gives the flow no slack to report.
      - medium
-     - Waits for the SystemVerilog of hp_ctrl and its flow script.
-     - not built yet (listed as logic, flow and the flow rows)
+     - The flow times hp_ctrl against a 10 ns virtual clock with input and
+       output delays on every port.
+     - ``signoff ... flow`` prints setup_slack_ns, hold_slack_ns and
+       violations
    * - R9
      - GOUT collapses at ss_cold if the inverter runs below its cap.
      - medium
@@ -94,7 +97,7 @@ says ``make sim``.
      - EN_B shunts IREF and pulls IIN and TOUT to VDD, VBP and VBF to VDD, and
        OUT to VSS.
      - ``startup`` prints iref_off_v, iin_off_v, tout_off_v, gout_off_v,
-       out_off_v and supply_off_ua at every corner
+       out_off_v and off_current_ua at every corner
    * - R11
      - The plan did not say how drawn cells are checked and simulated.
      - high
@@ -146,9 +149,14 @@ says ``make sim``.
    * - R13
      - Two real poles miss this chain by 12 to 18 %.
      - high
-     - Waits for the real-number model, which takes the TIA as a complex
-       pair from its block run.
-     - not built yet (model, model_bw in signoff/pending)
+     - The model's TIA is a complex pair whose natural frequency and Q are
+       fitted to Z_TIA read at TOUT, and its output pole is fitted to the
+       gain stage with the bank and the buffer, driven at TOUT. The output
+       block peaks by about 0.1 dB before it falls, so its pole is fitted to
+       the magnitude up to the block's own -3 dB point, not placed at that
+       point (which put the model 7 % low at tt).
+     - ``signoff ... model`` prints bw_error_pct at every corner (0.6 to
+       4.9 %, worst at ff_hot)
    * - R14
      - The Cf fault plants nothing once hp_tia is drawn.
      - high
@@ -159,11 +167,15 @@ says ``make sim``.
    * - R15
      - The stock sky130hd power grid does not fit a five-gate core.
      - medium
-     - Waits for the flow script, which will set DIE_AREA and CORE_AREA.
-       This was read from the flow's scripts and not tried.
-     - not built yet (flow and the flow rows in signoff/pending)
+     - flow/hp_ctrl/config.mk sets a 50 x 50 um die, which the flow's row
+       grid turns into a core of about 40 x 38 um. A core under 30 x 30 um
+       was not tried.
+     - ``signoff ... flow`` routes hp_ctrl with no violation
    * - R16
      - A fixed Euler step moves the model's poles.
      - low
-     - Waits for the model, which will use the exact update of each pole.
-     - not built yet (model in signoff/pending)
+     - The pair advances by e^(A dt) and the output pole by
+       y = x + (y - x) exp(-dt / tau), with x the pair's output averaged
+       over the step under the pole's own weight, so that neither moves with
+       dt.
+     - ``make model-check`` compares 20 ps and 200 ps steps in both ranges

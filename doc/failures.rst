@@ -176,3 +176,33 @@ line up.
 
 *Fix:* the rings are kept 0.1 um apart, the n-well is painted over the gap,
 and the facing sides are joined by metal 1 bands.
+
+Model output pole at the block's -3 dB point
+--------------------------------------------
+
+*Seen:* the first model bench at tt put the output pole (GOUT with the
+buffer) at the -3 dB point of its block run, 130.8 MHz, and the model's
+wide-range bandwidth came out at 86.1 MHz against the chain's 93.0 MHz,
+7.4 % low.
+
+*Cause:* the gain stage with the buffer rises by about 0.1 dB near 50 MHz
+before it falls, so a real pole at its -3 dB point takes too much from the
+band below it. The product of the measured TIA and output blocks gives the
+chain's 93.0 MHz exactly, so the loss was in the fit, not in the blocks.
+
+*Fix:* the pole is fitted to the block's magnitude in dB up to its -3 dB
+point (176 MHz at tt). The model then reads 91.0 MHz at tt, and 0.6 to
+4.9 % from the chain over the five corners.
+
+Model start-up time from a settling band
+----------------------------------------
+
+*Seen:* with the start-up time taken as OUT within 1 % of its final value,
+the chain had not settled by the end of an 8 us run at tt.
+
+*Cause:* OUT closes its last few percent with a time constant of about 1.5 us
+after it has entered the quiescent window.
+
+*Fix:* the model's start-up hold is read as the start-up row reads it: the
+time from EN rising until OUT enters the quiescent window (0.5 to 1.3 V) for
+good, 1.35 us at tt. The datasheet says that OUT is still settling then.

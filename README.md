@@ -12,8 +12,10 @@ In this release the core of the chain is drawn: hp_tia (with Rt and Cf),
 hp_gain and hp_bank are laid out in Magic from the kit's device generators,
 checked for DRC and LVS, and every row of the chain is simulated on their
 extracted netlists. The bias generator, the buffer and the decoder stay
-schematic, and the model, the decoder's SystemVerilog and its flow come later
-(see Open items).
+schematic. The release also holds a real-number model of the front end for
+the microcontroller's chip simulations (model/), the decoder in
+SystemVerilog taken through the kit's stock OpenROAD flow (rtl/, flow/), and
+the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -68,9 +70,18 @@ reports it, and the range spans the five corners.
 | room above 2 MHz at code 0 (project row) | at least 3 % | 37.5 | 7.1 (ss_hot) | 7.1 to 81.0 | extracted | trim |
 | room below 2 MHz at code 7 (project row) | at least 3 % | 38.5 | 21.6 (ff_cold) | 21.6 to 50.7 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
-| model against transistors, bandwidth | at most 10 % | | | | none | not built |
-| control logic bench and reset test | 0 failures | | | | none | not built |
-| flow slack and violations | 0 or better | | | | none | not built |
+| model against transistors, wide-range bandwidth | at most 10 % | 2.20 | 4.89 (ff_hot) | 0.61 to 4.89 | model and extracted | model |
+| model transimpedance (project row) | 72 to 76 dBOhm | 74.14 | 75.49 (ss_hot) | 72.56 to 75.49 | model | model |
+| model wide-range bandwidth (project row) | at least 40 MHz | 91.0 | 78.7 (ff_hot) | 78.7 to 108.2 | model | model |
+| model narrow-range bandwidth at its own trim (project row) | 1.9 to 2.1 MHz | 1.996 | 1.996 (ff_hot) | 1.996 to 1.996 | model | model |
+| model against transistors at that setting (project row) | at most 10 % | 1.41 | 1.41 (tt) | 0.06 to 1.41 | model and extracted | model |
+| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.56 | 8.46 (ff_hot) | 4.86 to 8.46 | model | model |
+| model power (project row) | at most 3.0 mW | 1.399 | 1.399 | tt only | model | model |
+| delivered model parameters against this run (project row) | at most 1 % | 0 | 0 | 0 | model | model |
+| control logic bench and reset test | 0 failures | 0 | 0 | no corners | RTL | logic |
+| flow setup slack, slow and fast, 5 % derate | at least 0 ns | 4.03 | 4.03 | flow's own two corners | routed | flow |
+| flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
+| flow routing violations | 0 | 0 | 0 | once | routed | flow |
 
 In the mismatch runs the quiescent OUT stayed within 0.898 to 0.916 V at
 ss_hot and 0.999 to 1.015 V at ss_cold, and the wide-range bandwidth within
@@ -167,6 +178,59 @@ included. One case failed on the first cut: the trim search at fast, 85 C and
 point search. It was mended in the simulator settings (doc/failures.rst) and
 is kept as the project row trim_fast_low_supply.
 
+## Real-number model
+
+model/hp_frontend_model.sv is a SystemVerilog model of hp_frontend with real
+IIN, VDD and VFINE, logic EN, RANGE and CODE, a real OUT and the supply
+current as an extra real output, IDD. It instantiates rtl/hp_ctrl.sv as its
+decoder. The TIA is a complex pole pair, GOUT with the buffer one real pole
+whose capacitance follows the bank's units and a tanh law of the varactor,
+and the input noise is white plus flicker. Both poles are updated exactly
+for an input held over a step, so they do not move with the time step DT.
+The datasheet gives its ports, equations and use.
+
+Its parameters are never typed in. The model bench (benches/model.py, a
+command bench of signoff/humanpulse.toml) runs at each corner:
+
+1. the transistor chain, for the operating point, the supply current with
+   EN high and low, Z_TIA at TOUT, the input noise density and the start-up;
+2. the gain stage with the bank and the buffer, driven at TOUT by an ideal
+   source at the TIA's operating point, at every code and seven VFINE
+   values, and the resistance at GOUT;
+3. the fits (tools/modelfit.py, tools/noise.py), which write the parameter
+   file;
+4. the model in Icarus with tones (model/hp_frontend_model_sweep.sv), and the
+   chain's wide-range response and its narrow range at the model's own trim
+   as the reference (tools/bandwidth.py).
+
+`make model-params` copies each corner's file to model/params/CORNER.txt,
+the files that a chip team uses. They are generated and committed with
+their generator, and the project row model_params_current fails if a file no
+longer matches its corner's block runs. `make model-check` runs the model's
+self-checking bench (model/hp_frontend_model_tb.sv, 131 checks of steps,
+tones, both time steps, the bank law, power-down and noise on round
+parameters in tests/cases) and checks that each bad parameter file stops
+the model.
+
+## Control logic and flow
+
+rtl/hp_ctrl.sv holds the decoder's logic as cells/hp_ctrl.spice does. The
+logic bench (benches/logic_tb.sv) runs all 32 combinations of EN, RANGE and
+CODE through hp_ctrl into the model and checks SEL, EN_B and the model's
+bank units, capacitance, OUT and IDD. Its reset test holds EN low with RANGE
+and CODE unknown. benches/flow.sh takes hp_ctrl through the kit's stock
+OpenROAD-flow-scripts on sky130hd (flow/hp_ctrl): a 10 ns virtual clock,
+2 ns input and output delays on every port, a 70 fF load on every output,
+the slow and fast Liberty corners with a 5 % derate, and a 50 x 50 um die.
+In the run above it routed with 4.03 ns of setup slack, 1.03 ns of hold
+slack and no violation, and a run on its own took 59 s.
+
+The routed netlist holds the same logic as cells/hp_ctrl.spice in other
+cells. Synthesis chose and2_2 for SEL3 where the SPICE has and2_1, and
+inv_1 for EN_B where it has inv_2, and SEL2 to SEL0 are and3_1 in both. The
+flow adds a clkdlybuf4s15_1 buffer on each of the ten ports, and tap and fill
+cells, which the hand-written netlist does not have.
+
 ## Pins
 
 | pin | direction | function |
@@ -187,15 +251,18 @@ units, so a trim search over CODE and VFINE sets the 2 MHz pole.
 
 The project needs the `signoff` command of this machine; it is the
 project's sign-off, and only a run whose last line is SIGNOFF PASS is signed
-off. It also needs ngspice, xschem, Magic, Netgen, KLayout, make, Python 3
-with pytest, and the sky130A kit under $PDK_ROOT.
+off. It also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, make, Python 3
+with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 
 - `make sim` builds the netlists from the schematics and runs the main
   benches at tt.
 - `make layout` runs the layout scripts into build/layout.
 - `make check` builds the netlists and the layouts, runs the project's tests
-  (pytest) and runs `signoff run` on each configuration in signoff/. CI runs
-  this.
+  (pytest) and the model's self-checking bench (`make model-check`), and runs
+  `signoff run` on each configuration in signoff/. CI runs this.
+- `make model-params` rewrites the model's parameter files in model/params
+  from the model bench at the five corners, after a design change.
 - `make probes` reads device currents, gm_T and per-device noise on the
   schematics.
 - `make crossings` runs the benches at the crossings (outside CI, several
@@ -203,7 +270,7 @@ with pytest, and the sky130A kit under $PDK_ROOT.
 - `make plots` redraws the curves in doc/img, and `make pictures` the layout
   pictures (with the Python in $PYTHON_EXE, which has the klayout module).
 
-CI (`.ci/run`) installs rsync, make and pytest, checks that the tools of this
+CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
 signoff/pending. Two whole CI runs on a clean clone, with an empty HOME, took 149 s and 161 s
@@ -218,9 +285,12 @@ on 8 cores.
 | benches | ngspice decks, one per bench, the shared fixture, the trim search and the block benches of the drawn cells |
 | signoff | the configurations, the locked limits, the sign-off corners shared by the drawn cells (blocks/corners.toml) and the list of open items |
 | crossings | configurations that run the benches at the crossings, outside CI |
-| tests | pytest cases of the benches' measurements and of the crossings table, and the planted faults |
-| tools | the curve, crossings-table and layout-picture generators |
-| doc | design review, design failures, crossings, the curves and the layout pictures |
+| model | the real-number model, its self-checking bench, its sweep for the model bench, and the parameter files of each corner (params, generated) |
+| rtl | hp_ctrl in SystemVerilog |
+| flow | the stock flow's configuration and constraints for hp_ctrl |
+| tests | pytest cases of the benches' measurements, of the crossings table and of the model bench's code, the model's test parameter files, and the planted faults |
+| tools | the bandwidth, noise and model fits of the model bench, and the curve, crossings-table and layout-picture generators |
+| doc | datasheet, design review, design failures, crossings, the curves and the layout pictures |
 
 The benches' measurements are tested on stand-in front ends with known
 answers (tests/cases): a single pole, a two-pole loop, a square-law output, an
@@ -228,6 +298,13 @@ RC start-up, a noisy resistor and a tunable pole for the trim search,
 including a garbled netlist that must fail. The lines of a bench that read
 the inner nets of the real cells are dropped in those tests, since a stand-in
 has no such nets; they are read only in the sign-off runs.
+
+The model bench's own code (tools/bandwidth.py, tools/noise.py,
+tools/modelfit.py) is tested on responses with known answers: a single
+pole, a pole pair, white and 1/f noise, a bank law and its trim, the error of
+two unequal bandwidths in both orders, band edges given the wrong way round,
+and a garbled response, a truncated density and a garbled parameter file
+that must fail.
 
 The schematics were first typed out from the first-cut SPICE by a conversion
 script that is not part of the project; since then they are edited as the
@@ -243,10 +320,12 @@ and each must turn a passing check into a failing one.
 | tia_without_cf | Cf left out of hp_tia, in the schematic and the layout script | pm_wide, on the extracted hp_tia |
 | bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level | trim_overlap |
 | gain_well_to_vdd | M3's n-well tap strapped to VDD in the layout of hp_gain | lvs of hp_gain |
+| gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
+| ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 
 ## Open items
 
-signoff/pending lists what is not built or not met yet: the real-number
-model and its planted fault, the control logic's SystemVerilog, bench, flow
-and planted fault, and one 'tool:' item, the licon.16 flags of Magic's full
-rules on the kit's varactors in hp_bank. CI prints the list.
+signoff/pending holds one 'tool:' item, the licon.16 flags of Magic's full
+rules on the kit's varactors in hp_bank, so `signoff run signoff/hp_bank.toml`
+ends SIGNOFF OPEN on DRC alone. Every other configuration ends SIGNOFF PASS.
+CI prints the list.
