@@ -43,7 +43,7 @@ def spice(deck, **values):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=FOLDER, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (FOLDER / f"{path.stem}.log").write_text(log)
-    if done.returncode or re.search(r"^error|failed|out of range|singular|timestep too small", log, re.I | re.M):
+    if done.returncode or re.search(r"^error|failed|out of range|singular|timestep too small|no such file", log, re.I | re.M):
         fail(f"{deck} did not run cleanly, see {path.stem}.log\n{log[-1500:]}")
     return log
 

@@ -63,7 +63,9 @@ while code < 8
     ac dec 40 10k 100meg
     let output = mag(v(out))
     let index = 10*code + step
-    set table = @DIR@/output_narrow_{$&index}.txt
+    * set lowercases its value, so the table's name is kept relative to the
+    * run folder, whose path may hold capitals
+    set table = output_narrow_{$&index}.txt
     wrdata $table output
     let step = step + 1
   end

@@ -206,3 +206,17 @@ after it has entered the quiescent window.
 *Fix:* the model's start-up hold is read as the start-up row reads it: the
 time from EN rising until OUT enters the quiescent window (0.5 to 1.3 V) for
 good, 1.35 us at tt. The datasheet says that OUT is still settling then.
+
+Bank tables lost in a run folder with capitals
+----------------------------------------------
+
+*Seen:* the first clean-clone CI run voided the model bench at every corner,
+with no bank table written, while it had run in the working tree.
+
+*Cause:* the bench named each table through ngspice's ``set``, which
+lowercases its value, and the clone's temporary folder had capitals in its
+name. ngspice reported each missing folder as a note and went on.
+
+*Fix:* the tables are named relative to the run folder, and the bench now
+voids a run whose log reports a missing file. A run under a folder with
+capitals was clean.
