@@ -987,6 +987,13 @@ The limits are the specification's for the same figure of the front end.
      - tt only
      - sign-off, model
 
+The curves below compare the model with the transistor chain at tt, in the
+wide range and in the narrow range at the model's own trim (``make plots``,
+from the model bench's tables).
+
+.. image:: img/model_tt.png
+   :alt: model and transistor transimpedance at tt
+
 The model reads 2.2 to 4.9 % low on the wide-range bandwidth, except at
 ss_cold where it reads 0.6 % high. At tt the product of the measured TIA and
 output blocks gives the chain's bandwidth to 0.01 %, so the difference lies

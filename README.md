@@ -212,6 +212,8 @@ tones, both time steps, the bank law, power-down and noise on round
 parameters in tests/cases) and checks that each bad parameter file stops
 the model.
 
+![model against transistors](doc/img/model_tt.png)
+
 ## Control logic and flow
 
 rtl/hp_ctrl.sv holds the decoder's logic as cells/hp_ctrl.spice does. The
@@ -290,7 +292,7 @@ flow included.
 | rtl | hp_ctrl in SystemVerilog |
 | flow | the stock flow's configuration and constraints for hp_ctrl |
 | tests | pytest cases of the benches' measurements, of the crossings table and of the model bench's code, the model's test parameter files, and the planted faults |
-| tools | the bandwidth, noise and model fits of the model bench, and the curve, crossings-table and layout-picture generators |
+| tools | the bandwidth, noise and model fits of the model bench, and the curve, model-plot, crossings-table and layout-picture generators |
 | doc | datasheet, design review, design failures, crossings, the curves and the layout pictures |
 
 The benches' measurements are tested on stand-in front ends with known
