@@ -709,9 +709,12 @@ the same values.
 
 IIN and TOUT read VDD at every corner. The power-down current is lowest at
 ss_cold and highest at ff_hot. The specification sets no limit on it, and
-the 2.2 uA at ff_hot is above the architecture plan's budget of 1 uA.
-Meeting that budget would take a change of the circuit, which this release
-does not make. The bench shares one supply between its two front ends, and
+the 2.2 uA at ff_hot is above the architecture plan's budget of 1 uA. An
+operating point at ff_hot with a 0 V source in the supply of each block (a
+scratch deck on the extracted core, not kept in the project) put 2.14 uA of
+the 2.24 uA in hp_gain, whose only path from VDD runs through Rs and M3, the
+300 um low-threshold PMOS, with its gate and source both at VDD. Meeting the
+budget would take a change of the circuit, which this release does not make. The bench shares one supply between its two front ends, and
 prints the current of one.
 
 At the end of the start-up time OUT is inside its window but still settling.
