@@ -802,6 +802,12 @@ q_tia. GOUT with the buffer is one real pole with the time constant::
 
     tau_out = r_d (c_out + c_bank)
 
+The model's two TIA poles and its output pole are read from block runs at
+each corner. The pair is fitted to Z_TIA at TOUT with the TIA in the chain,
+so it carries the real load of hp_gain. The output pole is fitted to the gain
+stage with the bank and the buffer, driven at TOUT from an ideal source at
+the TIA's operating point, at every code and seven VFINE values.
+
 The output is the following, clamped to 0 .. VDD, where i is IIN after both
 poles::
 
@@ -823,7 +829,10 @@ density to IIN, from the fixed seed SEED. IDD is idd_on_a with EN high and
 idd_off_a with EN low.
 
 With EN low, OUT is 0 and the poles' states are reset. After EN rises, OUT
-stays at 0 for t_start_s and then the linear model runs. An unknown EN, RANGE
+stays at 0 for t_start_s, the chain's start-up time into the quiescent
+window, and then the linear model runs from its quiescent level. The
+transistors are still settling at that time, as the section on start-up
+says. An unknown EN, RANGE
 or CODE gives OUT = NaN, so that a floating control input shows at once. The
 model is linear between its clamps, so distortion and the gain change near
 full scale are in the transistor figures only.
