@@ -98,7 +98,7 @@ def main():
     in_white, f_corner = fit_white_flicker(noise[:, 0], noise[:, 1], *NOISE_BAND)
     chain_noise = integrate_rms(noise[:, 0], noise[:, 1], *NOISE_BAND)
 
-    startup = columns_time("chain_startup.txt")
+    startup = np.array(read_table(FOLDER / "chain_startup.txt", 2, positive_start=False))
     t_start = settle_time(startup, t_enable=1e-6)
 
     # gain stage, bank and buffer driven at TOUT
@@ -165,16 +165,6 @@ def main():
     print(f"chain_noise_na = {chain_noise * 1e9:.3f}")
     print(f"power_mw = {idd_on * VDD * 1e3:.4f}")
     print(f"off_current_ua = {idd_off * 1e6:.4f}")
-
-
-def columns_time(name):
-    rows = []
-    for line in (FOLDER / name).read_text().splitlines()[1:]:
-        values = [float(field) for field in line.split()]
-        if len(values) != 2:
-            fail(f"{name}: unexpected row {line!r}")
-        rows.append(values)
-    return np.array(rows)
 
 
 def settle_time(wave, t_enable):

@@ -4,8 +4,10 @@ import math
 from pathlib import Path
 
 
-def read_table(path, columns):
-    """Rows of a whitespace table with exactly `columns` numbers each.
+def read_table(path, columns, positive_start=True):
+    """Rows of a whitespace table with exactly `columns` numbers each, whose
+    first column (frequency or time) rises and, with positive_start, starts
+    above zero.
 
     Lines starting with '#' and ngspice's header line of vector names are
     skipped. Anything else that doesn't parse raises ValueError, so a
@@ -29,11 +31,11 @@ def read_table(path, columns):
         rows.append(values)
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two rows")
-    frequencies = [row[0] for row in rows]
-    if any(low >= high for low, high in zip(frequencies, frequencies[1:])):
-        raise ValueError(f"{path}: frequencies do not rise")
-    if frequencies[0] <= 0:
-        raise ValueError(f"{path}: frequency not positive")
+    first = [row[0] for row in rows]
+    if any(low >= high for low, high in zip(first, first[1:])):
+        raise ValueError(f"{path}: the first column does not rise")
+    if positive_start and first[0] <= 0:
+        raise ValueError(f"{path}: the first column does not start above zero")
     return rows
 
 

@@ -111,26 +111,26 @@ def fit_bank(poles, r_d, c_out):
     if np.any(c_unit <= 0):
         raise ValueError("a bank point gives no capacitance above c_out")
 
-    best = None
-    for v_mid in np.linspace(-1.0, 3.0, 81):
-        for v_width in np.linspace(0.05, 3.0, 60):
-            shape = (1 + np.tanh((voltage - v_mid) / v_width)) / 2
-            basis = np.column_stack((np.ones_like(shape), shape)) / c_unit[:, None]
-            c_min, c_span = np.linalg.lstsq(basis, np.ones_like(shape), rcond=None)[0]
-            error = np.sum((unit_law(voltage, c_min, c_span, v_mid, v_width) / c_unit - 1) ** 2)
-            if best is None or error < best[0]:
-                best = (error, c_min, c_span, v_mid, v_width)
-    _, c_min, c_span, v_mid, v_width = best
+    def law_at(v_mid, v_width):
+        """c_min and c_span by least squares for one transition, and the error."""
+        shape = (1 + np.tanh((voltage - v_mid) / v_width)) / 2
+        basis = np.column_stack((np.ones_like(shape), shape)) / c_unit[:, None]
+        c_min, c_span = np.linalg.lstsq(basis, np.ones_like(shape), rcond=None)[0]
+        error = np.sum((unit_law(voltage, c_min, c_span, v_mid, v_width) / c_unit - 1) ** 2)
+        return error, c_min, c_span, v_mid, v_width
 
-    # refine on a finer local grid
-    for v_mid in np.linspace(best[3] - 0.05, best[3] + 0.05, 21):
-        for v_width in np.linspace(max(best[4] - 0.05, 0.01), best[4] + 0.05, 21):
-            shape = (1 + np.tanh((voltage - v_mid) / v_width)) / 2
-            basis = np.column_stack((np.ones_like(shape), shape)) / c_unit[:, None]
-            c_min, c_span = np.linalg.lstsq(basis, np.ones_like(shape), rcond=None)[0]
-            error = np.sum((unit_law(voltage, c_min, c_span, v_mid, v_width) / c_unit - 1) ** 2)
-            if error < best[0]:
-                best = (error, c_min, c_span, v_mid, v_width)
+    def search(mids, widths, best):
+        for v_mid in mids:
+            for v_width in widths:
+                trial = law_at(v_mid, v_width)
+                if best is None or trial[0] < best[0]:
+                    best = trial
+        return best
+
+    # a coarse grid, then a finer one around its best point
+    best = search(np.linspace(-1.0, 3.0, 81), np.linspace(0.05, 3.0, 60), None)
+    best = search(np.linspace(best[3] - 0.05, best[3] + 0.05, 21),
+                  np.linspace(max(best[4] - 0.05, 0.01), best[4] + 0.05, 21), best)
     _, c_min, c_span, v_mid, v_width = best
     if c_min <= 0 or c_span <= 0:
         raise ValueError("the varactor law fit is not physical")
