@@ -5,7 +5,7 @@ NETLIST_DIR = build/netlists
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists layout pictures sim probes crossings check test model-check model-params signoff plots clean
+.PHONY: netlists layout pictures sim probes crossings check test model-check model-check-verilator model-params signoff plots clean
 .DELETE_ON_ERROR:
 
 # xschem runs started together can fail, so netlist one cell at a time
@@ -21,7 +21,7 @@ $(NETLIST_DIR)/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@ || { echo "$@ is missing or empty" >&2; exit 1; }
 
 # drawn cells: each script runs in build/layout and writes CELL.mag and CELL.gds
-LAYOUT_CELLS = hp_tia hp_gain hp_bank
+LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_ctrl hp_buffer
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -41,12 +41,12 @@ pictures: layout
 # main benches at the typical corner
 SIM_BENCHES = tia ac_wide ac_narrow loop noise tran startup trim thd
 
-sim: netlists
+sim: netlists layout
 	@for bench in $(SIM_BENCHES); do signoff sim signoff/humanpulse.toml $$bench --corner tt || exit 1; done
 
 # device currents, gm_T and per-device noise; extraction renumbers devices,
 # so these read the schematics
-probes: netlists
+probes: netlists layout
 	signoff sim signoff/humanpulse.toml probes --corner tt,ss_cold,ff_hot --schematic
 
 # each configuration's benches at the crossings of process, supply,
@@ -89,6 +89,31 @@ model-check:
 	    echo "model-check: the model ran on tests/cases/model_params_$$name.txt" >&2; exit 1; fi; \
 	  grep -q FATAL build/model/$$name.log || { echo "model-check: no FATAL for model_params_$$name.txt" >&2; exit 1; }; \
 	  echo "model_params_$$name.txt stops the model: $$(grep -m1 FATAL build/model/$$name.log)"; done
+	$(MAKE) model-check-verilator
+
+# The same bench under Verilator. Its misses must be exactly the listed ones
+# (tests/cases/verilator_known_misses.txt), which are printed; any other
+# failing check, or a listed one that passes, fails the target.
+VERILATOR = verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style
+
+model-check-verilator:
+	@mkdir -p build/model/verilator
+	$(VERILATOR) --top-module hp_frontend_model_tb -Mdir build/model/verilator/tb -o tb \
+	  model/hp_frontend_model_tb.sv $(MODEL) > build/model/verilator_tb_build.log 2>&1 || { tail -n 20 build/model/verilator_tb_build.log; exit 1; }
+	-build/model/verilator/tb/tb > build/model/tb_verilator.log 2>&1
+	@grep -q "checks failed\|^failures = 0$$" build/model/tb_verilator.log || { tail -n 20 build/model/tb_verilator.log; exit 1; }
+	@grep "FAIL$$" build/model/tb_verilator.log | sed -E 's/ +-?[0-9.e+-]+ +expected.*//' | sort > build/model/verilator_misses.txt
+	@grep -v "^#" tests/cases/verilator_known_misses.txt | sort | diff - build/model/verilator_misses.txt \
+	  || { echo "model-check: Verilator's misses differ from the listed ones" >&2; exit 1; }
+	@echo "Verilator: $$(wc -l < build/model/verilator_misses.txt) listed misses, no other failing check"
+	$(VERILATOR) -GDT=1e-9 --top-module hp_frontend_model_sweep -Mdir build/model/verilator/sweep -o sweep \
+	  model/hp_frontend_model_sweep.sv $(MODEL) > build/model/verilator_sweep_build.log 2>&1 || { tail -n 20 build/model/verilator_sweep_build.log; exit 1; }
+	@for name in $(BAD_PARAMS); do \
+	  if build/model/verilator/sweep/sweep +hp_params=tests/cases/model_params_$$name.txt +range=0 +fmin=1e6 +fmax=1e6 +ppd=1 \
+	      +response=build/model/$$name.vresponse +density=build/model/$$name.vdensity > build/model/$$name.vlog 2>&1; then \
+	    echo "model-check: the Verilator model ran on tests/cases/model_params_$$name.txt" >&2; exit 1; fi; \
+	  grep -qi "fatal" build/model/$$name.vlog || { echo "model-check: no fatal for model_params_$$name.txt under Verilator" >&2; exit 1; }; \
+	  echo "model_params_$$name.txt stops the Verilator model: $$(grep -m1 -i fatal build/model/$$name.vlog)"; done
 
 signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

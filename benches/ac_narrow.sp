@@ -1,5 +1,5 @@
 * ac_narrow: narrow-range transimpedance at the middle bank setting
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=1 code=4 vfine=0.6
 

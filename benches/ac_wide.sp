@@ -1,5 +1,5 @@
 * ac_wide: wide-range transimpedance and bandwidth from the photodiode model
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=0
 

@@ -3,6 +3,8 @@
 * supply
 vsupply VDD 0 {vdd}
 vground VSS 0 0
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
 
 * TOUT sits one VSG of MP1 below VDD at the TIA current, so a copy of MP1
 * as a diode at 350 uA sets it at every corner. hp_bias and the TIA stay out
@@ -15,7 +17,7 @@ itia TOUT VSS dc 350u
 isig VDD TOUT dc 0 ac 1
 
 * device under test
-xgain TOUT GOUT VDD VSS hp_gain
+xgain TOUT GOUT EN VDD VSS hp_gain
 
 * next stages on GOUT: the buffer's gate and the open bank switches, within
 * the plan's 0.12 pF budget for the node

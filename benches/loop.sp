@@ -1,5 +1,5 @@
 * loop: TIA loop gain by Tian's method, the probe between FB and IIN, both ranges
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param vprobe=1 iprobe=0
 

@@ -1,5 +1,5 @@
 * mc: one mismatch sample, quiescent output and wide-range bandwidth
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=0
 

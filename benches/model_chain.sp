@@ -1,7 +1,7 @@
 * model_chain: the transistor chain that the model is read against
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/hp_frontend.spice
+.include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=0 code=4 vfine=0.6 en_start=1 t_en=1u
 

@@ -1,7 +1,7 @@
 * model_narrow: the transistor chain at the model's trimmed setting
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/hp_frontend.spice
+.include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=1 code=@CODE@ vfine=@VFINE@
 

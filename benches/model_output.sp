@@ -1,7 +1,7 @@
 * model_output: gain stage, bank and buffer driven at TOUT, every code and a few VFINE values
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/hp_frontend.spice
+.include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=0 code=0 vfine=0 tout_v=@TOUT_V@ drive=1 probe=0
 
@@ -9,7 +9,7 @@
 * point, with the bias and decoder of the chain.
 xctrl EN RANGE CODE2 CODE1 CODE0 SEL3 SEL2 SEL1 SEL0 EN_B VDD VSS hp_ctrl
 xbias IREF EN EN_B VBN VBP VBF VDD VSS hp_bias
-xgain TOUT GOUT VDD VSS hp_gain
+xgain TOUT GOUT EN VDD VSS hp_gain
 xbank GOUT VFINE SEL3 SEL2 SEL1 SEL0 VDD VSS hp_bank
 xbuffer GOUT OUT VBF EN_B VDD VSS hp_buffer
 vtout TOUT 0 dc {tout_v} ac {drive}
@@ -18,9 +18,9 @@ isig VDD IIN 0
 rin IIN 0 1meg
 
 * wire loads of hp_chain on these nets
-cw_tout TOUT VSS 20f
-cw_gout GOUT VSS 25f
-cw_out OUT VSS 30f
+cw_tout TOUT VSS {wire_tout}
+cw_gout GOUT VSS {wire_gout}
+cw_out OUT VSS {wire_out}
 
 .control
 set num_threads=1

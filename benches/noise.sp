@@ -1,5 +1,5 @@
 * noise: narrow-range input-referred noise at 1 nA dark current, 1 kHz to 2 MHz
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=1 code=4 vfine=0.6
 

@@ -1,5 +1,5 @@
 * probes: device currents, gm_T and per-device noise, on the schematic only
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=1 code=4 vfine=0.6
 

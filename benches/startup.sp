@@ -1,5 +1,5 @@
 * startup: supply ramp, then EN rising, both ranges
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param en_start=0 t_en=3u supply_start=0
 

@@ -1,5 +1,5 @@
 * thd: 25 uA +- 25 uA photocurrent at 1 MHz, wide range
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=0
 

@@ -1,5 +1,5 @@
 * tia: the terms of the TIA's transimpedance, Z_TIA = Rt - 1/gm_T
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=0
 

@@ -1,10 +1,12 @@
 * tia_block: hp_tia with its bias, transimpedance and closed-loop bandwidth
 
-* supply and enable through 1 kOhm
+* supply and enables through 1 kOhm
 vsupply VDD 0 {vdd}
 vground VSS 0 0
 venb enb_drive 0 0
 renb enb_drive EN_B 1k
+ven en_drive 0 {vdd}
+ren en_drive EN 1k
 
 * VBN and VBP as hp_bias makes them: 10 uA into the degenerated reference
 * diode, and 10 uA out of the cascode diode. hp_bias stays schematic, so it
@@ -20,7 +22,7 @@ xmbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.6 nf=1
 
 * TIA with FB joined to IIN, loaded by the drawn gain stage as in the chain
 xtia IIN IIN TOUT VBN VBP EN_B VDD VSS hp_tia
-xgain TOUT GOUT VDD VSS hp_gain
+xgain TOUT GOUT EN VDD VSS hp_gain
 
 * photodiode: 2 pF junction, 1 nA dark current, AC test current
 cpd VDD IIN 2p

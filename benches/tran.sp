@@ -1,5 +1,5 @@
 * tran: 50 uA photocurrent pulse, wide range, quiescent and settled output
-.include ../cells/hp_frontend.spice
+.include chain.spice
 .include fixture.spice
 .param range_bit=0
 

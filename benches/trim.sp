@@ -1,7 +1,7 @@
 * trim: bank code and fine voltage search for a 2.0 MHz narrow-range bandwidth
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/hp_frontend.spice
+.include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=1 code=0 vfine=0
 

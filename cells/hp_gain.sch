@@ -9,6 +9,7 @@ C {devices/iopin.sym} -560 -880 0 0 {name=p1 lab=TOUT}
 C {devices/iopin.sym} -560 -840 0 0 {name=p2 lab=GOUT}
 C {devices/iopin.sym} -560 -800 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -560 -760 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} -560 -720 0 0 {name=p5 lab=EN}
 T {source degeneration} -20 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -760 2 0 {name=RS0 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -790 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -79,6 +80,13 @@ C {devices/lab_pin.sym} 1040 -100 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {unit of RD} 1110 -108 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 10 2 0 {name=RD7 W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -20 0 1 {name=l41 sig_type=std_logic lab=D7}
-C {devices/lab_pin.sym} 1020 40 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 40 0 1 {name=l42 sig_type=std_logic lab=D8}
 C {devices/lab_pin.sym} 1040 10 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {unit of RD} 1110 2 0 0 0.2 0.2 {}
+T {enable} 1000 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=MEN L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 210 0 1 {name=l44 sig_type=std_logic lab=D8}
+C {devices/lab_pin.sym} 980 240 0 0 {name=l45 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 240 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {Opens RD when off, so M3's leakage has no path. About 30 Ohm at ss_cold, 0.4 % of RD.} 1150 232 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=TOUT dir=inout}
 L 4 80 0 100 0 {}
 T {GOUT} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=GOUT dir=inout}
+L 4 -100 20 -80 20 {}
+T {EN} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN dir=inout}
 L 4 0 -50 0 -30 {}
 T {VDD} -10 -26 0 0 0.2 0.2 {}
 B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}

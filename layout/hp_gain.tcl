@@ -89,8 +89,57 @@ foreach index [units_of X] {
     rect m1 $ring -1.0 $x 1.0
 }
 
-# RD to VSS through the west dummy
-rect m1 [expr {[unit_x 0] + $pad_half}] -$pad_outer [expr {[unit_x 1] - $pad_half}] -$pad_inner
+# enable switch
+#
+# MEN stands west of the resistor row, between the bottom of RD (unit 1)
+# and VSS. Its drains (columns 1 and 3) run east to unit 1 in metal2, its
+# sources (0, 2, 4) drop onto its right-hand ring, which is tied to the
+# resistor ring. The generator contacts alternate fingers at the top and
+# the bottom, so both gate rows are joined on the west side.
+set men_pitch 0.48
+set men_half_width 1.795
+set men_half_height 3.55
+set men_x [expr {-$res_ring_x - 0.3 - $men_half_width}]
+set men_y 0.0
+set men_ring_right [expr {$men_x + $men_half_width - 0.21}]
+
+box [format %.3fum [expr {$men_x - $men_half_width + 0.265}]] [format %.3fum [expr {$men_y - $men_half_height + 0.265}]] \
+    [format %.3fum [expr {$men_x - $men_half_width + 0.265}]] [format %.3fum [expr {$men_y - $men_half_height + 0.265}]]
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xmen w 5 l 0.15 nf 4 guard 1 viagr 100
+
+proc men_column {index} {
+    global men_x men_pitch
+    return [expr {$men_x + ($index - 2) * $men_pitch}]
+}
+
+set drain_y -1.2
+set source_y 1.2
+rect m2 [expr {[men_column 1] - 0.16}] [expr {$drain_y - $wire_half}] \
+    [expr {[unit_x 1] + 0.16}] [expr {$drain_y + $wire_half}]
+foreach index {1 3} {
+    via1 [men_column $index] $drain_y
+}
+via1 [unit_x 1] -2.6
+rect m2 [expr {[unit_x 1] - $wire_half}] -2.6 [expr {[unit_x 1] + $wire_half}] $drain_y
+rect m2 [expr {[men_column 0] - 0.16}] [expr {$source_y - $wire_half}] \
+    [expr {$men_ring_right + 0.16}] [expr {$source_y + $wire_half}]
+foreach index {0 2 4} {
+    via1 [men_column $index] $source_y
+}
+via1 $men_ring_right $source_y
+rect m1 [expr {$men_ring_right - 0.115}] [expr {-$res_ring_y + 0.4}] \
+    [expr {-$res_ring_x + 0.115}] [expr {-$res_ring_y + 0.7}]
+
+set men_gate_y [expr {$men_y + 2.5 + 0.275}]
+set men_via_x [expr {$men_x - 1.4}]
+foreach side {1 -1} {
+    set y [expr {$men_y + $side * 2.775}]
+    rect m1 [expr {$men_via_x - 0.14}] [expr {$y - 0.115}] \
+        [expr {[men_column 4] - 0.24}] [expr {$y + 0.115}]
+}
+rect m1 [expr {$men_via_x - 0.14}] [expr {$men_y - 2.89}] \
+    [expr {$men_via_x + 0.14}] [expr {$men_y + 2.89}]
+via1 $men_via_x $men_gate_y
 
 # M3
 #
@@ -175,7 +224,7 @@ rect m2 [expr {$east_x - $wire_half}] [expr {$m3_y - $drain_bar}] \
     [expr {$east_x + $wire_half}] $link_y
 
 # VDD rail along the top, fed to the top of unit 12
-set cell_west -15.0
+set cell_west [expr {$men_x - $men_half_width - 0.3}]
 set vdd_x [unit_x 12]
 rect m1 [expr {$vdd_x - $wire_half}] $pad_inner [expr {$vdd_x + $wire_half}] 5.0
 
@@ -183,6 +232,8 @@ rect m1 [expr {$vdd_x - $wire_half}] $pad_inner [expr {$vdd_x + $wire_half}] 5.0
 pin TOUT m1 $cell_west [expr {$m3_y - $inner}] $gate_west [expr {$m3_y + $inner}]
 pin GOUT m2 [expr {$cell_east - 0.4}] [expr {$link_y - $wire_half}] $cell_east [expr {$link_y + $wire_half}]
 pin VDD m1 $cell_west 5.0 $cell_east 5.8
+rect m2 $cell_west [expr {$men_gate_y - $wire_half}] $men_via_x [expr {$men_gate_y + $wire_half}]
+pin EN m2 $cell_west [expr {$men_gate_y - $wire_half}] [expr {$cell_west + 0.4}] [expr {$men_gate_y + $wire_half}]
 pin VSS m1 [expr {-$res_ring_x - 0.115}] -4.2 [expr {-$res_ring_x + 0.115}] 4.2
 
 writeall force

@@ -81,6 +81,10 @@ module hp_frontend_model #(
       if (file_key[index] == key) find_key = index;
   endfunction
 
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
   function automatic real required(input string key);
     integer index;
     index = find_key(key);
@@ -109,14 +113,19 @@ module hp_frontend_model #(
       if (hash >= 0)
         for (int i = hash; i < line.len(); i++) line[i] = " ";
 
-      fields = $sscanf(line, "%s %s %s", key, value_text, extra);
-      if (fields <= 0) continue;
-      if (fields != 2)
+      // $sscanf returns -1 in Verilator once the text ends before every
+      // conversion, so end markers are appended and every conversion is made.
+      fields = $sscanf({line, " ; ; ;"}, "%s %s %s", key, value_text, extra);
+      if (fields != 3)
+        $fatal(1, "%s line %0d: does not read", parameter_file, line_number);
+      if (key == ";") continue;
+      if (value_text == ";" || extra != ";")
         $fatal(1, "%s line %0d: expected one key and one value", parameter_file, line_number);
 
-      // %f stops at the first character it cannot use, so a second field means junk
-      fields = $sscanf(value_text, "%f%s", value, extra);
-      if (fields != 1 || value != value || value - value != 0.0)
+      // %f stops at the first character it cannot use, so junk shows up as
+      // a second field in place of the marker
+      fields = $sscanf({value_text, " ;"}, "%f %s", value, extra);
+      if (fields != 2 || extra != ";" || value != value || value - value != 0.0)
         $fatal(1, "%s line %0d: value '%s' of %s does not parse", parameter_file, line_number,
                value_text, key);
       if (find_key(key) >= 0)
@@ -281,7 +290,7 @@ module hp_frontend_model #(
 
     w0      = 2.0 * 3.141592653589793 * f0_tia;
     alpha   = w0 / (2.0 * q_tia);
-    omega_d = w0 * $sqrt($abs(1.0 - 1.0 / (4.0 * q_tia * q_tia)));
+    omega_d = w0 * $sqrt(magnitude(1.0 - 1.0 / (4.0 * q_tia * q_tia)));
     phi_11  = pair_even(DT) + alpha * pair_odd(DT);
     phi_12  = pair_odd(DT);
     phi_21  = -w0 * w0 * pair_odd(DT);

@@ -105,6 +105,10 @@ module hp_frontend_model_tb;
   // closed-form answers
 
   // the pair's unit step response at time t
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
   function automatic real pair_step_expected(input real q, input real t);
     real w0, alpha, root, fast, slow;
     w0    = 2.0 * PI * F0_TIA;
@@ -237,7 +241,7 @@ module hp_frontend_model_tb;
 
   // sum of the magnitudes of fine's chain state (A and A/s)
   function automatic real chain_state();
-    return $abs(fine.i_held) + $abs(fine.i_tia) + $abs(fine.di_tia) + $abs(fine.i_out);
+    return magnitude(fine.i_held) + magnitude(fine.i_tia) + magnitude(fine.di_tia) + magnitude(fine.i_out);
   endfunction
 
   // Step IIN from 0 to 10 uA where both models see it at the same tick, and
@@ -262,13 +266,13 @@ module hp_frontend_model_tb;
     for (int k = 0; k <= steps; k++) begin
       wait_steps(1);
       current = fine.i_tia;
-      if ($abs(current / STEP - pair_step_expected(Q_TIA, k * DT_FINE)) > worst_shape)
-        worst_shape = $abs(current / STEP - pair_step_expected(Q_TIA, k * DT_FINE));
+      if (magnitude(current / STEP - pair_step_expected(Q_TIA, k * DT_FINE)) > worst_shape)
+        worst_shape = magnitude(current / STEP - pair_step_expected(Q_TIA, k * DT_FINE));
       if (k % COARSE_RATIO == 0) begin
-        if ($abs(fine.i_tia - coarse.i_tia) / STEP > worst_pair)
-          worst_pair = $abs(fine.i_tia - coarse.i_tia) / STEP;
-        if ($abs(out_fine - out_coarse) / (Z_TOTAL * STEP) > worst_out)
-          worst_out = $abs(out_fine - out_coarse) / (Z_TOTAL * STEP);
+        if (magnitude(fine.i_tia - coarse.i_tia) / STEP > worst_pair)
+          worst_pair = magnitude(fine.i_tia - coarse.i_tia) / STEP;
+        if (magnitude(out_fine - out_coarse) / (Z_TOTAL * STEP) > worst_out)
+          worst_out = magnitude(out_fine - out_coarse) / (Z_TOTAL * STEP);
       end
       if (current > at_peak) begin
         at_peak     = current;
@@ -314,10 +318,10 @@ module hp_frontend_model_tb;
         q            = i == 0 ? 0.5 : 0.4;
         fine_value   = (i == 0 ? critical_fine.i_tia : overdamped_fine.i_tia) / STEP;
         coarse_value = (i == 0 ? critical_coarse.i_tia : overdamped_coarse.i_tia) / STEP;
-        if ($abs(fine_value - pair_step_expected(q, k * DT_FINE)) > worst_shape[i])
-          worst_shape[i] = $abs(fine_value - pair_step_expected(q, k * DT_FINE));
-        if (k % COARSE_RATIO == 0 && $abs(fine_value - coarse_value) > worst_dt[i])
-          worst_dt[i] = $abs(fine_value - coarse_value);
+        if (magnitude(fine_value - pair_step_expected(q, k * DT_FINE)) > worst_shape[i])
+          worst_shape[i] = magnitude(fine_value - pair_step_expected(q, k * DT_FINE));
+        if (k % COARSE_RATIO == 0 && magnitude(fine_value - coarse_value) > worst_dt[i])
+          worst_dt[i] = magnitude(fine_value - coarse_value);
       end
     end
     en_pair  = 1'b0;

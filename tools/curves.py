@@ -19,7 +19,7 @@ CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 HEAD = f"""* curves
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/cells/hp_frontend.spice
+.include {ROOT}/benches/chain.spice
 .include {ROOT}/benches/fixture.spice
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 """

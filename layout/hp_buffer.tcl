@@ -1,0 +1,227 @@
+# hp_buffer layout: MF and MPD on the GOUT side, MCS on the OUT side
+
+load hp_buffer -force
+cellname delete (UNNAMED)
+units internal
+
+# geometry helpers, all in um
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a via of at least the minimum size, centred on (x, y)
+proc via {kind x y {width 0} {height 0}} {
+    set least [dict get {mcon 0.17 via1 0.26} $kind]
+    set width [expr {max($width, $least) / 2.0}]
+    set height [expr {max($height, $least) / 2.0}]
+    box [um [expr {$x - $width}]] [um [expr {$y - $height}]] \
+        [um [expr {$x + $width}]] [um [expr {$y + $height}]]
+    sky130::${kind}_draw
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a generated device with the lower left corner of its bounding box
+# (its well or ring) at (x, y), and keep its box and sizes for the wiring.
+proc place {name device x y sizes} {
+    global dev
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$sizes
+    select cell $name
+    move to [um $x] [um $y]
+    lassign [lmap value [box values] {expr {$value * 0.005}}] x1 y1 x2 y2
+    select clear
+    set dev($name) [dict create device $device x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
+        cx [expr {($x1 + $x2) / 2.0}] cy [expr {($y1 + $y2) / 2.0}] {*}$sizes]
+}
+
+proc get {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+proc is_pmos {name} {
+    return [string match *pfet* [get $name device]]
+}
+
+proc pitch {name} {
+    return [expr {[get $name l] + 0.29}]
+}
+
+# source/drain column k, from 0 at the west end to nf
+proc column {name k} {
+    return [expr {[get $name cx] + ($k - [get $name nf] / 2.0) * [pitch $name]}]
+}
+
+proc gate_x {name k} {
+    return [expr {[column $name $k] + [pitch $name] / 2.0}]
+}
+
+# side is 1 for the top row of gate contacts and -1 for the bottom one
+proc gate_row {name side} {
+    set offset [expr {[is_pmos $name] ? 0.32 : 0.275}]
+    return [expr {[get $name cy] + $side * ([get $name w] / 2.0 + $offset)}]
+}
+
+# guard ring tap centre lines
+proc ring {name side} {
+    set inset [expr {[is_pmos $name] ? 0.265 : 0.21}]
+    switch $side {
+        left   {return [expr {[get $name x1] + $inset}]}
+        right  {return [expr {[get $name x2] - $inset}]}
+        bottom {return [expr {[get $name y1] + $inset}]}
+        top    {return [expr {[get $name y2] - $inset}]}
+    }
+}
+
+# m2 strap with a via on every other column, from y1 to y2 about the
+# device centre; returns the strap's centre line
+proc strap {name parity y1 y2} {
+    set nf [get $name nf]
+    set bottom [expr {[get $name cy] + $y1}]
+    set top [expr {[get $name cy] + $y2}]
+    set last [expr {$nf - ($nf + $parity) % 2}]
+    rect m2 [expr {[column $name $parity] - 0.13}] $bottom [expr {[column $name $last] + 0.13}] $top
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        via via1 [column $name $k] [expr {($bottom + $top) / 2.0}] 0.26 [expr {$top - $bottom - 0.1}]
+    }
+    return [expr {($bottom + $top) / 2.0}]
+}
+
+# m1 bar over one row of gate contacts, from x1 to x2
+proc gate_bar {name side x1 x2} {
+    set y [gate_row $name $side]
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    return $y
+}
+
+# mcon row along one side of a guard ring
+proc ring_contact {name side from to} {
+    set centre [ring $name $side]
+    if {$side in {top bottom}} {
+        box [um $from] [um [expr {$centre - 0.085}]] [um $to] [um [expr {$centre + 0.085}]]
+    } else {
+        box [um [expr {$centre - 0.085}]] [um $from] [um [expr {$centre + 0.085}]] [um $to]
+    }
+    sky130::mcon_draw
+}
+
+# placement
+
+set rail 0.6
+set well_gap 1.4
+
+# MCS sets the height: its ring bottom runs under the VSS rail, its top
+# ring under the VDD rail. MF sits in the top west corner in its own well,
+# with MPD below it next to the OUT join.
+place mf sky130_fd_pr__pfet_01v8_lvt 1.0 5.355 {w 5 l 0.35 nf 24 guard 1}
+place mcs sky130_fd_pr__pfet_01v8_lvt [expr {[get mf x2] + $well_gap}] 0.3 \
+    {w 10 l 2 nf 12 guard 1}
+place mpd sky130_fd_pr__nfet_01v8 14.945 1.05 {w 1 l 0.15 nf 1 guard 1}
+
+set east [expr {[get mcs x2] + 0.3}]
+set vdd_bottom [expr {[ring mcs top] - 0.145}]
+set north [expr {$vdd_bottom + 0.72}]
+set vdd_y [expr {($vdd_bottom + $north) / 2.0}]
+set vss_y [expr {$rail / 2.0}]
+
+# supplies
+
+rect m1 0 0 $east $rail
+rect m1 0 $vdd_bottom $east $north
+ring_contact mcs top [expr {[get mcs x1] + 0.4}] [expr {[get mcs x2] - 0.4}]
+
+# MCS: VDD on the even columns up to the rail, OUT on the odd ones
+set mcs_vdd [strap mcs 0 0.25 4.95]
+set mcs_out [strap mcs 1 -4.85 -0.25]
+for {set k 0} {$k <= 12} {incr k 2} {
+    set x [column mcs $k]
+    rect m2 [expr {$x - 0.2}] $mcs_vdd [expr {$x + 0.2}] [expr {$vdd_y + 0.18}]
+    via via1 $x $vdd_y
+}
+
+# MF: OUT on the even columns, VSS on the odd ones down to the rail
+set mf_out [strap mf 0 0.25 2.45]
+set mf_vss [strap mf 1 -2.45 -0.25]
+foreach x {2.5 5.5 8.5 11.5 14.2} {
+    rect m2 [expr {$x - 0.2}] [expr {$vss_y - 0.18}] [expr {$x + 0.2}] $mf_vss
+    via via1 $x $vss_y
+}
+
+# OUT
+
+# MF's sources and well, MCS's drains and MPD's drain meet on one m2 band
+# in the gap between the two wells, and MCS's drain strap runs on to the
+# east edge as the pin.
+set join_west [expr {[get mf x2] - 0.63}]
+set join_east [expr {[get mf x2] + 1.37}]
+set out_bottom [expr {[get mcs cy] - 4.85}]
+set out_top [expr {[get mcs cy] - 0.25}]
+rect m2 $join_west $out_bottom $join_east [expr {[get mf cy] + 2.45}]
+rect m2 [expr {[column mf 24] - 0.13}] [expr {[get mf cy] + 0.25}] $join_west [expr {[get mf cy] + 2.45}]
+rect m2 $join_east $out_bottom $east $out_top
+
+ring_contact mf right [expr {[get mf cy] - 2.6}] [expr {[get mf cy] + 2.6}]
+foreach dy {-2.0 0.0 2.0} {
+    via via1 [ring mf right] [expr {[get mf cy] + $dy}]
+}
+
+set drain_x [expr {[get mpd cx] + 0.22}]
+via via1 $drain_x [get mpd cy] 0.26 0.6
+rect m2 [expr {$drain_x - 0.13}] [expr {[get mpd cy] - 0.3}] $join_west [expr {[get mpd cy] + 0.3}]
+
+# MPD: source and ring to VSS, gate down to EN_B
+
+rect li [ring mpd left] [expr {[get mpd cy] - 0.085}] [expr {[get mpd cx] - 0.22}] [expr {[get mpd cy] + 0.085}]
+ring_contact mpd left [expr {[get mpd cy] - 1.0}] [expr {[get mpd cy] + 1.0}]
+rect m1 [expr {[ring mpd left] - 0.145}] 0 [expr {[ring mpd left] + 0.145}] [expr {[get mpd cy] + 1.06}]
+
+set enb_x [get mpd cx]
+set enb_y 0.95
+rect m1 [expr {$enb_x - 0.145}] $enb_y [expr {$enb_x + 0.145}] [expr {[gate_row mpd -1] + 0.115}]
+via via1 $enb_x $enb_y
+rect m2 [expr {$enb_x - 0.2}] 0 [expr {$enb_x + 0.2}] [expr {$enb_y + 0.18}]
+
+# the top gate contact alone is under the m1 minimum area
+rect m1 [expr {$enb_x - 0.145}] [expr {[gate_row mpd 1] - 0.115}] [expr {$enb_x + 0.145}] [expr {[get mpd cy] + 1.1}]
+
+# gates
+
+# GOUT: both rows of MF's gate contacts, joined outside its well
+set gout_x 0.45
+set mf_top [gate_bar mf 1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 23] + 0.2}]]
+set mf_bottom [gate_bar mf -1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 23] + 0.2}]]
+rect m1 [expr {$gout_x - 0.15}] [expr {$mf_bottom - 0.115}] [expr {$gout_x + 0.15}] [expr {$mf_top + 0.115}]
+via via1 $gout_x [get mf cy]
+
+# VBF: MCS's bottom row, down to the bottom edge; the top row gets a bar too
+set vbf_x [gate_x mcs 0]
+gate_bar mcs 1 [gate_x mcs 0] [gate_x mcs 11]
+set vbf_y [gate_bar mcs -1 [gate_x mcs 0] [gate_x mcs 11]]
+via via1 $vbf_x $vbf_y
+rect m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] [expr {$vbf_y + 0.18}]
+
+# ports
+
+pin GOUT m2 0 [expr {[get mf cy] - 0.3}] [expr {$gout_x + 0.2}] [expr {[get mf cy] + 0.3}]
+pin OUT m2 [expr {$east - 0.6}] $out_bottom $east $out_top
+pin VBF m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] 0.5
+pin EN_B m2 [expr {$enb_x - 0.2}] 0 [expr {$enb_x + 0.2}] 0.5
+pin VDD m1 0 $vdd_bottom $east $north
+pin VSS m1 0 0 $east $rail
+
+select top cell
+writeall force
+gds write hp_buffer.gds
+quit -noprompt
