@@ -179,3 +179,38 @@ says ``make sim``.
        over the step under the pole's own weight, so that neither moves with
        dt.
      - ``make model-check`` compares 20 ps and 200 ps steps in both ranges
+   * - R17
+     - The model runs in Icarus only. It calls ``$abs``, which IEEE 1800 does
+       not define, and its reader takes the -1 that Verilator's ``$sscanf``
+       returns at the end of a line for a blank line.
+     - high
+     - The model and its bench use a function of their own for the
+       magnitude. The reader appends end markers to each line, so that
+       every conversion is made in both simulators, and checks that exactly
+       one key and one value stand before them. The bench then runs under
+       Verilator with 12 of its checks failing: 5 unknown-input checks,
+       which a two-state simulator cannot hold, and 7 time-step and noise
+       comparisons whose cause is not found yet. They stay as listed misses.
+     - ``make model-check`` runs the bench and the bad parameter files in
+       Icarus and in Verilator, and fails on any miss that is not listed
+   * - R18
+     - EN low leaves 2.2 uA at ff_hot, nearly all of it M3's leakage
+       through Rs.
+     - medium
+     - hp_gain has an enable, MEN (nfet_01v8, W = 20 um, L = 0.15 um) at the
+       foot of RD, in its schematic and its layout script. EN low opens RD,
+       so M3 has no path to VSS and GOUT floats up towards VDD, where it
+       also holds the follower off. MEN adds about 30 Ohm to RD.
+     - project row ``off_current`` on the start-up bench, at most 1 uA at
+       every corner (0.099 uA at ff_hot)
+   * - R19
+     - The macro's decks cannot read inner nets, and taking the wire loads
+       out of hp_frontend strips them from every chain deck.
+     - high
+     - hp_chain, with FB and the wire loads, moved to the bench-side
+       benches/chain.spice, which also closes it into an hp_frontend for
+       the chain decks. cells/hp_frontend.spice is the macro's schematic,
+       with no loads. The macro's own decks are not written yet, since the
+       macro is not drawn.
+     - every row of ``signoff run signoff/humanpulse.toml``; the macro's
+       rows are listed in signoff/pending

@@ -220,3 +220,75 @@ name. ngspice reported each missing folder as a note and went on.
 *Fix:* the tables are named relative to the run folder, and the bench now
 voids a run whose log reports a missing file. A run under a folder with
 capitals was clean.
+
+A layout script wrote into the kit
+----------------------------------
+
+*Seen:* the first build of hp_ctrl rewrote the Magic views of and2_1, and3_1,
+inv_2 and tapvpwrvgnd_1 in the kit's standard-cell folder.
+
+*Cause:* the script ended with ``writeall force``, as the device-only
+scripts do, and Magic saves every cell in memory, the kit's standard cells
+included, where they were read from.
+
+*Fix:* hp_ctrl's script saves its own cell alone (``save hp_ctrl``). Four
+other kit cells read and rewritten by Magic came out byte for byte the same,
+so the rewritten files hold the kit's content.
+
+Comparisons read as redirection in ngspice
+------------------------------------------
+
+*Seen:* the first hp_ctrl block bench stopped with "No such file or
+directory".
+
+*Cause:* in ngspice's control language ``>`` and ``<`` inside ``let``
+redirect output.
+
+*Fix:* the bench compares with ``gt`` and ``lt``.
+
+Metal2 spacing next to a wide strap in hp_buffer
+------------------------------------------------
+
+*Seen:* Magic flagged met2.3b between the VBF via's pad and MCS's drain
+strap, 0.19 um apart.
+
+*Cause:* a metal2 strap wider than 3 um needs 0.28 um of spacing.
+
+*Fix:* the drain strap ends 0.1 um higher, which leaves 0.29 um.
+
+hp_buffer's gain under its budget at ff_hot
+-------------------------------------------
+
+*Seen:* the block row on hp_buffer's gain reads -0.7026 dB at ff_hot
+against the gain split's floor of -0.67 dB (0.94 V/V less 1.5 %), on the
+schematic as well as on the extraction.
+
+*Cause:* MF's own output conductance. At L = 0.35 um and OUT at 0.68 V its
+gm/gds is 12.4 at ff_hot, which alone limits the follower to 0.922 V/V.
+
+*Fix:* none yet. The row stays open in signoff/pending. A longer MF is the
+lever, and the chain's transimpedance is still met at ff_hot (72.56 dBOhm).
+
+A Verilator pragma in a comment
+-------------------------------
+
+*Seen:* Verilator stopped on "Unknown verilator comment" in the model.
+
+*Cause:* a line comment that begins with the word Verilator is read as a
+pragma.
+
+*Fix:* the comment was reworded.
+
+A queue as a task output crashed Icarus
+---------------------------------------
+
+*Seen:* a first reader that split each parameter line into a queue of words
+stopped Icarus 13 in elaboration with a failed assertion, and a version with
+helper functions that built strings character by character crashed vvp.
+
+*Cause:* not found in the time given. Both are faults of the simulator on
+legal code.
+
+*Fix:* the reader keeps ``$sscanf`` and appends end markers to each line,
+so that every conversion is made and the returned count means the same in
+Icarus and in Verilator.
