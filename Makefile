@@ -21,7 +21,7 @@ $(NETLIST_DIR)/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@test -s $@ || { echo "$@ is missing or empty" >&2; exit 1; }
 
 # drawn cells: each script runs in build/layout and writes CELL.mag and CELL.gds
-LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_ctrl hp_buffer
+LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_bias hp_buffer hp_ctrl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)

@@ -94,16 +94,3 @@ C {devices/lab_pin.sym} 2020 -50 0 1 {name=l48 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 2020 10 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2040 -20 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {a sixth of RREF for 60 uA} 2110 -28 0 0 0.2 0.2 {}
-T {wire loads} 1000 120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1020 220 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 190 0 1 {name=l51 sig_type=std_logic lab=SR}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 1090 212 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 330 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l53 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1020 360 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 1090 322 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 440 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 410 0 1 {name=l55 sig_type=std_logic lab=SF}
-C {devices/lab_pin.sym} 1020 470 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {estimated until the cell is drawn} 1090 432 0 0 0.2 0.2 {}

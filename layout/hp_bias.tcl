@@ -1,0 +1,392 @@
+# hp_bias layout: kit generators, wired on m1 to m4
+
+load hp_bias -force
+cellname delete (UNNAMED)
+units internal
+
+# geometry helpers, all in um
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# a via of at least the minimum size, centred on (x, y)
+proc via {kind x y {width 0} {height 0}} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
+    set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
+    set width [expr {max($width, $least) / 2.0}]
+    set height [expr {max($height, $least) / 2.0}]
+    box [um [expr {$x - $width}]] [um [expr {$y - $height}]] \
+        [um [expr {$x + $width}]] [um [expr {$y + $height}]]
+    sky130::${kind}_draw
+}
+
+# via1, via2 and via3 on one spot, from m1 up to m4, with an m3 pad
+# large enough for the m3 minimum area
+proc stack {x y} {
+    foreach kind {via1 via2 via3} {
+        via $kind $x $y
+    }
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a generated device with its origin at (x, y), turned a quarter
+# clockwise if asked. Every device used here is symmetric about its origin.
+proc place {name device x y sizes {turn 0}} {
+    global dev
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$sizes
+    select cell $name
+    if {$turn} {
+        clockwise 90
+    }
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) * 0.0025}]
+    set dy [expr {$y - ($y1 + $y2) * 0.0025}]
+    move to [um [expr {$x1 * 0.005 + $dx}]] [um [expr {$y1 * 0.005 + $dy}]]
+    select clear
+    set dev($name) [dict create device $device cx $x cy $y {*}$sizes]
+}
+
+proc get {name key} {
+    global dev
+    return [dict get $dev($name) $key]
+}
+
+proc is_pmos {name} {
+    return [string match *pfet* [get $name device]]
+}
+
+# one-finger MOS: side is -1 for the left diffusion column or the bottom
+# gate contact, 1 for the right column or the top contact
+proc column {name side} {
+    return [expr {[get $name cx] + $side * ([get $name l] / 2.0 + 0.145)}]
+}
+
+proc gate_row {name side} {
+    set offset [expr {[is_pmos $name] ? 0.32 : 0.275}]
+    return [expr {[get $name cy] + $side * ([get $name w] / 2.0 + $offset)}]
+}
+
+# guard ring tap centre lines, of a MOS or a resistor
+proc ring {name side} {
+    set device [get $name device]
+    set l [get $name l]
+    if {[string match *res_high_po_0p69 $device]} {
+        set half_x 0.91
+        set half_y [expr {$l / 2.0 + 2.645}]
+    } elseif {[string match *res_high_po_1p41 $device]} {
+        set half_x 1.27
+        set half_y [expr {$l / 2.0 + 2.645}]
+    } else {
+        set half_x [expr {$l / 2.0 + 0.715}]
+        set half_y [expr {[get $name w] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785)}]
+    }
+    switch $side {
+        left   {return [expr {[get $name cx] - $half_x}]}
+        right  {return [expr {[get $name cx] + $half_x}]}
+        bottom {return [expr {[get $name cy] - $half_y}]}
+        top    {return [expr {[get $name cy] + $half_y}]}
+    }
+}
+
+# centre of a resistor's end contact, side 1 at the top
+proc head {name side} {
+    return [expr {[get $name cy] + $side * ([get $name l] / 2.0 + 0.9975)}]
+}
+
+# mcon row along one side of a guard ring, from one coordinate to another
+proc ring_contact {name side from to} {
+    set centre [ring $name $side]
+    if {$side in {top bottom}} {
+        box [um $from] [um [expr {$centre - 0.085}]] [um $to] [um [expr {$centre + 0.085}]]
+    } else {
+        box [um [expr {$centre - 0.085}]] [um $from] [um [expr {$centre + 0.085}]] [um $to]
+    }
+    sky130::mcon_draw
+}
+
+# local interconnect from one diffusion column of a one-finger device to
+# the guard ring on the same side
+proc tie_source {name side} {
+    set x [column $name $side]
+    set cy [get $name cy]
+    set edge [ring $name [expr {$side < 0 ? "left" : "right"}]]
+    rect li [expr {$x - $side * 0.085}] [expr {$cy - 0.085}] [expr {$edge + $side * 0.085}] [expr {$cy + 0.085}]
+}
+
+# A small gate contact is under the m1 minimum area on its own, so it
+# gets a wider pad.
+proc gate_pad {name side} {
+    set y [gate_row $name $side]
+    set x [get $name cx]
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.115}] [expr {$x + 0.3}] [expr {$y + 0.115}]
+    return $y
+}
+
+# cell outline and rails
+
+set cell_right 126.1
+set cell_top 106.6
+set vss_top 0.9
+set vdd_bottom 105.75
+set ring_low 0.73
+
+# mirror row
+#
+# MNP, MBN and MNF share one top line, so that their top gate contacts
+# form one IREF bar. MNF (W = 96 um in one finger) reaches down to the
+# VSS rail, MNP and MBN leave room for the resistors below them.
+set mirror_top 98.3
+set mirror_sizes {l 8 nf 1 guard 1}
+foreach {name x w} {mnp 5.3 16 mbn 15.6 16 mnf 25.9 96} {
+    place $name sky130_fd_pr__nfet_01v8 $x [expr {$mirror_top - $w / 2.0 - 0.785}] \
+        [list w $w {*}$mirror_sizes]
+}
+
+# source resistors side by side, RREF in the middle
+foreach {name device x l} {
+    rsp sky130_fd_pr__res_high_po_0p69 7.6 60
+    rref sky130_fd_pr__res_high_po_0p69 10.3 60
+    rsf sky130_fd_pr__res_high_po_1p41 13.5 20.3
+} {
+    place $name $device $x [expr {$ring_low + $l / 2.0 + 2.645}] [list l $l guard 1]
+}
+
+# RF as one strip between MNF and CFB
+place rf sky130_fd_pr__res_high_po_0p69 32.405 [expr {$ring_low + 50 + 2.645}] {l 100 guard 1}
+
+# CFB, its plate edge 1.34 um clear of the VBN landing beside RF
+set cfb_x [expr {34.1 + 45.73}]
+place cfb sky130_fd_pr__cap_mim_m3_1 $cfb_x 46.4 {w 90 l 90 wmax 90 lmax 90}
+set plate_left [expr {$cfb_x - 45.535}]
+set plate_top [expr {46.4 + 44.805}]
+set capm_top [expr {46.4 + 45.0}]
+set m3_left [expr {$cfb_x - 45.93}]
+set m3_right [expr {$cfb_x + 45.93}]
+set m3_bottom [expr {46.4 - 45.2}]
+set m3_top [expr {46.4 + 45.2}]
+
+# PMOS diodes in one n-well under the VDD rail: MBP, and MBF turned on
+# its side so that its drain faces the mirror row
+set pmos_ring 106.0
+place mbp sky130_fd_pr__pfet_01v8_lvt 2.2 [expr {$pmos_ring - 1.13}] {w 0.6 l 0.35 nf 1 guard 1}
+set mbf_x 17.2
+set mbf_y [expr {$pmos_ring - 1.715}]
+place mbf sky130_fd_pr__pfet_01v8_lvt $mbf_x $mbf_y {w 24 l 2 nf 1 guard 1} 1
+rect nwell 1.045 [expr {$mbf_y - 1.98}] [expr {$mbf_x + 13.095}] [expr {$mbf_y + 1.98}]
+
+# enable switches along the top edge, over CFB
+set switch_ring 93.6
+place msh sky130_fd_pr__nfet_01v8 35.8 [expr {$switch_ring + 1.785}] {w 2 l 0.15 nf 1 guard 1}
+place mpdn sky130_fd_pr__nfet_01v8 38.4 [expr {$switch_ring + 1.285}] {w 1 l 0.15 nf 1 guard 1}
+set pullup_y [expr {98.5 - 1.33}]
+place mpuf sky130_fd_pr__pfet_01v8 41.2 $pullup_y {w 1 l 0.15 nf 1 guard 1}
+place mpup sky130_fd_pr__pfet_01v8 44.0 $pullup_y {w 1 l 0.15 nf 1 guard 1}
+rect nwell 41.2 [expr {$pullup_y - 1.595}] 44.0 [expr {$pullup_y + 1.595}]
+
+# supplies
+
+# VSS rail over the bottom taps of MNF and the resistors
+rect m1 0 0 $cell_right $vss_top
+foreach name {mnf rsp rref rsf rf} {
+    ring_contact $name bottom [expr {[ring $name left] + 0.3}] [expr {[ring $name right] - 0.3}]
+}
+foreach name {rsp rref rsf} {
+    set x [get $name cx]
+    rect m1 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [head $name -1]
+}
+
+# MNP and MBN rings: a bar along their bottom taps to MNF's left tap
+set bar_y [ring mbn bottom]
+foreach name {mnp mbn} {
+    ring_contact $name bottom [expr {[ring $name left] + 0.3}] [expr {[ring $name right] - 0.3}]
+}
+ring_contact mnf left [expr {$ring_low + 0.3}] [expr {$bar_y + 0.1}]
+rect m1 [expr {[ring mnf left] - 0.115}] 0 [expr {[ring mnf left] + 0.115}] [expr {$bar_y + 0.115}]
+rect m1 [ring mnp left] [expr {$bar_y - 0.115}] [ring mnf left] [expr {$bar_y + 0.115}]
+
+# CFB's bottom plate down to the rail through a strip of m3 below it
+rect m3 $m3_left 0.15 $m3_right $m3_bottom
+rect m2 $m3_left 0.15 $m3_right 0.85
+box [um [expr {$m3_left + 0.3}]] [um 0.3] [um [expr {$m3_right - 0.3}]] [um 0.7]
+paint via2
+box [um [expr {$m3_left + 0.3}]] [um 0.32] [um [expr {$m3_right - 0.3}]] [um 0.68]
+paint via1
+
+# VDD rail over the top taps of the PMOS diodes
+rect m1 0 $vdd_bottom $cell_right $cell_top
+ring_contact mbp top [expr {[get mbp cx] - 0.4}] [expr {[get mbp cx] + 0.4}]
+box [um [expr {$mbf_x - 12.0}]] [um [expr {$pmos_ring - 0.085}]] \
+    [um [expr {$mbf_x + 12.0}]] [um [expr {$pmos_ring + 0.085}]]
+sky130::mcon_draw
+
+# mirror row
+
+# IREF bar over the top gate contacts, on to the top of RF
+set iref_y [gate_row mbn 1]
+set rf_x [get rf cx]
+rect m1 0.2 [expr {$iref_y - 0.115}] [expr {$rf_x + 0.295}] [expr {$iref_y + 0.115}]
+rect m1 [expr {$rf_x - 0.295}] $iref_y [expr {$rf_x + 0.295}] [head rf 1]
+
+# MBN as the diode
+set x [column mbn 1]
+rect m1 [expr {$x - 0.115}] [expr {[get mbn cy] + 7.5}] [expr {$x + 0.115}] $iref_y
+
+# SP and SR down to the heads of RSP and RREF
+foreach {name side res} {mnp 1 rsp mbn -1 rref} {
+    set x [column $name $side]
+    set device_y [expr {[get $name cy] - 7.0}]
+    set res_y [head $res 1]
+    via via1 $x $device_y
+    via via1 [get $res cx] $res_y
+    rect m2 [expr {$x - 0.13}] $res_y [expr {$x + 0.13}] $device_y
+    rect m2 [get $res cx] [expr {$res_y - 0.13}] $x [expr {$res_y + 0.13}]
+}
+
+# SF across to the head of RSF
+set x [column mnf -1]
+set y [head rsf 1]
+via via1 $x $y
+via via1 [get rsf cx] $y
+rect m2 [get rsf cx] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+
+# PMOS diodes
+
+set vbp_track 100.0
+set vbf_track 101.0
+set track_end 49.2
+
+# VBP: MNP's drain up to MBP, whose gate and drain meet below its ring
+set vbp_x [column mnp -1]
+set mbp_drain [column mbp -1]
+set mbp_gate [gate_row mbp -1]
+set drop_y 103.6
+via via1 $vbp_x [expr {[get mnp cy] + 7.5}]
+rect m2 [expr {$vbp_x - 0.13}] [expr {[get mnp cy] + 7.5}] [expr {$vbp_x + 0.13}] $drop_y
+via via1 $vbp_x $drop_y
+rect m1 [expr {$vbp_x - 0.18}] 103.3 [expr {$mbp_drain + 0.115}] [expr {$mbp_gate + 0.115}]
+rect m1 [expr {$mbp_drain - 0.115}] [expr {$mbp_gate - 0.115}] [expr {[get mbp cx] + 0.155}] [expr {$mbp_gate + 0.115}]
+rect m1 [expr {$mbp_drain - 0.115}] $mbp_gate [expr {$mbp_drain + 0.115}] [expr {[get mbp cy] - 0.25}]
+rect m1 [expr {[get mbp cx] - 0.3}] [expr {[gate_row mbp 1] - 0.115}] \
+    [expr {[get mbp cx] + 0.3}] [expr {[gate_row mbp 1] + 0.115}]
+tie_source mbp 1
+via via2 $vbp_x $vbp_track
+rect m3 [expr {$vbp_x - 0.2}] [expr {$vbp_track - 0.2}] $track_end [expr {$vbp_track + 0.2}]
+
+# VBF: MNF's drain up to MBF's drain row, MBF's gate tied at its east end
+set vbf_x [column mnf 1]
+set mbf_drain [expr {$mbf_y - 1.145}]
+set mbf_source [expr {$mbf_y + 1.145}]
+via via1 $vbf_x [expr {[get mnf cy] + 47.5}]
+rect m2 [expr {$vbf_x - 0.13}] [expr {[get mnf cy] + 47.5}] [expr {$vbf_x + 0.13}] $mbf_drain
+rect m2 [expr {$mbf_x + 11.7}] [expr {$mbf_drain - 0.13}] [expr {$vbf_x + 0.13}] [expr {$mbf_drain + 0.13}]
+via via1 [expr {$mbf_x + 11.7}] $mbf_drain
+rect m1 [expr {$mbf_x + 11.8}] [expr {$mbf_drain - 0.115}] [expr {$mbf_x + 12.435}] [expr {$mbf_drain + 0.45}]
+rect m1 [expr {$mbf_x - 11.0}] [expr {$mbf_source - 0.1}] [expr {$mbf_x + 11.0}] $vdd_bottom
+via via2 $vbf_x $vbf_track
+rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] 46.2 [expr {$vbf_track + 0.2}]
+
+# enable switches
+
+# NMOS switches: rings down to an m3 tongue of CFB's bottom plate (VSS)
+foreach name {msh mpdn} {
+    set x [get $name cx]
+    set y [ring $name bottom]
+    ring_contact $name bottom [expr {$x - 0.4}] [expr {$x + 0.4}]
+    rect m1 [expr {$x - 0.2}] 92.85 [expr {$x + 0.2}] $y
+    via via1 $x 93.05
+    via via2 $x 93.05
+    rect m3 [expr {$x - 0.3}] [expr {$m3_top - 0.1}] [expr {$x + 0.3}] 93.3
+    set gate [gate_pad $name 1]
+    gate_pad $name -1
+    via via1 $x $gate
+    rect m2 [expr {$x - 0.13}] $gate [expr {$x + 0.13}] $cell_top
+}
+tie_source msh 1
+tie_source mpdn -1
+
+# MSH drain to IREF at the top of RF
+set x [column msh -1]
+set y [expr {[get msh cy] - 0.5}]
+set iref_x 35.0
+set head_y [expr {[head rf 1] + 0.3}]
+via via1 $x $y
+rect m2 [expr {$iref_x - 0.13}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+rect m2 [expr {$iref_x - 0.13}] [expr {$y - 0.13}] [expr {$iref_x + 0.13}] [expr {$head_y + 0.13}]
+rect m2 $rf_x [expr {$head_y - 0.13}] [expr {$iref_x + 0.13}] [expr {$head_y + 0.13}]
+via via1 $rf_x $head_y
+
+# MPDN drain straight up to VBN on m4
+set x [column mpdn 1]
+stack $x [get mpdn cy]
+set vbn_x 47.5
+set vbn_top 104.5
+rect m4 [expr {$x - 0.3}] [expr {$plate_top - 0.4}] [expr {$vbn_x + 0.3}] [expr {[get mpdn cy] + 0.4}]
+rect m4 [expr {$vbn_x - 0.3}] [expr {$plate_top - 0.4}] [expr {$vbn_x + 0.3}] [expr {$vbn_top + 0.3}]
+via via3 $vbn_x $vbn_top
+via via2 $vbn_x $vbn_top
+rect m3 [expr {$vbn_x - 0.25}] [expr {$vbn_top - 0.25}] [expr {$vbn_x + 0.25}] [expr {$vbn_top + 0.25}]
+rect m2 [expr {$vbn_x - 0.15}] $vbn_top [expr {$vbn_x + 0.15}] $cell_top
+
+# PMOS pull-ups: rings up to the VDD rail, drains to the VBF and VBP tracks
+foreach {name track} [list mpuf $vbf_track mpup $vbp_track] {
+    set x [get $name cx]
+    set y [get $name cy]
+    ring_contact $name top [expr {$x - 0.4}] [expr {$x + 0.4}]
+    rect m1 [expr {$x - 0.8}] [expr {[ring $name top] - 0.115}] [expr {$x - 0.3}] $vdd_bottom
+    tie_source $name -1
+    gate_pad $name -1
+    set gate [gate_pad $name 1]
+    via via1 $x $gate
+    rect m2 [expr {$x - 0.13}] $gate [expr {$x + 0.13}] $cell_top
+    set drain [column $name 1]
+    set out [expr {$x + 1.3}]
+    via via1 $drain [expr {$y - 0.2}]
+    rect m2 $drain [expr {$y - 0.33}] [expr {$out + 0.13}] [expr {$y - 0.07}]
+    rect m2 [expr {$out - 0.13}] [expr {$y - 0.33}] [expr {$out + 0.13}] $track
+    via via2 $out $track
+}
+
+# VBN from the foot of RF into CFB's top plate
+set foot_y [head rf -1]
+stack $rf_x $foot_y
+rect m4 [expr {$rf_x - 0.3}] [expr {$foot_y - 0.5}] [expr {$plate_left + 0.5}] [expr {$foot_y + 0.5}]
+
+# ports
+
+set vbf_pin 46.0
+set vbp_pin 49.0
+via via2 $vbf_pin $vbf_track
+rect m2 [expr {$vbf_pin - 0.15}] $vbf_track [expr {$vbf_pin + 0.15}] $cell_top
+via via2 $vbp_pin $vbp_track
+rect m2 [expr {$vbp_pin - 0.15}] $vbp_track [expr {$vbp_pin + 0.15}] $cell_top
+via via1 0.5 $iref_y
+
+set edge [expr {$cell_top - 0.4}]
+pin VSS m1 0 0 $cell_right $vss_top
+pin VDD m1 0 $vdd_bottom $cell_right $cell_top
+pin IREF m2 0 [expr {$iref_y - 0.15}] 0.66 [expr {$iref_y + 0.15}]
+pin EN_B m2 [expr {[get msh cx] - 0.13}] $edge [expr {[get mpdn cx] + 0.13}] $cell_top
+pin EN m2 [expr {[get mpuf cx] - 0.13}] $edge [expr {[get mpup cx] + 0.13}] $cell_top
+pin VBF m2 [expr {$vbf_pin - 0.15}] $edge [expr {$vbf_pin + 0.15}] $cell_top
+pin VBN m2 [expr {$vbn_x - 0.15}] $edge [expr {$vbn_x + 0.15}] $cell_top
+pin VBP m2 [expr {$vbp_pin - 0.15}] $edge [expr {$vbp_pin + 0.15}] $cell_top
+
+select top cell
+writeall force
+gds write hp_bias.gds
+quit -noprompt

@@ -8,14 +8,17 @@ pole is set by a tunable capacitor bank. The bank combines binary-weighted
 MIM branches (the coarse code) with a MOS varactor in each branch, tuned by a
 fine voltage, and needs no inductive peaking.
 
-In this release the core of the chain is drawn: hp_tia (with Rt and Cf),
-hp_gain and hp_bank are laid out in Magic from the kit's device generators,
-checked for DRC and LVS, and every row of the chain is simulated on their
-extracted netlists. The bias generator, the buffer and the decoder stay
-schematic. The release also holds a real-number model of the front end for
-the microcontroller's chip simulations (model/), the decoder in
-SystemVerilog taken through the kit's stock OpenROAD flow (rtl/, flow/), and
-the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+In this release every leaf cell is drawn: hp_tia (with Rt and Cf), hp_gain,
+hp_bank, hp_bias, hp_buffer and hp_ctrl are laid out in Magic from the kit's
+device generators and standard cells, checked for DRC and LVS, and every row
+of the chain is simulated on their extracted netlists. The wires between the
+blocks are still estimated loads in a bench-side top level
+(benches/chain.spice), since the front end is not yet assembled as one drawn
+macro with its LEF; signoff/pending lists that. The release also holds a
+real-number model of the front end for the microcontroller's chip
+simulations (model/), which runs in Icarus Verilog and Verilator, the
+decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
+flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
@@ -36,16 +39,17 @@ the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 The TIA is a cascoded inverter: MP1 (lvt PMOS) gives the transconductance,
 MN2 caps the current at about 400 uA, and Rt with Cf closes the loop. The gain
 stage is a source-degenerated lvt PMOS in its own n-well whose gain is the
-ratio of two strings of one res_high_po unit. The bank loads GOUT in the narrow
-range, and a body-tied PMOS follower drives OUT.
+ratio of two strings of one res_high_po unit; an NMOS switch at the foot of RD
+opens the stage when EN is low. The bank loads GOUT in the narrow range, and a
+body-tied PMOS follower drives OUT.
 
 ## Results
 
 Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
-of this tree. That run simulates hp_tia, hp_gain and hp_bank from their
-extraction (capacitance only, so the resistors keep their drawn values) and
-hp_bias, hp_buffer and hp_ctrl from their schematics, as its notes say; the
-source column reads "extracted" for such a row. The run column names the
+of this tree. That run simulates all six leaf cells from their extraction
+(capacitance only, so the resistors keep their drawn values), joined by the
+estimated wire loads of benches/chain.spice; the source column reads
+"extracted" for such a row. The run column names the
 bench. "Worst" is the corner value nearest its limit, as the sign-off tool
 reports it, and the range spans the five corners.
 
@@ -88,9 +92,11 @@ ss_hot and 0.999 to 1.015 V at ss_cold, and the wide-range bandwidth within
 79.7 to 83.2 MHz and 105.9 to 109.1 MHz.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
-signoff/hp_gain.toml, signoff/hp_bank.toml) with DRC, LVS, extraction and one
-row on that block, whose limits divide the 72 to 76 dBOhm window as the gain
-budget of the architecture plan does. The block benches bias their cell as
+signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
+signoff/hp_buffer.toml, signoff/hp_ctrl.toml) with DRC, LVS, extraction and
+rows on that block. The limits of the analog rows divide the 72 to 76 dBOhm
+window as the gain budget of the architecture plan does, or come from its
+current budget. The block benches bias their cell as
 the chain does, with kit devices in the bench where the neighbour stays
 schematic (a copy of MP1 as a diode sets TOUT for hp_gain, and the reference
 diodes of hp_bias set VBN and VBP for hp_tia), so that each row judges drawn
@@ -101,6 +107,10 @@ cells alone. These figures come from `signoff run` on each configuration.
 | Z_TIA at 100 kHz, hp_tia loaded by hp_gain | 71.34 to 74.56 dBOhm | 73.10 | 74.51 (ss_hot) | 71.49 to 74.51 | extracted | hp_tia: tia_block |
 | gain of hp_gain at 100 kHz | 1.32 to 1.84 dB | 1.53 | 1.49 (ff_hot) | 1.49 to 1.60 | extracted | hp_gain: gain_block |
 | bank span, code 7 at 1.8 V over code 0 at 0 V | at least 1.91 | 2.24 | 2.18 (ss_hot) | 2.18 to 2.31 | extracted | hp_bank: bank_block |
+| TIA current cap that VBN sets in a copy of MN2 over RDEG | 300 to 400 uA | | 384.7 (worst) | | extracted | hp_bias: bias_block |
+| buffer current that VBF sets in a copy of MCS | 260 to 300 uA | | 297.6 (worst) | | extracted | hp_bias: bias_block |
+| gain of hp_buffer into 2 pF at 100 kHz | -0.67 to -0.41 dB | -0.594 | -0.703 (ff_hot), unmet | -0.703 to -0.499 | extracted | hp_buffer: buffer_block |
+| hp_ctrl outputs off the truth table, 32 input combinations | 0 | 0 | 0 | 0 at every corner | extracted | hp_ctrl: ctrl_block |
 
 The terms of the transimpedance are printed at every corner by ac_wide (TIA,
 gain stage and buffer in dB) and by the tia deck (Z_TIA, Rt and 1/gm_T), so
