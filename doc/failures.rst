@@ -292,3 +292,17 @@ legal code.
 *Fix:* the reader keeps ``$sscanf`` and appends end markers to each line,
 so that every conversion is made and the returned count means the same in
 Icarus and in Verilator.
+
+hp_gain's enable switch tied to VSS only through the substrate
+--------------------------------------------------------------
+
+*Seen:* LVS of hp_gain failed after MEN was added: "the device reaches the
+rest of its net only through the well or substrate".
+
+*Cause:* the metal1 link from MEN's guard ring to the resistor ring ran
+below the end of the ring's metal1, so MEN's sources and body met VSS only
+through the substrate. The quick LVS match of ``signoff extract`` merged
+them and did not show it.
+
+*Fix:* the link crosses at MEN's centre line, where both rings carry
+metal1.

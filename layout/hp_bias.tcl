@@ -174,7 +174,6 @@ set cfb_x [expr {34.1 + 45.73}]
 place cfb sky130_fd_pr__cap_mim_m3_1 $cfb_x 46.4 {w 90 l 90 wmax 90 lmax 90}
 set plate_left [expr {$cfb_x - 45.535}]
 set plate_top [expr {46.4 + 44.805}]
-set capm_top [expr {46.4 + 45.0}]
 set m3_left [expr {$cfb_x - 45.93}]
 set m3_right [expr {$cfb_x + 45.93}]
 set m3_bottom [expr {46.4 - 45.2}]
@@ -266,9 +265,14 @@ rect m2 [get rsf cx] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
 
 # PMOS diodes
 
+# VBN, VBF and VBP leave on the top edge in that order, VBN and VBP under
+# the TIA's own pins
+set vbn_x 45.65
+set vbf_pin 47.5
+set vbp_pin 49.0
 set vbp_track 100.0
 set vbf_track 101.0
-set track_end 49.2
+set track_end [expr {$vbp_pin + 0.2}]
 
 # VBP: MNP's drain up to MBP, whose gate and drain meet below its ring
 set vbp_x [column mnp -1]
@@ -298,7 +302,7 @@ via via1 [expr {$mbf_x + 11.7}] $mbf_drain
 rect m1 [expr {$mbf_x + 11.8}] [expr {$mbf_drain - 0.115}] [expr {$mbf_x + 12.435}] [expr {$mbf_drain + 0.45}]
 rect m1 [expr {$mbf_x - 11.0}] [expr {$mbf_source - 0.1}] [expr {$mbf_x + 11.0}] $vdd_bottom
 via via2 $vbf_x $vbf_track
-rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] 46.2 [expr {$vbf_track + 0.2}]
+rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] [expr {$vbf_pin + 0.2}] [expr {$vbf_track + 0.2}]
 
 # enable switches
 
@@ -333,7 +337,6 @@ via via1 $rf_x $head_y
 # MPDN drain straight up to VBN on m4
 set x [column mpdn 1]
 stack $x [get mpdn cy]
-set vbn_x 47.5
 set vbn_top 104.5
 rect m4 [expr {$x - 0.3}] [expr {$plate_top - 0.4}] [expr {$vbn_x + 0.3}] [expr {[get mpdn cy] + 0.4}]
 rect m4 [expr {$vbn_x - 0.3}] [expr {$plate_top - 0.4}] [expr {$vbn_x + 0.3}] [expr {$vbn_top + 0.3}]
@@ -368,8 +371,6 @@ rect m4 [expr {$rf_x - 0.3}] [expr {$foot_y - 0.5}] [expr {$plate_left + 0.5}] [
 
 # ports
 
-set vbf_pin 46.0
-set vbp_pin 49.0
 via via2 $vbf_pin $vbf_track
 rect m2 [expr {$vbf_pin - 0.15}] $vbf_track [expr {$vbf_pin + 0.15}] $cell_top
 via via2 $vbp_pin $vbp_track

@@ -127,8 +127,8 @@ foreach index {0 2 4} {
     via1 [men_column $index] $source_y
 }
 via1 $men_ring_right $source_y
-rect m1 [expr {$men_ring_right - 0.115}] [expr {-$res_ring_y + 0.4}] \
-    [expr {-$res_ring_x + 0.115}] [expr {-$res_ring_y + 0.7}]
+rect m1 [expr {$men_ring_right - 0.115}] [expr {$men_y - 0.15}] \
+    [expr {-$res_ring_x + 0.115}] [expr {$men_y + 0.15}]
 
 set men_gate_y [expr {$men_y + 2.5 + 0.275}]
 set men_via_x [expr {$men_x - 1.4}]

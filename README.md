@@ -220,7 +220,13 @@ longer matches its corner's block runs. `make model-check` runs the model's
 self-checking bench (model/hp_frontend_model_tb.sv, 131 checks of steps,
 tones, both time steps, the bank law, power-down and noise on round
 parameters in tests/cases) and checks that each bad parameter file stops
-the model.
+the model, first in Icarus Verilog and then in Verilator
+(`verilator --binary --timing`). The model uses only what IEEE 1800 defines.
+Under Verilator 12 checks of the bench fail and are kept as listed misses in
+tests/cases/verilator_known_misses.txt: five checks of unknown inputs, which
+a two-state simulator cannot hold, and seven comparisons of the two time
+steps and of the white-noise variance, whose cause is not found yet. The
+target fails on any other failing check, or if a listed one passes.
 
 ![model against transistors](doc/img/model_tt.png)
 
@@ -264,11 +270,12 @@ units, so a trim search over CODE and VFINE sets the 2 MHz pole.
 The project needs the `signoff` command of this machine; it is the
 project's sign-off, and only a run whose last line is SIGNOFF PASS is signed
 off. It also needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, make, Python 3
+Verilator, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, make, Python 3
 with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 
-- `make sim` builds the netlists from the schematics and runs the main
-  benches at tt.
+- `make sim` builds the netlists and the layouts and runs the main benches at
+  tt. A test (tests/test_fresh_clone.py) runs its first bench in a fresh
+  clone.
 - `make layout` runs the layout scripts into build/layout.
 - `make check` builds the netlists and the layouts, runs the project's tests
   (pytest) and the model's self-checking bench (`make model-check`), and runs
@@ -293,9 +300,9 @@ bench and the flow included.
 
 | folder | contents |
 |---|---|
-| cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the top level |
-| layout | the Magic scripts of hp_tia, hp_gain and hp_bank |
-| benches | ngspice decks, one per bench, the shared fixture, the trim search and the block benches of the drawn cells |
+| cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the macro's schematic |
+| layout | the Magic scripts of the six leaf cells |
+| benches | ngspice decks, one per bench, the shared fixture, the bench-side top level with its wire loads (chain.spice), the trim search and the block benches of the drawn cells |
 | signoff | the configurations, the locked limits, the sign-off corners shared by the drawn cells (blocks/corners.toml) and the list of open items |
 | crossings | configurations that run the benches at the crossings, outside CI |
 | model | the real-number model, its self-checking bench, its sweep for the model bench, and the parameter files of each corner (params, generated) |
@@ -331,14 +338,21 @@ and each must turn a passing check into a failing one.
 | fault | slip | caught by |
 |---|---|---|
 | tia_without_cf | Cf left out of hp_tia, in the schematic and the layout script | pm_wide, on the extracted hp_tia |
-| bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level | trim_overlap |
+| bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level of the chain (benches/chain.spice) | trim_overlap |
 | gain_well_to_vdd | M3's n-well tap strapped to VDD in the layout of hp_gain | lvs of hp_gain |
 | gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 
 ## Open items
 
-signoff/pending holds one 'tool:' item, the licon.16 flags of Magic's full
-rules on the kit's varactors in hp_bank, so `signoff run signoff/hp_bank.toml`
-ends SIGNOFF OPEN on DRC alone. Every other configuration ends SIGNOFF PASS.
-CI prints the list.
+signoff/pending lists what is not met or not built, and CI prints it:
+
+- the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
+  (a 'tool:' item), so `signoff run signoff/hp_bank.toml` ends SIGNOFF OPEN
+  on DRC alone;
+- the gain of hp_buffer at ff_hot, -0.703 dB against the gain split's floor
+  of -0.67 dB, so `signoff run signoff/hp_buffer.toml` ends SIGNOFF OPEN;
+- the front end as one drawn macro, with its LEF, its own configuration on
+  the whole extraction and a planted top-level fault, which is not built
+  yet, and the wire loads of the chain, which are still estimates;
+- the twelve checks of the model's bench that fail under Verilator.
