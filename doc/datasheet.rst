@@ -621,8 +621,9 @@ state.
      - IIN and TOUT are pulled to VDD, so Rt and Cf carry no current and the
        photodiode sits at zero bias. MN2 is off with VBN at VSS.
    * - hp_gain
-     - M3 is off with its gate (TOUT) at VDD, and GOUT falls to VSS through
-       RD.
+     - MEN opens the foot of RD, so M3's leakage has no path to VSS. M3 is
+       off with its gate (TOUT) at VDD, and GOUT floats up to near VDD,
+       where it also holds the follower off.
    * - hp_bank
      - Every branch opens and its hold-down NMOS holds the branch node at
        VSS.

@@ -214,3 +214,12 @@ says ``make sim``.
        macro is not drawn.
      - every row of ``signoff run signoff/humanpulse.toml``; the macro's
        rows are listed in signoff/pending
+   * - R23
+     - hp_bias's source resistors do not share one width, so a row of one
+       width would fail LVS and move the mirror.
+     - medium
+     - RREF and RSP are drawn 0.69 um wide and 60 um long and RSF 1.41 um
+       wide and 20.3 um long, side by side in one row, each from the kit's
+       generator of its width.
+     - ``signoff run signoff/hp_bias.toml``: lvs matches 14 devices, and the
+       rows tia_cap and buffer_current hold at every corner

@@ -132,7 +132,7 @@ The tuning curves at ss_cold are in doc/img/tuning_ss_cold.png.
 
 ## Layout
 
-The three cells are drawn by short Magic scripts (layout/*.tcl) that place
+The six leaf cells are drawn by short Magic scripts (layout/*.tcl) that place
 the kit's own device generators and wire them. `make layout` writes
 build/layout/CELL.mag and CELL.gds, and `make pictures` draws the pictures
 below from them. Sizes and wiring capacitance are the figures of `signoff run`
@@ -141,12 +141,18 @@ on each cell's configuration.
 | cell | size | area_um2 | wiring_fF | floorplan |
 |---|---|---|---|---|
 | hp_tia | 49.7 x 38.6 um | 1917 | 314 | MP1 over MP2 in one n-well, MN2 and MN1 below with RDEG beside MN1, Rt as one strip with a dummy on each side, Cf below Rt |
-| hp_gain | 33.1 x 25.5 um | 844 | 151 | 13 units of Rs and RD in one row, X D S D S D D S D D S D S D X, M3 below in its own n-well tapped to S5 |
+| hp_gain | 36.8 x 25.5 um | 938 | 160 | 13 units of Rs and RD in one row, X D S D S D D S D D S D S D X, M3 below in its own n-well tapped to S5, the enable switch MEN west of the row at the foot of RD |
 | hp_bank | 127.3 x 124.6 um | 15862 | 1020 | 4 x 4 MIM units in common centroid (A B C A / A D A B / B A X A / A C B A), each with its varactor on its left, switches and hold-downs along the bottom |
+| hp_bias | 126.1 x 106.6 um | 13442 | 836 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge |
+| hp_buffer | 48.9 x 12.8 um | 626 | 162 | MF in its own n-well tied to OUT, MCS in a VDD well beside it, MPD below MF's east end, GOUT on the west edge and OUT on the east |
+| hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
 ![hp_gain](doc/img/layout_hp_gain.png)
 ![hp_bank](doc/img/layout_hp_bank.png)
+![hp_bias](doc/img/layout_hp_bias.png)
+![hp_buffer](doc/img/layout_hp_buffer.png)
+![hp_ctrl](doc/img/layout_hp_ctrl.png)
 
 Where the drawing departs from the plan's floorplan:
 
