@@ -306,3 +306,24 @@ them and did not show it.
 
 *Fix:* the link crosses at MEN's centre line, where both rings carry
 metal1.
+
+Resistor via centres off the grid in hp_bias
+--------------------------------------------
+
+*Seen:* the first build of hp_bias left the links of SP, SR, SF and IREF
+open.
+
+*Cause:* the resistors' contact centres fall on a 2.5 nm grid, so Magic
+shrank each via1 box to 0.255 um and the kit's via1 drawing refused it.
+
+*Fix:* the script's via helper snaps every centre to the 5 nm grid.
+
+IREF shorted to VSS in hp_bias
+------------------------------
+
+*Seen:* LVS of hp_bias merged IREF with VSS.
+
+*Cause:* the metal1 strap on MNF's left guard-ring tap ran up the whole row
+and crossed the IREF gate bar.
+
+*Fix:* the strap stops at the bar, along the bottom taps of MNP and MBN.

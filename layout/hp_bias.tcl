@@ -145,6 +145,15 @@ set vss_top 0.9
 set vdd_bottom 105.75
 set ring_low 0.73
 
+# VBN, VBF and VBP leave on the top edge in that order, VBN and VBP under
+# the TIA's own pins
+set vbn_x 45.65
+set vbf_pin 47.5
+set vbp_pin 49.0
+set vbp_track 100.0
+set vbf_track 101.0
+set track_end [expr {$vbp_pin + 0.2}]
+
 # mirror row
 #
 # MNP, MBN and MNF share one top line, so that their top gate contacts
@@ -265,15 +274,6 @@ rect m2 [get rsf cx] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
 
 # PMOS diodes
 
-# VBN, VBF and VBP leave on the top edge in that order, VBN and VBP under
-# the TIA's own pins
-set vbn_x 45.65
-set vbf_pin 47.5
-set vbp_pin 49.0
-set vbp_track 100.0
-set vbf_track 101.0
-set track_end [expr {$vbp_pin + 0.2}]
-
 # VBP: MNP's drain up to MBP, whose gate and drain meet below its ring
 set vbp_x [column mnp -1]
 set mbp_drain [column mbp -1]
@@ -306,7 +306,8 @@ rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] [expr {$vbf_pin + 0.2}] 
 
 # enable switches
 
-# NMOS switches: rings down to an m3 tongue of CFB's bottom plate (VSS)
+# NMOS switches: the VSS rail is at the far edge, so their rings go down
+# to an m3 tongue of CFB's bottom plate instead
 foreach name {msh mpdn} {
     set x [get $name cx]
     set y [ring $name bottom]
