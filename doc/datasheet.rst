@@ -242,6 +242,13 @@ Note that the sign-off tool's own table marks these rows "met on the
 schematic", as three of the six blocks are schematic. The extraction adds
 wiring capacitance but no wiring resistance.
 
+This table was not rerun for this release, in which all six leaf cells are
+drawn and hp_gain has its enable. The README's results table holds this
+release's sign-off run; against it the table below is within 0.06 dB on
+transimpedance, 0.3 deg on phase margin and 0.01 nA on noise, and its
+wide-range bandwidth is 2.2 to 3.2 MHz higher (90.5 MHz at tt, 79.6 MHz at
+ss_hot in this release).
+
 Unless a row says otherwise, the photodiode carries its 1 nA dark current,
 OUT is loaded with 2 pF, and the narrow range is set to CODE = 4 and
 VFINE = 0.6 V.
@@ -635,10 +642,8 @@ EN at 3 us with a 1 ns edge through 1 kOhm. It runs a wide-range and a
 narrow-range front end (CODE = 4, VFINE = 0.6 V) side by side on one supply,
 and reads the power-down state at 2.9 us. Start-up time is the time from EN
 rising until OUT enters the 0.5 to 1.3 V window and stays there. The figures
-were printed by ``signoff sim signoff/humanpulse.toml startup --corner
-CORNER``, run once at each corner on the same extracted netlists ("signoff
-sim" in the run column), and ``signoff run signoff/humanpulse.toml`` printed
-the same values.
+come from the startup bench of one ``signoff run signoff/humanpulse.toml``
+(the CI run of this release), with every leaf cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -655,68 +660,83 @@ the same values.
      - Run
    * - Start-up time from EN, wide range
      - RANGE = 0
-     - 0.73
-     - 1.35
-     - 1.64
+     - 0.76
+     - 1.40
+     - 1.72
      - us
      - at most 10
      - extracted
-     - signoff sim, startup
+     - sign-off, startup
    * - Start-up time from EN, narrow range
      - RANGE = 1
-     - 0.73
-     - 1.46
-     - 1.71
+     - 0.76
+     - 1.51
+     - 1.78
      - us
      - at most 10
      - extracted
-     - signoff sim, startup
+     - sign-off, startup
    * - Supply current, EN low
      - one front end, averaged from 2.5 to 2.9 us
-     - 0.17
-     - 9.0
-     - 2230
+     - 0.11
+     - 3.3
+     - 99
      - nA
-     -
+     - at most 1000 (project row)
      - extracted
      - sign-off, startup (off_current_ua)
    * - IREF pin voltage, EN low
-     -
-     - 3.3
-     - 4.6
-     - 6.4
+     - 
+     - 2.6
+     - 3.9
+     - 5.7
      - mV
-     -
+     - 
      - extracted
-     - signoff sim, startup (iref_off_v)
+     - sign-off, startup (iref_off_v)
    * - GOUT, EN low
-     -
-     - 0.87
-     - 69
-     - 15400
-     - uV
-     -
+     - 
+     - 1.15
+     - 1.36
+     - 1.98
+     - V
+     - 
      - extracted
-     - signoff sim, startup (gout_off_v)
+     - sign-off, startup (gout_off_v)
    * - OUT, EN low
-     -
-     - 0.0016
-     - 0.11
-     - 35
+     - 
+     - 0.00002
+     - 0.0017
+     - 30
      - uV
-     -
+     - 
      - extracted
-     - signoff sim, startup (out_off_v)
+     - sign-off, startup (out_off_v)
 
-IIN and TOUT read VDD at every corner. The power-down current is lowest at
-ss_cold and highest at ff_hot. The specification sets no limit on it, and
-the 2.2 uA at ff_hot is above the architecture plan's budget of 1 uA. An
-operating point at ff_hot with a 0 V source in the supply of each block (a
-scratch deck on the extracted core, not kept in the project) put 2.14 uA of
-the 2.24 uA in hp_gain, whose only path from VDD runs through Rs and M3, the
-300 um low-threshold PMOS, with its gate and source both at VDD. Meeting the
-budget would take a change of the circuit, which this release does not make. The bench shares one supply between its two front ends, and
-prints the current of one.
+The supply current with EN low at each corner, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Supply current, EN low (nA)
+     - 3.3
+     - 13.4
+     - 0.11
+     - 0.33
+     - 99.4
+
+IIN and TOUT read VDD at every corner. The current is highest at ff_hot. It
+was 2.2 uA there before hp_gain had its enable, nearly all of it the leakage
+of M3 (the 300 um low-threshold PMOS) through Rs. MEN now opens the foot of
+RD with EN low, so that path carries no current, and GOUT floats up until
+M3's leakage and MEN's balance. The bench shares one supply between its two
+front ends, and prints the current of one.
 
 At the end of the start-up time OUT is inside its window but still settling.
 The model bench's start-up run (``signoff run signoff/humanpulse.toml``,
@@ -1018,11 +1038,12 @@ which is the residue of the white and flicker fit.
 Physical design
 ---------------
 
-hp_tia, hp_gain and hp_bank are drawn from the kit's own device generators
-in Magic. Their areas are 1917, 844 and 15862 um^2 (``signoff run`` on
-signoff/hp_tia.toml, signoff/hp_gain.toml and signoff/hp_bank.toml). The
-bank's 16 units (15 and one dummy tied to VSS) form a 4 x 4 common-centroid
-array. hp_bias, hp_buffer, hp_ctrl and the top level are not drawn in this
-release, and the top level carries estimated wire loads between the blocks.
+Every leaf cell is drawn in Magic, from the kit's own device generators and,
+for hp_ctrl, its standard cells. Their areas are 1917 (hp_tia), 938
+(hp_gain), 15862 (hp_bank), 13442 (hp_bias), 626 (hp_buffer) and 38 (hp_ctrl)
+um^2, from ``signoff run`` on each cell's configuration. The bank's 16 units
+(15 and one dummy tied to VSS) form a 4 x 4 common-centroid array. The top
+level is not drawn in this release, so there is no macro GDS or LEF yet, and
+the chain carries estimated wire loads between the blocks.
 The chain uses most of its transimpedance window, so a redraw of these cells
 must keep the width and length of every resistor.

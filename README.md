@@ -55,41 +55,41 @@ reports it, and the range spans the five corners.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 74.13 | 75.49 (ss_hot) | 72.56 to 75.49 | extracted | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 74.12 | 75.47 (ss_hot) | 72.55 to 75.47 | extracted | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 93.1 | 81.8 (ss_hot) | 81.8 to 110.2 | extracted | ac_wide |
+| transimpedance, wide range | 72 to 76 dBOhm | 74.16 | 75.53 (ss_hot) | 72.61 to 75.53 | extracted | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.15 | 75.51 (ss_hot) | 72.60 to 75.51 | extracted | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 90.5 | 79.6 (ss_hot) | 79.6 to 107.0 | extracted | ac_wide |
 | narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted | trim |
-| phase margin, wide range | at least 50 deg | 62.1 | 60.9 (ss_cold) | 60.9 to 67.5 | extracted | loop |
-| phase margin, narrow range | at least 50 deg | 62.0 | 58.9 (ss_cold) | 58.9 to 68.2 | extracted | loop |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.47 | 8.29 (ff_hot) | 4.85 to 8.29 | extracted | noise |
-| quiescent OUT | 0.5 to 1.3 V | 0.885 | 0.750 (ff_hot) | 0.750 to 1.007 | extracted | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.148 | 1.311 (ss_cold) | 0.971 to 1.311 | extracted | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.45 | 74.45 | tt only | extracted | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.45 | 75.70 (ss_hot) | 72.93 to 75.70 | extracted | tran |
-| start-up from EN, both ranges | at most 10 us | 1.35 wide, 1.46 narrow | 1.71 (ff_hot) | 0.73 to 1.71 | extracted | startup |
+| phase margin, wide range | at least 50 deg | 62.4 | 61.0 (ss_cold) | 61.0 to 67.6 | extracted | loop |
+| phase margin, narrow range | at least 50 deg | 62.2 | 58.9 (ss_cold) | 58.9 to 68.2 | extracted | loop |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.48 | 8.28 (ff_hot) | 4.85 to 8.28 | extracted | noise |
+| quiescent OUT | 0.5 to 1.3 V | 0.886 | 0.751 (ff_hot) | 0.751 to 1.011 | extracted | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.151 | 1.315 (ss_cold) | 0.973 to 1.315 | extracted | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.48 | 74.48 | tt only | extracted | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.48 | 75.74 (ss_hot) | 72.96 to 75.74 | extracted | tran |
+| start-up from EN, both ranges | at most 10 us | 1.40 wide, 1.51 narrow | 1.78 (ff_hot) | 0.76 to 1.78 | extracted | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted | tran |
 | mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | extracted | mc |
-| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.8 to -41.4 | extracted | thd |
-| overlap of adjacent codes (project row) | at least 0 % | 8.3 | 4.0 (ss_hot) | 4.0 to 14.0 | extracted | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 37.5 | 7.1 (ss_hot) | 7.1 to 81.0 | extracted | trim |
-| room below 2 MHz at code 7 (project row) | at least 3 % | 38.5 | 21.6 (ff_cold) | 21.6 to 50.7 | extracted | trim |
+| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.9 to -41.4 | extracted | thd |
+| supply current with EN low, one front end (project row) | at most 1 uA | 0.0033 | 0.099 (ff_hot) | 0.0001 to 0.099 | extracted | startup |
+| overlap of adjacent codes (project row) | at least 0 % | 8.3 | 4.0 (ss_hot) | 4.0 to 13.9 | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 36.7 | 6.4 (ss_hot) | 6.4 to 80.1 | extracted | trim |
+| room below 2 MHz at code 7 (project row) | at least 3 % | 38.8 | 21.8 (ff_cold) | 21.8 to 50.9 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
-| model against transistors, wide-range bandwidth | at most 10 % | 2.20 | 4.89 (ff_hot) | 0.61 to 4.89 | model and extracted | model |
-| model transimpedance (project row) | 72 to 76 dBOhm | 74.14 | 75.49 (ss_hot) | 72.56 to 75.49 | model | model |
-| model wide-range bandwidth (project row) | at least 40 MHz | 91.0 | 78.7 (ff_hot) | 78.7 to 108.2 | model | model |
+| model against transistors, wide-range bandwidth | at most 10 % | 1.15 | 4.15 (ff_hot) | 1.15 to 4.15 | model and extracted | model |
+| model transimpedance (project row) | 72 to 76 dBOhm | 74.17 | 75.54 (ss_hot) | 72.61 to 75.54 | model | model |
+| model wide-range bandwidth (project row) | at least 40 MHz | 89.4 | 77.4 (ff_hot) | 77.4 to 107.0 | model | model |
 | model narrow-range bandwidth at its own trim (project row) | 1.9 to 2.1 MHz | 1.996 | 1.996 (ff_hot) | 1.996 to 1.996 | model | model |
-| model against transistors at that setting (project row) | at most 10 % | 1.41 | 1.41 (tt) | 0.06 to 1.41 | model and extracted | model |
-| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.56 | 8.46 (ff_hot) | 4.86 to 8.46 | model | model |
+| model against transistors at that setting (project row) | at most 10 % | 1.29 | 1.29 (tt) | 0.34 to 1.29 | model and extracted | model |
+| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.56 | 8.45 (ff_hot) | 4.85 to 8.45 | model | model |
 | model power (project row) | at most 3.0 mW | 1.399 | 1.399 | tt only | model | model |
-| delivered model parameters against this run (project row) | at most 1 % | 0 | 0 | 0 | model | model |
+| delivered model parameters against this run (project row) | at most 1 % | 0.0013 | 0.0018 (ff_hot) | 0.0005 to 0.0018 | model | model |
 | control logic bench and reset test | 0 failures | 0 | 0 | no corners | RTL | logic |
 | flow setup slack, slow and fast, 5 % derate | at least 0 ns | 4.03 | 4.03 | flow's own two corners | routed | flow |
 | flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
 | flow routing violations | 0 | 0 | 0 | once | routed | flow |
 
-In the mismatch runs the quiescent OUT stayed within 0.898 to 0.916 V at
-ss_hot and 0.999 to 1.015 V at ss_cold, and the wide-range bandwidth within
-79.7 to 83.2 MHz and 105.9 to 109.1 MHz.
+The mismatch run kept all 100 samples in the quiescent window and above
+34 MHz at ss_hot and at ss_cold.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
 signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
@@ -298,9 +298,9 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. Two whole CI runs on a clean clone, with an empty HOME,
-took 400 s and 408 s on 8 cores, the model bench at five corners, the logic
-bench and the flow included.
+signoff/pending. A whole CI run on a clean clone, with an empty HOME,
+took 605 s on 8 cores, the model bench at five corners, the logic bench, the
+flow and the six drawn cells' configurations included.
 
 ## Layout of the tree
 
