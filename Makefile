@@ -77,18 +77,24 @@ test:
 MODEL = model/hp_frontend_model.sv rtl/hp_ctrl.sv
 BAD_PARAMS = garbled missing repeated unknown
 
+# Each bad parameter file must stop the sweep built for one simulator:
+# $(1) runs it, $(2) names the simulator in the logs, $(3) is its fatal marker.
+define bad_params
+	@for name in $(BAD_PARAMS); do \
+	  if $(1) +hp_params=tests/cases/model_params_$$name.txt +range=0 +fmin=1e6 +fmax=1e6 +ppd=1 \
+	      +response=build/model/$$name.$(2).response +density=build/model/$$name.$(2).density > build/model/$$name.$(2).log 2>&1; then \
+	    echo "model-check: the model ran on tests/cases/model_params_$$name.txt in $(2)" >&2; exit 1; fi; \
+	  grep -q "$(3)" build/model/$$name.$(2).log || { echo "model-check: no $(3) for model_params_$$name.txt in $(2)" >&2; exit 1; }; \
+	  echo "model_params_$$name.txt stops the model in $(2): $$(grep -m1 "$(3)" build/model/$$name.$(2).log)"; done
+endef
+
 model-check:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/tb.vvp model/hp_frontend_model_tb.sv $(MODEL)
 	vvp -n build/model/tb.vvp > build/model/tb.log 2>&1 || { cat build/model/tb.log; exit 1; }
 	@grep -E "FAIL|^failures = " build/model/tb.log; grep -q "^failures = 0$$" build/model/tb.log
 	iverilog -g2012 -P hp_frontend_model_sweep.DT=1e-9 -o build/model/sweep.vvp model/hp_frontend_model_sweep.sv $(MODEL)
-	@for name in $(BAD_PARAMS); do \
-	  if vvp -n build/model/sweep.vvp +hp_params=tests/cases/model_params_$$name.txt +range=0 +fmin=1e6 +fmax=1e6 +ppd=1 \
-	      +response=build/model/$$name.response +density=build/model/$$name.density > build/model/$$name.log 2>&1; then \
-	    echo "model-check: the model ran on tests/cases/model_params_$$name.txt" >&2; exit 1; fi; \
-	  grep -q FATAL build/model/$$name.log || { echo "model-check: no FATAL for model_params_$$name.txt" >&2; exit 1; }; \
-	  echo "model_params_$$name.txt stops the model: $$(grep -m1 FATAL build/model/$$name.log)"; done
+	$(call bad_params,vvp -n build/model/sweep.vvp,icarus,FATAL)
 	$(MAKE) model-check-verilator
 
 # The same bench under Verilator. Its misses must be exactly the listed ones
@@ -108,12 +114,7 @@ model-check-verilator:
 	@echo "Verilator: $$(wc -l < build/model/verilator_misses.txt) listed misses, no other failing check"
 	$(VERILATOR) -GDT=1e-9 --top-module hp_frontend_model_sweep -Mdir build/model/verilator/sweep -o sweep \
 	  model/hp_frontend_model_sweep.sv $(MODEL) > build/model/verilator_sweep_build.log 2>&1 || { tail -n 20 build/model/verilator_sweep_build.log; exit 1; }
-	@for name in $(BAD_PARAMS); do \
-	  if build/model/verilator/sweep/sweep +hp_params=tests/cases/model_params_$$name.txt +range=0 +fmin=1e6 +fmax=1e6 +ppd=1 \
-	      +response=build/model/$$name.vresponse +density=build/model/$$name.vdensity > build/model/$$name.vlog 2>&1; then \
-	    echo "model-check: the Verilator model ran on tests/cases/model_params_$$name.txt" >&2; exit 1; fi; \
-	  grep -qi "fatal" build/model/$$name.vlog || { echo "model-check: no fatal for model_params_$$name.txt under Verilator" >&2; exit 1; }; \
-	  echo "model_params_$$name.txt stops the Verilator model: $$(grep -m1 -i fatal build/model/$$name.vlog)"; done
+	$(call bad_params,build/model/verilator/sweep/sweep,verilator,%Fatal)
 
 signoff: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

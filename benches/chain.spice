@@ -1,7 +1,5 @@
 * Bench-side top level: the six leaf cells with the top level's wire loads
 
-* Under signoff/hp_frontend.toml the extracted macro takes the place of
-* hp_frontend below, and hp_chain goes unused.
 * wire loads between blocks, estimated until the macro is drawn
 .param wire_iin=15f wire_fb=5f wire_tout=20f wire_gout=25f wire_out=30f
 + wire_vbn=20f wire_vbp=20f wire_vbf=20f wire_en=20f wire_en_b=20f

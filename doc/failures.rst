@@ -267,7 +267,8 @@ schematic as well as on the extraction.
 gm/gds is 12.4 at ff_hot, which alone limits the follower to 0.922 V/V.
 
 *Fix:* none yet. The row stays open in signoff/pending. A longer MF is the
-lever, and the chain's transimpedance is still met at ff_hot (72.56 dBOhm).
+lever, and the chain's transimpedance is still met at ff_hot (72.61 dBOhm
+in ``signoff run signoff/humanpulse.toml``).
 
 A Verilator pragma in a comment
 -------------------------------
