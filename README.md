@@ -298,8 +298,8 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. Two whole CI runs on a clean clone, with an empty HOME,
-took 605 s and 589 s on 8 cores, the model bench at five corners, the logic bench, the
+signoff/pending. Three whole CI runs on a clean clone, with an empty HOME,
+took 605 s, 589 s and 556 s on 8 cores, the model bench at five corners, the logic bench, the
 flow and the six drawn cells' configurations included.
 
 ## Layout of the tree
