@@ -195,10 +195,18 @@ module hp_frontend_model_tb;
     wait_steps($rtoi($ceil(seconds / DT_FINE)));
   endtask
 
+  // The time is copied into a real before it is scaled, because Verilator
+  // 5.046 compiles $realtime * 1e-9 with the time cut to whole ns.
+  function automatic real now_seconds();
+    real now_ns;
+    now_ns = $realtime;
+    return now_ns * 1e-9;
+  endfunction
+
   // wait until the next fine tick is also a coarse tick
   task automatic align_coarse;
     integer step;
-    step = $rtoi(($realtime * 1e-9 - DT_FINE / 2.0) / DT_FINE + 0.5);
+    step = $rtoi((now_seconds() - DT_FINE / 2.0) / DT_FINE + 0.5);
     wait_steps(COARSE_RATIO - 1 - step % COARSE_RATIO);
   endtask
 
@@ -338,7 +346,7 @@ module hp_frontend_model_tb;
     real rise_time;
     integer limit;
 
-    rise_time = $realtime * 1e-9;
+    rise_time = now_seconds();
     en        = 1'b1;
     limit     = $rtoi(T_START / DT_FINE) + 100;
     first_out = 0.0;
@@ -347,7 +355,7 @@ module hp_frontend_model_tb;
       first_out = out_fine;
     end
     // the bench reads half a step after the tick that set OUT
-    hold = $realtime * 1e-9 - DT_FINE / 2.0 - rise_time;
+    hold = now_seconds() - DT_FINE / 2.0 - rise_time;
   endtask
 
   initial begin
