@@ -60,7 +60,7 @@ module hp_frontend_model #(
   // noise
   localparam integer MAX_FLICKER = 12;
   integer seed;
-  real i_noise, sigma_white, sigma_flicker;
+  real i_noise, i_white, sigma_white, sigma_flicker;
   real flicker [0:MAX_FLICKER-1];
   real flicker_decay [0:MAX_FLICKER-1];
   integer flicker_count;
@@ -225,10 +225,19 @@ module hp_frontend_model #(
   // 1 / (2 pi DT), each of variance in_white f_corner ln(10). Their sum follows
   // in_white f_corner / f within +-0.3 dB from 100 Hz to 100 MHz at DT = 20 ps.
 
+  // Draws go through $dist_uniform over the full 32-bit range, which gives
+  // the standard's $random sequence in every simulator, because the
+  // $random(seed) of Verilator 5.046 is another generator that repeats after
+  // 17592 draws.
+  function automatic real uniform();
+    return (($dist_uniform(seed, 32'sh8000_0000, 32'sh7fff_ffff) & 32'h7fff_ffff) + 0.5)
+           / 2147483648.0;
+  endfunction
+
   function automatic real gaussian();
     real u1, u2;
-    u1 = (($random(seed) & 32'h7fff_ffff) + 0.5) / 2147483648.0;
-    u2 = (($random(seed) & 32'h7fff_ffff) + 0.5) / 2147483648.0;
+    u1 = uniform();
+    u2 = uniform();
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
   endfunction
 
@@ -242,7 +251,8 @@ module hp_frontend_model #(
 
   task advance_noise;
     real rho;
-    i_noise = sigma_white * gaussian();
+    i_white = sigma_white * gaussian();
+    i_noise = i_white;
     for (int k = 0; k < flicker_count; k++) begin
       rho        = flicker_decay[k];
       flicker[k] = rho * flicker[k] + sigma_flicker * $sqrt(1.0 - rho * rho) * gaussian();
@@ -258,6 +268,7 @@ module hp_frontend_model #(
     di_tia  = 0.0;
     i_out   = 0.0;
     i_noise = 0.0;
+    i_white = 0.0;
     running = 1'b0;
   endtask
 

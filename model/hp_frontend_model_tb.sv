@@ -49,6 +49,8 @@ module hp_frontend_model_tb;
   localparam real TOL_DENSITY          = 1e-9;
 
   localparam integer NOISE_SAMPLES = 100000;
+  localparam integer REPEAT_WINDOW = 8;
+  localparam integer HASH_SLOTS    = 262144;
 
   real        iin, vdd, vfine;
   logic       en, range_select;
@@ -66,6 +68,10 @@ module hp_frontend_model_tb;
   real        idd_pair [0:3];
 
   integer failures;
+
+  // white noise record and its hash table of first steps
+  real    white [0:NOISE_SAMPLES-1];
+  integer first_step [0:HASH_SLOTS-1];
 
   hp_frontend_model #(.DT(DT_FINE), .PARAMS(PARAMS)) fine (
     .IIN(iin), .VDD(vdd), .VFINE(vfine), .EN(en), .RANGE(range_select), .CODE(code),
@@ -250,6 +256,33 @@ module hp_frontend_model_tb;
   // sum of the magnitudes of fine's chain state (A and A/s)
   function automatic real chain_state();
     return magnitude(fine.i_held) + magnitude(fine.i_tia) + magnitude(fine.di_tia) + magnitude(fine.i_out);
+  endfunction
+
+  // Lag in steps at which a window of REPEAT_WINDOW white samples recurs in
+  // the record, or 0 if none does. Every sample is filed under its bits in an
+  // open hash table, so a repeat anywhere is found in one pass.
+  function automatic integer white_repeat_lag();
+    logic [63:0] bits;
+    integer slot, earlier, matching;
+
+    for (int i = 0; i < HASH_SLOTS; i++) first_step[i] = -1;
+    for (int k = 0; k + REPEAT_WINDOW <= NOISE_SAMPLES; k++) begin
+      bits = $realtobits(white[k]);
+      slot = (bits[31:0] ^ bits[63:32]) & (HASH_SLOTS - 1);
+      while (first_step[slot] >= 0 && $realtobits(white[first_step[slot]]) != bits)
+        slot = (slot + 1) & (HASH_SLOTS - 1);
+
+      if (first_step[slot] < 0) begin
+        first_step[slot] = k;
+      end else begin
+        earlier  = first_step[slot];
+        matching = 0;
+        while (matching < REPEAT_WINDOW && white[earlier + matching] == white[k + matching])
+          matching++;
+        if (matching == REPEAT_WINDOW) return k - earlier;
+      end
+    end
+    return 0;
   endfunction
 
   // Step IIN from 0 to 10 uA where both models see it at the same tick, and
@@ -576,6 +609,7 @@ module hp_frontend_model_tb;
       sum_squares += noisy.i_noise ** 2;
       if (k > 0) sum_lag += noisy.i_noise * previous;
       previous = noisy.i_noise;
+      white[k] = noisy.i_white;
     end
     en_noisy = 1'b0;
     mean     = sum / NOISE_SAMPLES;
@@ -584,6 +618,8 @@ module hp_frontend_model_tb;
     check_relative("white noise variance, 20 ps (A^2)", variance, IN_WHITE / (2.0 * DT_FINE),
                    TOL_NOISE_VARIANCE);
     check("noise correlation of adjacent steps", lag, 0.0, TOL_NOISE_LAG_ABS);
+    $sformat(name, "white noise, lag of a recurring %0d-step window", REPEAT_WINDOW);
+    check(name, white_repeat_lag(), 0.0, 0.0);
 
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "%0d checks failed", failures);
