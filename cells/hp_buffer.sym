@@ -21,8 +21,8 @@ L 4 -100 0 -80 0 {}
 T {VBF} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VBF dir=inout}
 L 4 -100 20 -80 20 {}
-T {EN_B} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=EN_B dir=inout}
+T {EN_DLY_B} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN_DLY_B dir=inout}
 L 4 0 -70 0 -50 {}
 T {VDD} -10 -46 0 0 0.2 0.2 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}

@@ -125,10 +125,17 @@ set well_gap 1.4
 # MCS sets the height: its ring bottom runs under the VSS rail, its top
 # ring under the VDD rail. MF sits in the top west corner in its own well,
 # with MPD below it next to the OUT join.
-place mf sky130_fd_pr__pfet_01v8_lvt 1.0 5.355 {w 5 l 0.35 nf 24 guard 1}
+place mf sky130_fd_pr__pfet_01v8_lvt 1.0 5.355 {w 5 l 0.38 nf 26 guard 1}
 place mcs sky130_fd_pr__pfet_01v8_lvt [expr {[get mf x2] + $well_gap}] 0.3 \
     {w 10 l 2 nf 12 guard 1}
-place mpd sky130_fd_pr__nfet_01v8 14.945 1.05 {w 1 l 0.15 nf 1 guard 1}
+
+# MPD is two single-finger halves: the generator puts the gate contacts of a
+# short two-finger device on opposite sides, and a single finger of w = 4
+# would be too tall for the room under MF.
+set mpd_gap 0.1
+place mpd_east sky130_fd_pr__nfet_01v8 [expr {[get mf x2] - 2.21}] 0.3 {w 2 l 0.15 nf 1 guard 1}
+place mpd_west sky130_fd_pr__nfet_01v8 [expr {[get mpd_east x1] - $mpd_gap - 2.11}] 0.3 \
+    {w 2 l 0.15 nf 1 guard 1}
 
 set east [expr {[get mcs x2] + 0.3}]
 set vdd_bottom [expr {[ring mcs top] - 0.145}]
@@ -147,14 +154,15 @@ set mcs_vdd [strap mcs 0 0.25 4.95]
 set mcs_out [strap mcs 1 -4.85 -0.25]
 for {set k 0} {$k <= 12} {incr k 2} {
     set x [column mcs $k]
-    rect m2 [expr {$x - 0.2}] $mcs_vdd [expr {$x + 0.2}] [expr {$vdd_y + 0.18}]
-    via via1 $x $vdd_y
+    rect m2 [expr {$x - 0.3}] $mcs_vdd [expr {$x + 0.3}] [expr {$vdd_y + 0.3}]
+    via via1 $x $vdd_y 0.58 0.58
 }
 
 # MF: OUT on the even columns, VSS on the odd ones down to the rail
 set mf_out [strap mf 0 0.25 2.45]
 set mf_vss [strap mf 1 -2.45 -0.25]
-foreach x {2.5 5.5 8.5 11.5 14.2} {
+foreach k {1 7 13 19} {
+    set x [column mf $k]
     rect m2 [expr {$x - 0.2}] [expr {$vss_y - 0.18}] [expr {$x + 0.2}] $mf_vss
     via via1 $x $vss_y
 }
@@ -169,7 +177,7 @@ set join_east [expr {[get mf x2] + 1.37}]
 set out_bottom [expr {[get mcs cy] - 4.85}]
 set out_top [expr {[get mcs cy] - 0.25}]
 rect m2 $join_west $out_bottom $join_east [expr {[get mf cy] + 2.45}]
-rect m2 [expr {[column mf 24] - 0.13}] [expr {[get mf cy] + 0.25}] $join_west [expr {[get mf cy] + 2.45}]
+rect m2 [expr {[column mf 26] - 0.13}] [expr {[get mf cy] + 0.25}] $join_west [expr {[get mf cy] + 2.45}]
 rect m2 $join_east $out_bottom $east $out_top
 
 ring_contact mf right [expr {[get mf cy] - 2.6}] [expr {[get mf cy] + 2.6}]
@@ -177,31 +185,40 @@ foreach dy {-2.0 0.0 2.0} {
     via via1 [ring mf right] [expr {[get mf cy] + $dy}]
 }
 
-set drain_x [expr {[get mpd cx] + 0.22}]
-via via1 $drain_x [get mpd cy] 0.26 0.6
-rect m2 [expr {$drain_x - 0.13}] [expr {[get mpd cy] - 0.3}] $join_west [expr {[get mpd cy] + 0.3}]
+set mpd_drain_x [expr {[get mpd_west cx] + 0.22}]
+foreach name {mpd_west mpd_east} {
+    via via1 [expr {[get $name cx] + 0.22}] [get $name cy] 0.26 0.6
+}
+rect m2 [expr {$mpd_drain_x - 0.13}] [expr {[get mpd_west cy] - 0.4}] $join_west [expr {[get mpd_west cy] + 0.4}]
 
-# MPD: source and ring to VSS, gate down to EN_B
+# MPD: sources through the rings to VSS, whose bottom sides lie under the rail
 
-rect li [ring mpd left] [expr {[get mpd cy] - 0.085}] [expr {[get mpd cx] - 0.22}] [expr {[get mpd cy] + 0.085}]
-ring_contact mpd left [expr {[get mpd cy] - 1.0}] [expr {[get mpd cy] + 1.0}]
-rect m1 [expr {[ring mpd left] - 0.145}] 0 [expr {[ring mpd left] + 0.145}] [expr {[get mpd cy] + 1.06}]
+set enable_y 0.95
+foreach name {mpd_west mpd_east} {
+    set x [get $name cx]
+    set y [get $name cy]
+    rect li [ring $name left] [expr {$y - 0.085}] [expr {$x - 0.22}] [expr {$y + 0.085}]
+    ring_contact $name bottom [expr {[get $name x1] + 0.4}] [expr {[get $name x2] - 0.4}]
 
-set enb_x [get mpd cx]
-set enb_y 0.95
-rect m1 [expr {$enb_x - 0.145}] $enb_y [expr {$enb_x + 0.145}] [expr {[gate_row mpd -1] + 0.115}]
-via via1 $enb_x $enb_y
-rect m2 [expr {$enb_x - 0.2}] 0 [expr {$enb_x + 0.2}] [expr {$enb_y + 0.18}]
+    rect m1 [expr {$x - 0.145}] [expr {$enable_y - 0.13}] [expr {$x + 0.145}] [expr {[gate_row $name -1] + 0.115}]
+    via via1 $x $enable_y
 
-# the top gate contact alone is under the m1 minimum area
-rect m1 [expr {$enb_x - 0.145}] [expr {[gate_row mpd 1] - 0.115}] [expr {$enb_x + 0.145}] [expr {[get mpd cy] + 1.1}]
+    # the top gate contact alone is under the m1 minimum area
+    set top [gate_row $name 1]
+    rect m1 [expr {$x - 0.145}] [expr {$top - 0.115}] [expr {$x + 0.145}] [expr {$top + 0.325}]
+}
+
+# EN_DLY_B joins both gates on m2 and leaves at the bottom edge
+set enable_x [get mpd_west cx]
+rect m2 [expr {$enable_x - 0.2}] [expr {$enable_y - 0.18}] [expr {[get mpd_east cx] + 0.2}] [expr {$enable_y + 0.18}]
+rect m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] [expr {$enable_y + 0.18}]
 
 # gates
 
 # GOUT: both rows of MF's gate contacts, joined outside its well
 set gout_x 0.45
-set mf_top [gate_bar mf 1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 23] + 0.2}]]
-set mf_bottom [gate_bar mf -1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 23] + 0.2}]]
+set mf_top [gate_bar mf 1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 25] + 0.2}]]
+set mf_bottom [gate_bar mf -1 [expr {$gout_x - 0.15}] [expr {[gate_x mf 25] + 0.2}]]
 rect m1 [expr {$gout_x - 0.15}] [expr {$mf_bottom - 0.115}] [expr {$gout_x + 0.15}] [expr {$mf_top + 0.115}]
 via via1 $gout_x [get mf cy]
 
@@ -217,11 +234,11 @@ rect m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] [expr {$vbf_y + 0.18}]
 pin GOUT m2 0 [expr {[get mf cy] - 0.3}] [expr {$gout_x + 0.2}] [expr {[get mf cy] + 0.3}]
 pin OUT m2 [expr {$east - 0.6}] $out_bottom $east $out_top
 pin VBF m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] 0.5
-pin EN_B m2 [expr {$enb_x - 0.2}] 0 [expr {$enb_x + 0.2}] 0.5
+pin EN_DLY_B m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] 0.5
 pin VDD m1 0 $vdd_bottom $east $north
 pin VSS m1 0 0 $east $rail
 
 select top cell
-writeall force
+save hp_buffer
 gds write hp_buffer.gds
 quit -noprompt
