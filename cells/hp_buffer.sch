@@ -17,6 +17,13 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=VBF}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {300 uA source at 5 x MBF, long L for output resistance and low flicker} 150 -308 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -210 0 0 {name=MCS_DUMMY L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -210 0 0 {name=l14 sig_type=std_logic lab=VBF}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {Dummy fingers between MCS's six pairs, drain and source on VDD, so each source column
+of MCS feeds one finger and no column carries current for two.} 150 -218 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=MF L=0.38 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l6 sig_type=std_logic lab=GOUT}

@@ -99,6 +99,18 @@ proc strap {name parity y1 y2} {
     return [expr {($bottom + $top) / 2.0}]
 }
 
+# m2 strap over the listed columns, with a via on each of them
+proc strap_columns {name columns y1 y2} {
+    set bottom [expr {[get $name cy] + $y1}]
+    set top [expr {[get $name cy] + $y2}]
+    rect m2 [expr {[column $name [lindex $columns 0]] - 0.13}] $bottom \
+        [expr {[column $name [lindex $columns end]] + 0.13}] $top
+    foreach k $columns {
+        via via1 [column $name $k] [expr {($bottom + $top) / 2.0}] 0.26 [expr {$top - $bottom - 0.1}]
+    }
+    return [expr {($bottom + $top) / 2.0}]
+}
+
 # m1 bar over one row of gate contacts, from x1 to x2
 proc gate_bar {name side x1 x2} {
     set y [gate_row $name $side]
@@ -126,8 +138,22 @@ set well_gap 1.4
 # ring under the VDD rail. MF sits in the top west corner in its own well,
 # with MPD below it next to the OUT join.
 place mf sky130_fd_pr__pfet_01v8_lvt 1.0 5.355 {w 5 l 0.38 nf 26 guard 1}
+
+# MCS is six pairs of fingers, each pair a source, a drain and a source, with
+# a dummy finger between pairs (source on both sides, so it carries nothing).
+# Every source column then feeds one finger, and its diffusion contacts carry
+# the same current per contact as MBF's in hp_bias (2.5 uA per um of width),
+# so the contact drops of the mirror match at about 0.5 mV. Columns shared by
+# two fingers put 1 mV across the contacts of the inner ones.
+set mcs_pairs 6
 place mcs sky130_fd_pr__pfet_01v8_lvt [expr {[get mf x2] + $well_gap}] 0.3 \
-    {w 10 l 2 nf 12 guard 1}
+    [list w 10 l 2 nf [expr {3 * $mcs_pairs - 1}] guard 1]
+set mcs_sources {}
+set mcs_drains {}
+for {set pair 0} {$pair < $mcs_pairs} {incr pair} {
+    lappend mcs_sources [expr {3 * $pair}] [expr {3 * $pair + 2}]
+    lappend mcs_drains [expr {3 * $pair + 1}]
+}
 
 # MPD is two single-finger halves: the generator puts the gate contacts of a
 # short two-finger device on opposite sides, and a single finger of w = 4
@@ -149,13 +175,15 @@ rect m1 0 0 $east $rail
 rect m1 0 $vdd_bottom $east $north
 ring_contact mcs top [expr {[get mcs x1] + 0.4}] [expr {[get mcs x2] - 0.4}]
 
-# MCS: VDD on the even columns up to the rail, OUT on the odd ones
-set mcs_vdd [strap mcs 0 0.25 4.95]
-set mcs_out [strap mcs 1 -4.85 -0.25]
-for {set k 0} {$k <= 12} {incr k 2} {
-    set x [column mcs $k]
-    rect m2 [expr {$x - 0.3}] $mcs_vdd [expr {$x + 0.3}] [expr {$vdd_y + 0.3}]
-    via via1 $x $vdd_y 0.58 0.58
+# MCS: the sources' strap runs on up to the VDD rail over its whole width,
+# with a row of vias along the rail, and the drains take OUT
+set mcs_first [column mcs 0]
+set mcs_last [column mcs [get mcs nf]]
+set mcs_vdd [strap_columns mcs $mcs_sources 0.25 4.95]
+set mcs_out [strap_columns mcs $mcs_drains -4.85 -0.25]
+rect m2 [expr {$mcs_first - 0.13}] $mcs_vdd [expr {$mcs_last + 0.13}] [expr {$vdd_y + 0.18}]
+for {set x $mcs_first} {$x <= $mcs_last + 0.01} {set x [expr {$x + 0.5}]} {
+    via via1 $x $vdd_y
 }
 
 # MF: OUT on the even columns, VSS on the odd ones down to the rail
@@ -224,8 +252,9 @@ via via1 $gout_x [get mf cy]
 
 # VBF: MCS's bottom row, down to the bottom edge; the top row gets a bar too
 set vbf_x [gate_x mcs 0]
-gate_bar mcs 1 [gate_x mcs 0] [gate_x mcs 11]
-set vbf_y [gate_bar mcs -1 [gate_x mcs 0] [gate_x mcs 11]]
+set last_gate [expr {[get mcs nf] - 1}]
+gate_bar mcs 1 [gate_x mcs 0] [gate_x mcs $last_gate]
+set vbf_y [gate_bar mcs -1 [gate_x mcs 0] [gate_x mcs $last_gate]]
 via via1 $vbf_x $vbf_y
 rect m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] [expr {$vbf_y + 0.18}]
 
