@@ -267,7 +267,8 @@ pin EN_DLY_B m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] 0.5
 pin VDD m1 0 $vdd_bottom $east $north
 pin VSS m1 0 0 $east $rail
 
+# The macro reads this cell's devices from their own views.
 select top cell
-save hp_buffer
+writeall force
 gds write hp_buffer.gds
 quit -noprompt
