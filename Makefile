@@ -5,13 +5,13 @@ NETLIST_DIR = build/netlists
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists layout pictures sim probes crossings check test model-check model-check-verilator model-params signoff plots clean
+.PHONY: netlists layout wire-loads wire-loads-check pictures sim probes crossings check test model-check model-check-verilator model-params signoff plots clean
 .DELETE_ON_ERROR:
 
 # xschem runs started together can fail, so netlist one cell at a time
 .NOTPARALLEL: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETLIST_DIR)/hp_frontend.spice
 
 # a symbol beside a schematic sets its port order
 $(NETLIST_DIR)/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -20,23 +20,48 @@ $(NETLIST_DIR)/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@ || { echo "$@ is missing or empty" >&2; exit 1; }
 
+# The macro's schematic for LVS: the leaf netlists as subcircuits, the
+# decoder and hp_frontend itself
+$(NETLIST_DIR)/hp_frontend.spice: cells/hp_frontend.spice cells/hp_ctrl.spice $(NETLISTS)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@
+	cat cells/hp_ctrl.spice cells/hp_frontend.spice >> $@
+
 # drawn cells: each script runs in build/layout and writes CELL.mag and CELL.gds
 LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_bias hp_buffer hp_ctrl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/hp_frontend.gds
+
+# The macro places the leaves' saved views and writes its LEF beside its GDS.
+build/layout/hp_frontend.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@ $(@D)/$*.mag
 	cd $(@D) && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null || { tail -n 20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ is missing or empty" >&2; exit 1; }
+	@test $* != hp_frontend || test -s $(@D)/$*.lef || { echo "$(@D)/$*.lef is missing or empty" >&2; exit 1; }
+
+# Wire loads of the chain benches, read from a hierarchical extraction of
+# the macro. wire-loads writes benches/wire_loads.spice; wire-loads-check
+# makes it afresh in build/ and fails if the committed one differs.
+build/wire_loads/hp_frontend.ext: build/layout/hp_frontend.gds tools/wire_loads.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../tools/wire_loads.tcl > magic.log 2>&1 < /dev/null || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "$@ is missing or empty" >&2; exit 1; }
+
+wire-loads: build/wire_loads/hp_frontend.ext
+	python3 tools/wire_loads.py $< benches/wire_loads.spice
+
+wire-loads-check: build/wire_loads/hp_frontend.ext
+	python3 tools/wire_loads.py $< build/wire_loads/wire_loads.spice
+	diff benches/wire_loads.spice build/wire_loads/wire_loads.spice || { echo "benches/wire_loads.spice is out of date: make wire-loads" >&2; exit 1; }
 
 # pictures of the drawn cells for the README
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 pictures: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout doc/img $(LAYOUT_CELLS)
+	$(PYTHON_EXE) tools/layout_png.py build/layout doc/img $(LAYOUT_CELLS) hp_frontend
 
 # main benches at the typical corner
 SIM_BENCHES = tia ac_wide ac_narrow loop noise tran startup trim thd
@@ -66,7 +91,7 @@ crossings: netlists layout
 	cp build/crossings/crossings.rst doc/crossings.rst
 
 # the project's tests, then the sign-off of every configuration in signoff/
-check: netlists layout test model-check signoff
+check: netlists layout test wire-loads-check model-check signoff
 
 test:
 	python3 -m pytest -q tests

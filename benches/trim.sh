@@ -4,7 +4,14 @@ set -euo pipefail
 
 deck="$SIGNOFF_DIR/trim.sp"
 log="$SIGNOFF_DIR/trim.log"
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" benches/trim.sp > "$deck"
+# The macro's extraction brings its own hp_frontend, so the chain stays out.
+drop_chain=""
+case "${1-}" in
+  "") ;;
+  macro) drop_chain="/benches\/chain\.spice/d" ;;
+  *) echo "trim: unknown argument $1" >&2; exit 1 ;;
+esac
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" ${drop_chain:+-e "$drop_chain"} benches/trim.sp > "$deck"
 ngspice -b "$deck" > "$log" 2>&1 || { tail -n 20 "$log"; echo "trim: ngspice failed" >&2; exit 1; }
 
 # A failed measure or any ngspice error voids the search.

@@ -1,0 +1,18 @@
+* ac_narrow on the macro: narrow-range transimpedance at the middle bank setting
+.include ../fixture.spice
+.param range_bit=1 code=4 vfine=0.6
+
+xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+isig VDD IIN dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 40 1k 1g
+let tz = db(v(out))
+meas ac tz_db find tz at=100k
+let limit = tz_db - 3
+meas ac bw_hz when tz=limit fall=1
+let bw_mhz = bw_hz/1e6
+print bw_mhz
+.endc
+.end
