@@ -10,7 +10,7 @@ venb enb_drive 0 0
 renb enb_drive EN_B 1k
 
 * device under test
-xbias IREF EN EN_B VBN VBP VBF VDD VSS hp_bias
+xbias IREF EN EN_B EN_DLY_B VBN VBP VBF VDD VSS hp_bias
 
 * Bench copy of the TIA's current cap: MN2 over RDEG, its drain held at
 * TOUT's level. MN1 is left out, since it runs in triode under the cap.

@@ -8,10 +8,10 @@
 * The chain below TOUT, fed by an ideal source at the TIA's own operating
 * point, with the bias and decoder of the chain.
 xctrl EN RANGE CODE2 CODE1 CODE0 SEL3 SEL2 SEL1 SEL0 EN_B VDD VSS hp_ctrl
-xbias IREF EN EN_B VBN VBP VBF VDD VSS hp_bias
+xbias IREF EN EN_B EN_DLY_B VBN VBP VBF VDD VSS hp_bias
 xgain TOUT GOUT EN VDD VSS hp_gain
 xbank GOUT VFINE SEL3 SEL2 SEL1 SEL0 VDD VSS hp_bank
-xbuffer GOUT OUT VBF EN_B VDD VSS hp_buffer
+xbuffer GOUT OUT VBF EN_DLY_B VDD VSS hp_buffer
 vtout TOUT 0 dc {tout_v} ac {drive}
 igout 0 GOUT dc 0 ac {probe}
 isig VDD IIN 0
