@@ -18,7 +18,7 @@ cload_n OUT_N VSS 2p
 
 .control
 set num_threads=1
-tran 1n 18u 0 5n
+tran 1n 33u 0 5n
 
 * power-down operating point just before EN rises
 meas tran iref_off_v find v(iref) at=2.9u
@@ -42,7 +42,26 @@ let settle_us = (enter_wide - 3u)*1e6
 print settle_us
 let settle_us = (enter_narrow - 3u)*1e6
 print settle_us
-meas tran out_final_wide find v(out) at=18u
-meas tran out_final_narrow find v(out_n) at=18u
+
+* OUT's final value 30 us after EN, when the VBN filter has long settled,
+* then the last time OUT is more than 2 mV from it
+meas tran out_final_wide find v(out) at=33u
+meas tran out_final_narrow find v(out_n) at=33u
+let miss_wide = abs(v(out) - out_final_wide) - 2m
+let miss_narrow = abs(v(out_n) - out_final_narrow) - 2m
+meas tran stay_wide when miss_wide=0 cross=last
+meas tran stay_narrow when miss_narrow=0 cross=last
+let settle_2mv_us = (stay_wide - 3u)*1e6
+print settle_2mv_us
+let settle_2mv_us = (stay_narrow - 3u)*1e6
+print settle_2mv_us
+
+* lowest OUT once EN has risen
+meas tran out_low_wide min v(out) from=3u to=33u
+meas tran out_low_narrow min v(out_n) from=3u to=33u
+let out_min_v = out_low_wide
+print out_min_v
+let out_min_v = out_low_narrow
+print out_min_v
 .endc
 .end
