@@ -5,7 +5,7 @@ NETLIST_DIR = build/netlists
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlists layout pictures sim probes crossings check test model-check model-check-verilator model-params signoff plots clean
+.PHONY: netlists layout pictures sim probes crossings resistance check test model-check model-check-verilator model-params signoff plots clean
 .DELETE_ON_ERROR:
 
 # xschem runs started together can fail, so netlist one cell at a time
@@ -64,6 +64,13 @@ crossings: netlists layout
 	    > build/crossings/$$config.$$crossing.log 2>&1; true'
 	python3 tools/crossings.py build/crossings $(CROSSINGS) > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
+
+# Resistance extraction of hp_bias and hp_buffer, outside CI: the sign-off
+# extracts capacitance only and cannot see a source drop in the VBF mirror.
+RESISTANCE_CONFIGS = resistance/hp_bias.toml resistance/hp_buffer.toml
+
+resistance: netlists layout
+	@status=0; for config in $(RESISTANCE_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the project's tests, then the sign-off of every configuration in signoff/
 check: netlists layout test model-check signoff
