@@ -32,11 +32,12 @@ C {devices/lab_pin.sym} 20 -120 0 1 {name=l8 sig_type=std_logic lab=OUT}
 T {Source follower with gm about 2.8 mS into 2 pF, body on OUT in its own n-well.
 L = 0.38 um sets gm/gds near 14 at ff_hot, which centres the gain in -0.67 to -0.41 dB.
 At 0.35 um (12.4) ff_hot missed the floor, and at 0.5 um ss_cold passes the ceiling.} 150 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MPD L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MPD L=0.15 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l10 sig_type=std_logic lab=EN_DLY_B}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {Pulls OUT low when off, and is held on until GOUT has come down after EN rises.
-W = 4 um keeps OUT above -10 mV as GOUT falls from VDD onto MF's gate
-in 20 ns; its 4 fF of gate is the load of the enable delay.} 150 44 0 0 0.2 0.2 {}
+In the narrow range the bank's branches pull GOUT down from VDD in under
+1 ns as EN rises, which couples several mA through MF's gate onto OUT.
+W = 64 um holds OUT above -35 mV at ff_hot (W = 4 um gave -145 mV).} 150 44 0 0 0.2 0.2 {}

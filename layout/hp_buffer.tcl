@@ -56,6 +56,10 @@ proc is_pmos {name} {
 }
 
 proc pitch {name} {
+    global dev
+    if {[dict exists $dev($name) pitch]} {
+        return [dict get $dev($name) pitch]
+    }
     return [expr {[get $name l] + 0.29}]
 }
 
@@ -155,15 +159,15 @@ for {set pair 0} {$pair < $mcs_pairs} {incr pair} {
     lappend mcs_drains [expr {3 * $pair + 1}]
 }
 
-# MPD is two single-finger halves: the generator puts the gate contacts of a
-# short two-finger device on opposite sides, and a single finger of w = 4
-# would be too tall for the room under MF.
-set mpd_gap 0.1
-place mpd_east sky130_fd_pr__nfet_01v8 [expr {[get mf x2] - 2.21}] 0.3 {w 2 l 0.15 nf 1 guard 1}
-place mpd_west sky130_fd_pr__nfet_01v8 [expr {[get mpd_east x1] - $mpd_gap - 2.11}] 0.3 \
-    {w 2 l 0.15 nf 1 guard 1}
+# MPD sits east of MCS under the OUT strap, with OUT on its odd columns and
+# VSS on its even ones. It must sink several mA for a fraction of a ns when
+# the bank's branches pull GOUT down at EN rising in the narrow range.
+place mpd sky130_fd_pr__nfet_01v8 [expr {[get mcs x2] + $well_gap}] 0.3 {w 4 l 0.15 nf 16 guard 1}
 
-set east [expr {[get mcs x2] + 0.3}]
+# The generator spaces 0.15 um gates 0.48 um apart to fit their contacts.
+dict set dev(mpd) pitch 0.48
+
+set east [expr {[get mpd x2] + 0.3}]
 set vdd_bottom [expr {[ring mcs top] - 0.145}]
 set north [expr {$vdd_bottom + 0.72}]
 set vdd_y [expr {($vdd_bottom + $north) / 2.0}]
@@ -206,40 +210,36 @@ set out_bottom [expr {[get mcs cy] - 4.85}]
 set out_top [expr {[get mcs cy] - 0.25}]
 rect m2 $join_west $out_bottom $join_east [expr {[get mf cy] + 2.45}]
 rect m2 [expr {[column mf 26] - 0.13}] [expr {[get mf cy] + 0.25}] $join_west [expr {[get mf cy] + 2.45}]
-rect m2 $join_east $out_bottom $east $out_top
+rect m2 $join_east $out_bottom [get mcs x2] $out_top
+set out_low [expr {[get mpd cy] + 0.25}]
+rect m2 [get mcs x2] $out_low $east $out_top
 
 ring_contact mf right [expr {[get mf cy] - 2.6}] [expr {[get mf cy] + 2.6}]
 foreach dy {-2.0 0.0 2.0} {
     via via1 [ring mf right] [expr {[get mf cy] + $dy}]
 }
 
-set mpd_drain_x [expr {[get mpd_west cx] + 0.22}]
-foreach name {mpd_west mpd_east} {
-    via via1 [expr {[get $name cx] + 0.22}] [get $name cy] 0.26 0.6
+# MPD: drains up to the OUT strap, which narrows over it to clear the VSS
+# strap of its sources; the sources go down to the rail, the ring under it
+set mpd_out [strap mpd 1 0.25 1.9]
+set mpd_vss [strap mpd 0 -1.9 -0.25]
+foreach k {0 8 16} {
+    set x [column mpd $k]
+    rect m2 [expr {$x - 0.2}] [expr {$vss_y - 0.18}] [expr {$x + 0.2}] $mpd_vss
+    via via1 $x $vss_y
 }
-rect m2 [expr {$mpd_drain_x - 0.13}] [expr {[get mpd_west cy] - 0.4}] $join_west [expr {[get mpd_west cy] + 0.4}]
+ring_contact mpd bottom [expr {[get mpd x1] + 0.4}] [expr {[get mpd x2] - 0.4}]
 
-# MPD: sources through the rings to VSS, whose bottom sides lie under the rail
-
-set enable_y 0.95
-foreach name {mpd_west mpd_east} {
-    set x [get $name cx]
-    set y [get $name cy]
-    rect li [ring $name left] [expr {$y - 0.085}] [expr {$x - 0.22}] [expr {$y + 0.085}]
-    ring_contact $name bottom [expr {[get $name x1] + 0.4}] [expr {[get $name x2] - 0.4}]
-
-    rect m1 [expr {$x - 0.145}] [expr {$enable_y - 0.13}] [expr {$x + 0.145}] [expr {[gate_row $name -1] + 0.115}]
-    via via1 $x $enable_y
-
-    # the top gate contact alone is under the m1 minimum area
-    set top [gate_row $name 1]
-    rect m1 [expr {$x - 0.145}] [expr {$top - 0.115}] [expr {$x + 0.145}] [expr {$top + 0.325}]
-}
-
-# EN_DLY_B joins both gates on m2 and leaves at the bottom edge
-set enable_x [get mpd_west cx]
-rect m2 [expr {$enable_x - 0.2}] [expr {$enable_y - 0.18}] [expr {[get mpd_east cx] + 0.2}] [expr {$enable_y + 0.18}]
-rect m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] [expr {$enable_y + 0.18}]
+# both rows of MPD's gate contacts, joined at the east end; EN_DLY_B leaves
+# at the bottom edge between two source columns
+set mpd_west_gate [expr {[gate_x mpd 0] - 0.1}]
+set mpd_east_gate [expr {[column mpd 16] + 0.65}]
+set mpd_top [gate_bar mpd 1 $mpd_west_gate $mpd_east_gate]
+set mpd_bottom [gate_bar mpd -1 $mpd_west_gate $mpd_east_gate]
+rect m1 [expr {$mpd_east_gate - 0.3}] [expr {$mpd_bottom - 0.115}] $mpd_east_gate [expr {$mpd_top + 0.115}]
+set enable_x [gate_x mpd 4]
+via via1 $enable_x $mpd_bottom
+rect m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] [expr {$mpd_bottom + 0.18}]
 
 # gates
 
@@ -261,7 +261,7 @@ rect m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] [expr {$vbf_y + 0.18}]
 # ports
 
 pin GOUT m2 0 [expr {[get mf cy] - 0.3}] [expr {$gout_x + 0.2}] [expr {[get mf cy] + 0.3}]
-pin OUT m2 [expr {$east - 0.6}] $out_bottom $east $out_top
+pin OUT m2 [expr {$east - 0.6}] $out_low $east $out_top
 pin VBF m2 [expr {$vbf_x - 0.2}] 0 [expr {$vbf_x + 0.2}] 0.5
 pin EN_DLY_B m2 [expr {$enable_x - 0.2}] 0 [expr {$enable_x + 0.2}] 0.5
 pin VDD m1 0 $vdd_bottom $east $north

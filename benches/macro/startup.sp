@@ -17,7 +17,7 @@ cload_n OUT_N VSS 2p
 
 .control
 set num_threads=1
-tran 1n 24u 0 5n
+tran 1n 33u 0 5n
 
 * power-down current of one macro, both on the one supply
 meas tran supply_off_a avg i(vsupply) from=2.5u to=2.9u
@@ -34,9 +34,9 @@ print settle_us
 let settle_us = (enter_narrow - 3u)*1e6
 print settle_us
 
-* last exit from 2 mV of the final value
-meas tran out_final_wide avg v(out) from=23u to=24u
-meas tran out_final_narrow avg v(out_n) from=23u to=24u
+* last exit from 2 mV of OUT's value 30 us after EN
+meas tran out_final_wide find v(out) at=33u
+meas tran out_final_narrow find v(out_n) at=33u
 let error_wide = abs(v(out) - out_final_wide) - 2m
 let error_narrow = abs(v(out_n) - out_final_narrow) - 2m
 meas tran near_wide when error_wide=0 cross=last from=3u
@@ -47,8 +47,8 @@ let settle_2mv_us = (near_narrow - 3u)*1e6
 print settle_2mv_us
 
 * lowest OUT once EN has risen
-meas tran out_min_wide min v(out) from=3u to=24u
-meas tran out_min_narrow min v(out_n) from=3u to=24u
+meas tran out_min_wide min v(out) from=3u to=33u
+meas tran out_min_narrow min v(out_n) from=3u to=33u
 let out_min_v = out_min_wide
 print out_min_v
 let out_min_v = out_min_narrow
