@@ -266,9 +266,9 @@ schematic as well as on the extraction.
 *Cause:* MF's own output conductance. At L = 0.35 um and OUT at 0.68 V its
 gm/gds is 12.4 at ff_hot, which alone limits the follower to 0.922 V/V.
 
-*Fix:* none yet. The row stays open in signoff/pending. A longer MF is the
-lever, and the chain's transimpedance is still met at ff_hot (72.61 dBOhm
-in ``signoff run signoff/humanpulse.toml``).
+*Fix:* MF is 0.38 um long and 130 um wide, which keeps its gm. The row
+then reads -0.47 to -0.62 dB over the corners (``signoff run
+signoff/hp_buffer.toml``).
 
 A Verilator pragma in a comment
 -------------------------------
@@ -328,3 +328,110 @@ IREF shorted to VSS in hp_bias
 and crossed the IREF gate bar.
 
 *Fix:* the strap stops at the bar, along the bottom taps of MNP and MBN.
+
+The bench's clock lost its fraction of a ns in Verilator
+-------------------------------------------------------
+
+*Seen:* six checks of the model's bench that compare a 20 ps and a 200 ps
+time step missed by 0.002 to 0.085 under Verilator and passed in Icarus.
+
+*Cause:* Verilator 5.046 compiles ``$realtime * 1e-9`` with an integer cast
+of the time in ns, so 2500.43 ns became 2.500000e-6 s and the coarse
+instance was aligned one fine step late.
+
+*Fix:* the bench copies ``$realtime`` into a real before it scales it.
+
+The model's noise repeated every 4398 steps in Verilator
+--------------------------------------------------------
+
+*Seen:* the white-noise variance check missed under Verilator (2.579e-13
+against its band) and a spectrum of the model's noise showed a line at
+11.4 MHz.
+
+*Cause:* Verilator's ``$random(seed)`` is not the standard's generator.
+From the model's seed it enters a cycle of 17592 calls, which at 20 calls a
+step repeats the noise every 4398 steps.
+
+*Fix:* the model draws with ``$dist_uniform``, which gives the standard's
+sequence in both simulators. A new check of the bench looks for a recurring
+8-step window in the white record; on the old generator under Verilator it
+failed at a lag of 4398 steps.
+
+The macro could not read hp_buffer's devices
+--------------------------------------------
+
+*Seen:* Magic wrote no hp_frontend.gds ("Failure to read entire subtree of
+the cell") once hp_buffer had been redrawn.
+
+*Cause:* hp_buffer's script saved only its own cell, so the views of its
+generated devices were never written, and the macro reads the leaves from
+their saved views.
+
+*Fix:* hp_buffer's script writes every cell it made, as the other leaf
+scripts do.
+
+The replica's gate floated while EN was low
+-------------------------------------------
+
+*Seen:* with the precharge replica in hp_bias, EN low left 1.14 uA at
+ss_cold, over the 1 uA row.
+
+*Cause:* both switches on the replica's gate (MGS and MGD) are off while EN
+is low, so the gate drifted up and the replica conducted.
+
+*Fix:* MGE, an NMOS on EN_B, holds the gate low while EN is low.
+
+The precharge switch passed nothing near ground
+-----------------------------------------------
+
+*Seen:* VBN lagged the replica by up to 0.7 V during the precharge, and was
+still 19 mV short when it ended at ss_cold.
+
+*Cause:* MPV, a PMOS with its body at VDD, has little overdrive while VBN
+is near 0 V.
+
+*Fix:* MNV, an NMOS in parallel, carries the early part of the charge. The
+2 mV settling at ss_cold went from 2.70 to 2.19 us on the schematic.
+
+The replica's copy error settles through RF
+-------------------------------------------
+
+*Seen:* after the precharge VBN was 5 to 10 mV off its final value and
+took about 1.9 us to settle through RF.
+
+*Cause:* the 1:10 copy into the replica has its drain at VBN and its
+reference at its own VSG, so it is -2.6 % off at ss_cold and +1.7 % at
+ff_hot. A longer copy L reached only about 1 % and put 10 pF on its gate,
+and a follower of IREF in place of the replica kicked IREF by 57 mV when it
+was switched off.
+
+*Fix:* none beyond the replica as built. The 2 mV settling row is met at
+every corner with the remaining error, so it is kept.
+
+OUT below ground at EN rising in the narrow range
+-------------------------------------------------
+
+*Seen:* with MPD held on by EN_DLY_B, OUT still fell to -145 mV at ff_hot in
+the narrow range, while the wide range stayed above -32 mV.
+
+*Cause:* SEL rises with EN, so the bank's branches, held at VSS while off,
+pull GOUT down from VDD in under 1 ns. MF's gate, accumulated onto its own
+well at OUT, couples several mA into OUT within that edge, far more than the
+20 ns fall of the wide range.
+
+*Fix:* MPD is 64 um wide (16 fingers of 4 um), which gives -32 mV at
+ff_hot on the schematic (``signoff sim signoff/humanpulse.toml startup
+--corner ff_hot --schematic``). Copies of that run's deck with MPD at 24, 32
+and 48 um gave -68, -57 and -41 mV.
+
+The generator's pitch for a 0.15 um gate
+----------------------------------------
+
+*Seen:* the first drawing of the wide MPD failed met1.2 beside every
+strapped column and shorted EN_DLY_B to VSS.
+
+*Cause:* the straps were placed at the usual pitch of L + 0.29 um, but the
+generator spaces 0.15 um gates 0.48 um apart to fit their contacts.
+
+*Fix:* the script sets MPD's pitch to 0.48 um and joins the gate rows beyond
+the last source column.
