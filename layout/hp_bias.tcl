@@ -76,6 +76,11 @@ proc column {name side} {
     return [expr {[get $name cx] + $side * ([get $name l] / 2.0 + 0.145)}]
 }
 
+# diffusion column k of a multi-finger MOS, from 0 at the west end to nf
+proc finger {name k} {
+    return [expr {[get $name cx] + ($k - [get $name nf] / 2.0) * ([get $name l] + 0.29)}]
+}
+
 proc gate_row {name side} {
     set offset [expr {[is_pmos $name] ? 0.32 : 0.275}]
     return [expr {[get $name cy] + $side * ([get $name w] / 2.0 + $offset)}]
@@ -83,6 +88,7 @@ proc gate_row {name side} {
 
 # guard ring tap centre lines, of a MOS or a resistor
 proc ring {name side} {
+    global dev
     set device [get $name device]
     set l [get $name l]
     if {[string match *res_high_po_0p69 $device]} {
@@ -92,7 +98,8 @@ proc ring {name side} {
         set half_x 1.27
         set half_y [expr {$l / 2.0 + 2.645}]
     } else {
-        set half_x [expr {$l / 2.0 + 0.715}]
+        set nf [expr {[dict exists $dev($name) nf] ? [get $name nf] : 1}]
+        set half_x [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
         set half_y [expr {[get $name w] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785)}]
     }
     switch $side {
@@ -139,7 +146,7 @@ proc gate_pad {name side} {
 
 # cell outline and rails
 
-set cell_right 126.1
+set cell_right 151.3
 set cell_top 106.6
 set vss_top 0.9
 set vdd_bottom 105.75
@@ -206,6 +213,55 @@ place mpuf sky130_fd_pr__pfet_01v8 41.2 $pullup_y {w 1 l 0.15 nf 1 guard 1}
 place mpup sky130_fd_pr__pfet_01v8 44.0 $pullup_y {w 1 l 0.15 nf 1 guard 1}
 rect nwell 41.2 [expr {$pullup_y - 1.595}] 44.0 [expr {$pullup_y + 1.595}]
 
+# Delay and precharge logic in the band over CFB: PMOS with their rings
+# under the VDD rail, NMOS on the switch row, a routing channel between.
+set logic_top 106.0
+proc pmos_y {w} {
+    global logic_top
+    return [expr {$logic_top - $w / 2.0 - 0.83}]
+}
+set nmos_y [expr {$switch_ring + 1.285}]
+foreach {pname nname x} {mpi1 mni1 50.78 mpi2 mni2 54.0} {
+    place $pname sky130_fd_pr__pfet_01v8 $x [pmos_y 2] {w 2 l 0.15 nf 1 guard 1}
+    place $nname sky130_fd_pr__nfet_01v8 $x $nmos_y {w 1 l 0.15 nf 1 guard 1}
+}
+place mdly sky130_fd_pr__pfet_01v8_lvt 57.4 [pmos_y 0.42] {w 0.42 l 2 nf 1 guard 1}
+place mrst sky130_fd_pr__nfet_01v8 57.4 $nmos_y {w 1 l 0.15 nf 1 guard 1}
+place mgs sky130_fd_pr__pfet_01v8_lvt 61.0 [pmos_y 1] {w 1 l 0.35 nf 1 guard 1}
+place mgd sky130_fd_pr__nfet_01v8 61.0 $nmos_y {w 1 l 0.15 nf 1 guard 1}
+place mge sky130_fd_pr__nfet_01v8 64.0 $nmos_y {w 1 l 0.15 nf 1 guard 1}
+place mrf sky130_fd_pr__pfet_01v8_lvt 68.0 [pmos_y 4] {w 4 l 0.35 nf 1 guard 1}
+rect nwell 49.725 102.075 62.155 [expr {$logic_top + 0.265}]
+
+# replica mirror: MPR, MCP on its side, MPV and MNV, one well for the PMOS
+place mpr sky130_fd_pr__pfet_01v8_lvt 72.0 [pmos_y 10] {w 10 l 2 nf 1 guard 1}
+set mcp_x 85.4
+set mcp_y [expr {$logic_top - 6.295}]
+place mcp sky130_fd_pr__pfet_01v8_lvt $mcp_x $mcp_y {w 20 l 2 nf 5 guard 1} 1
+place mpv sky130_fd_pr__pfet_01v8_lvt 99.0 [pmos_y 10] {w 10 l 0.35 nf 1 guard 1}
+place mnv sky130_fd_pr__nfet_01v8 102.0 [expr {$switch_ring + 5.785}] {w 10 l 0.15 nf 1 guard 1}
+rect nwell 66.845 93.145 100.155 [expr {$logic_top + 0.265}]
+
+# MNR, RNR and the replica's ten units of RREF under CFB, its bottom plate
+# shielding them from VBN; MREP beside CFB under CDLY
+place mnr sky130_fd_pr__nfet_01v8 69.855 [expr {$ring_low + 8.785}] {w 16 l 8 nf 1 guard 1}
+set units {rnr}
+for {set k 0} {$k < 10} {incr k} {
+    lappend units rrep$k
+}
+set x 78.0
+foreach name $units {
+    place $name sky130_fd_pr__res_high_po_0p69 $x [expr {$ring_low + 32.645}] {l 60 guard 1}
+    set x [expr {$x + 2.7}]
+}
+place mrep sky130_fd_pr__nfet_01v8 138.3 [expr {$ring_low + 40.785}] {w 80 l 8 nf 2 guard 1}
+
+# CDLY in the east strip. Its plate keeps 1.34 um from CFB's m3, which
+# Magic's capm.11 counts as unrelated metal.
+set cdly_x 139.0
+set cdly_y 94.7
+place cdly sky130_fd_pr__cap_mim_m3_1 $cdly_x $cdly_y {w 22 l 22}
+
 # supplies
 
 # VSS rail over the bottom taps of MNF and the resistors
@@ -244,11 +300,10 @@ sky130::mcon_draw
 
 # mirror row
 
-# IREF bar over the top gate contacts, on to the top of RF
+# IREF bar over the top gate contacts, as far as RF
 set iref_y [gate_row mbn 1]
 set rf_x [get rf cx]
 rect m1 0.2 [expr {$iref_y - 0.115}] [expr {$rf_x + 0.295}] [expr {$iref_y + 0.115}]
-rect m1 [expr {$rf_x - 0.295}] $iref_y [expr {$rf_x + 0.295}] [head rf 1]
 
 # MBN as the diode
 set x [column mbn 1]
@@ -301,6 +356,14 @@ rect m2 [expr {$mbf_x + 11.7}] [expr {$mbf_drain - 0.13}] [expr {$vbf_x + 0.13}]
 via via1 [expr {$mbf_x + 11.7}] $mbf_drain
 rect m1 [expr {$mbf_x + 11.8}] [expr {$mbf_drain - 0.115}] [expr {$mbf_x + 12.435}] [expr {$mbf_drain + 0.45}]
 rect m1 [expr {$mbf_x - 11.0}] [expr {$mbf_source - 0.1}] [expr {$mbf_x + 11.0}] $vdd_bottom
+
+# MBF's source row strapped to the rail on m2 as well, so that its 60 uA
+# drops under 1 mV, as each finger of MCS in hp_buffer does
+box [um [expr {$mbf_x - 11.5}]] [um [expr {$mbf_source - 0.13}]] [um [expr {$mbf_x + 11.5}]] [um [expr {$mbf_source + 0.13}]]
+sky130::via1_draw
+box [um [expr {$mbf_x - 11.5}]] [um [expr {$vdd_bottom + 0.1}]] [um [expr {$mbf_x + 11.5}]] [um [expr {$cell_top - 0.1}]]
+sky130::via1_draw
+rect m2 [expr {$mbf_x - 11.6}] [expr {$mbf_source - 0.2}] [expr {$mbf_x + 11.6}] [expr {$cell_top - 0.05}]
 via via2 $vbf_x $vbf_track
 rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] [expr {$vbf_pin + 0.2}] [expr {$vbf_track + 0.2}]
 
@@ -324,16 +387,31 @@ foreach name {msh mpdn} {
 tie_source msh 1
 tie_source mpdn -1
 
-# MSH drain to IREF at the top of RF
+# m3 lanes east to the logic band: IREF, RFT and EN_B
+set iref_lane 101.75
+set rft_lane 102.5
+set en_b_lane 103.25
+
+# MSH drain to the IREF bar and up to the IREF lane
 set x [column msh -1]
 set y [expr {[get msh cy] - 0.5}]
 set iref_x 35.0
-set head_y [expr {[head rf 1] + 0.3}]
 via via1 $x $y
 rect m2 [expr {$iref_x - 0.13}] [expr {$y - 0.13}] $x [expr {$y + 0.13}]
-rect m2 [expr {$iref_x - 0.13}] [expr {$y - 0.13}] [expr {$iref_x + 0.13}] [expr {$head_y + 0.13}]
-rect m2 $rf_x [expr {$head_y - 0.13}] [expr {$iref_x + 0.13}] [expr {$head_y + 0.13}]
+rect m2 [expr {$iref_x - 0.13}] [expr {$y - 0.13}] [expr {$iref_x + 0.13}] $iref_lane
+rect m2 $rf_x [expr {$iref_y - 0.13}] [expr {$iref_x + 0.13}] [expr {$iref_y + 0.13}]
+via via1 $rf_x $iref_y
+via via2 $iref_x $iref_lane
+
+# RFT from the head of RF down to its lane
+set head_y [expr {[head rf 1] + 0.3}]
+rect m1 [expr {$rf_x - 0.18}] [head rf 1] [expr {$rf_x + 0.18}] $head_y
 via via1 $rf_x $head_y
+rect m2 [expr {$rf_x - 0.13}] $rft_lane [expr {$rf_x + 0.13}] $head_y
+via via2 $rf_x $rft_lane
+
+# EN_B from MPDN's gate riser
+via via2 [get mpdn cx] $en_b_lane
 
 # MPDN drain straight up to VBN on m4
 set x [column mpdn 1]
@@ -370,6 +448,257 @@ set foot_y [head rf -1]
 stack $rf_x $foot_y
 rect m4 [expr {$rf_x - 0.3}] [expr {$foot_y - 0.5}] [expr {$plate_left + 0.5}] [expr {$foot_y + 0.5}]
 
+# delay and precharge logic
+
+# An NMOS ring in the band reaches VSS through an m3 tongue of CFB's
+# bottom plate, as the enable switches do.
+proc vss_tongue {name} {
+    global m3_top
+    set x [get $name cx]
+    ring_contact $name bottom [expr {$x - 0.4}] [expr {$x + 0.4}]
+    rect m1 [expr {$x - 0.2}] 92.85 [expr {$x + 0.2}] [ring $name bottom]
+    via via1 $x 93.05
+    via via2 $x 93.05
+    rect m3 [expr {$x - 0.3}] [expr {$m3_top - 0.1}] [expr {$x + 0.3}] 93.3
+}
+
+proc vdd_tie {name} {
+    set x [get $name cx]
+    ring_contact $name top [expr {$x - 0.4}] [expr {$x + 0.4}]
+}
+
+# m1 along a gate contact row from the gate to x, with a via1 there
+proc gate_tap {name side x} {
+    set y [gate_row $name $side]
+    rect m1 [expr {min($x, [get $name cx]) - 0.18}] [expr {$y - 0.115}] \
+        [expr {max($x, [get $name cx]) + 0.18}] [expr {$y + 0.115}]
+    via via1 $x $y
+    return $y
+}
+
+proc vline {layer x y1 y2} {
+    rect $layer [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc hline {layer y x1 x2} {
+    rect $layer $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+}
+
+foreach name {mni1 mni2 mrst mgd mge mnv} {
+    vss_tongue $name
+}
+foreach name {mpi1 mpi2 mdly mgs mrf mpr mpv} {
+    vdd_tie $name
+    gate_pad $name 1
+}
+foreach name {mni1 mni2 mrst mgd mge} {
+    gate_pad $name -1
+}
+gate_pad mnv 1
+foreach name {mpi1 mni1 mpi2 mni2 mdly mrst mgd mge mpr} {
+    tie_source $name -1
+}
+
+# channel lanes on m1
+set dly_lane 97.0
+set en_dly_b_lane 97.8
+set gate_lane 98.6
+
+# EN_DLY_B: both drains of the first inverter, straight up to its port
+set en_dly_b_x [column mni1 1]
+via via1 $en_dly_b_x [get mni1 cy]
+via via1 $en_dly_b_x [get mpi1 cy]
+vline m2 $en_dly_b_x [expr {[get mni1 cy] - 0.18}] $cell_top
+via via1 $en_dly_b_x $en_dly_b_lane
+
+# DLY into the first inverter's gates
+set x [expr {[get mni1 cx] - 1.0}]
+vline m2 $x [gate_tap mni1 1 $x] [gate_tap mpi1 -1 $x]
+via via1 $x $dly_lane
+hline m1 $dly_lane [expr {$x - 0.18}] [expr {[column mdly 1] + 0.18}]
+
+# EN_DLY_B into the second inverter, PRE_B out of it
+set x [expr {[get mni2 cx] - 1.0}]
+vline m2 $x [gate_tap mni2 1 $x] [gate_tap mpi2 -1 $x]
+via via1 $x $en_dly_b_lane
+set pre_b_x [column mni2 1]
+via via1 $pre_b_x [get mni2 cy]
+via via1 $pre_b_x [get mpi2 cy]
+vline m2 $pre_b_x [expr {[get mni2 cy] - 0.18}] [expr {[get mpi2 cy] + 0.18}]
+via via1 $pre_b_x $gate_lane
+
+# DLY: MDLY and MRST drains, and CDLY's top plate on m4
+set x [column mrst 1]
+via via1 $x [get mrst cy]
+vline m2 $x [expr {[get mrst cy] - 0.18}] $dly_lane
+via via1 $x $dly_lane
+set dly_x [column mdly 1]
+via via1 $dly_x [get mdly cy]
+vline m2 $dly_x $dly_lane [expr {[get mdly cy] + 0.18}]
+stack $dly_x $dly_lane
+rect m4 [expr {$dly_x - 0.3}] [expr {$dly_lane - 0.3}] [expr {$cdly_x - 10.0}] [expr {$dly_lane + 0.3}]
+
+# VBF on to MDLY's gate, EN_B to MRST's
+rect m3 $vbf_pin [expr {$vbf_track - 0.2}] [expr {[get mdly cx] + 0.2}] [expr {$vbf_track + 0.2}]
+set x [get mdly cx]
+set y [gate_row mdly -1]
+via via1 $x $y
+vline m2 $x $vbf_track $y
+via via2 $x $vbf_track
+rect m3 [get mpdn cx] [expr {$en_b_lane - 0.15}] [expr {[get mge cx] - 1.0}] [expr {$en_b_lane + 0.15}]
+foreach name {mrst mge} {
+    set x [expr {[get $name cx] - 1.0}]
+    vline m2 $x [gate_tap $name 1 $x] $en_b_lane
+    via via2 $x $en_b_lane
+}
+
+# PRE_B into MGS and MGD, and on m3 east to MPV
+set x [expr {[get mgd cx] - 1.0}]
+set pre_b_lane 93.85
+vline m2 $x $pre_b_lane [gate_tap mgs -1 $x]
+gate_tap mgd 1 $x
+via via1 $x $gate_lane
+hline m1 $gate_lane [expr {$pre_b_x - 0.18}] [expr {$x + 0.18}]
+via via2 $x $pre_b_lane
+set pre_b_end [expr {[get mpv cx] - 1.1}]
+rect m3 $x [expr {$pre_b_lane - 0.15}] $pre_b_end [expr {$pre_b_lane + 0.15}]
+via via2 $pre_b_end $pre_b_lane
+vline m2 $pre_b_end $pre_b_lane [gate_tap mpv -1 $pre_b_end]
+
+# NRG: MGS, MGD and MGE drains and MNR's gate
+set x [column mgd 1]
+via via1 $x [get mgd cy]
+via via1 [column mgs 1] [get mgs cy]
+rect m2 [expr {$x - 0.18}] [expr {[get mgd cy] - 0.18}] [expr {[column mgs 1] + 0.18}] [expr {[get mgs cy] + 0.18}]
+via via1 $x $gate_lane
+set nrg_x [get mnr cx]
+hline m1 $gate_lane [expr {$x - 0.18}] [expr {$nrg_x + 0.18}]
+set x [column mge 1]
+via via1 $x [get mge cy]
+vline m2 $x [expr {[get mge cy] - 0.18}] $gate_lane
+via via1 $x $gate_lane
+set y [gate_pad mnr 1]
+via via1 $nrg_x $y
+vline m2 $nrg_x $y $gate_lane
+via via1 $nrg_x $gate_lane
+
+# IREF into MGS and MRF, RFT into MRF
+set x [column mgs -1]
+via via1 $x [get mgs cy]
+vline m2 $x $iref_lane [expr {[get mgs cy] + 0.18}]
+via via2 $x $iref_lane
+rect m3 $iref_x [expr {$iref_lane - 0.15}] [column mrf -1] [expr {$iref_lane + 0.15}]
+via via1 [column mrf -1] $iref_lane
+via via2 [column mrf -1] $iref_lane
+rect m3 $rf_x [expr {$rft_lane - 0.15}] [column mrf 1] [expr {$rft_lane + 0.15}]
+via via1 [column mrf 1] $rft_lane
+via via2 [column mrf 1] $rft_lane
+
+# EN_DLY_B into MRF's gate and on m3 east to MNV's
+set x [get mrf cx]
+set en_dly_b_lane3 93.0
+set y [gate_row mrf -1]
+via via1 $x $y
+vline m2 $x $en_dly_b_lane3 $y
+via via1 $x $en_dly_b_lane
+hline m1 $en_dly_b_lane [expr {$en_dly_b_x - 0.18}] [expr {$x + 0.18}]
+via via2 $x $en_dly_b_lane3
+set x [expr {[get mnv cx] - 1.1}]
+rect m3 [get mrf cx] [expr {$en_dly_b_lane3 - 0.15}] $x [expr {$en_dly_b_lane3 + 0.15}]
+via via2 $x $en_dly_b_lane3
+vline m2 $x $en_dly_b_lane3 [gate_tap mnv -1 $x]
+
+# PD: MPR as the diode, into MCP's west gate contacts and down to MNR's drain
+set pd_y 98.0
+set x [column mpr 1]
+set y [gate_row mpr -1]
+rect m1 [expr {[get mpr cx] - 0.3}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {[get mpr cy] - 4.5}]
+set gate_x [expr {$mcp_x - 10.32}]
+rect m1 [expr {$gate_x - 0.115}] [expr {$mcp_y - 5.725}] [expr {$gate_x + 0.115}] [expr {$mcp_y + 5.725}]
+hline m1 $pd_y $x [expr {$gate_x + 0.115}]
+set pd_x [column mnr 1]
+via via1 $pd_x [expr {[get mnr cy] + 6.5}]
+vline m2 $pd_x [expr {[get mnr cy] + 6.5}] $pd_y
+via via1 $pd_x $pd_y
+
+# MCP on its side: rows 0, 2 and 4 (from the top) to VDD, 1, 3 and 5 to REP
+set mcp_row {}
+for {set k 0} {$k <= 5} {incr k} {
+    lappend mcp_row [expr {$mcp_y + (2.5 - $k) * 2.29}]
+}
+box [um [expr {$mcp_x - 10.0}]] [um [expr {$logic_top - 0.085}]] [um [expr {$mcp_x + 10.0}]] [um [expr {$logic_top + 0.085}]]
+sky130::mcon_draw
+rect m1 [expr {$mcp_x - 10.0}] [lindex $mcp_row 0] [expr {$mcp_x + 10.0}] $vdd_bottom
+set vdd_y [expr {($vdd_bottom + $cell_top) / 2.0}]
+foreach x {76.5 79.5 82.5} {
+    foreach k {0 2 4} {
+        via via1 $x [lindex $mcp_row $k]
+    }
+    via via1 $x $vdd_y
+    vline m2 $x [expr {[lindex $mcp_row 4] - 0.18}] [expr {$vdd_y + 0.18}]
+}
+set rep_y 100.0
+foreach x {86.5 90.5 94.0} {
+    foreach k {1 3 5} {
+        via via1 $x [lindex $mcp_row $k]
+    }
+    vline m2 $x [expr {[lindex $mcp_row 5] - 0.18}] [expr {[lindex $mcp_row 1] + 0.18}]
+}
+
+# REP: MCP's drains, MPV and MNV, and MREP as the diode
+set rep_join [expr {([column mpv 1] + [column mnv -1]) / 2.0}]
+hline m1 $rep_y [column mpv 1] [column mnv -1]
+via via1 $rep_join $rep_y
+set rep_x [finger mrep 1]
+hline m2 $rep_y 86.37 [expr {$rep_x + 0.13}]
+set y [gate_row mrep 1]
+rect m1 [expr {$rep_x - 0.3}] [expr {[get mrep cy] + 39.9}] [expr {$rep_x + 0.3}] [expr {$y + 0.115}]
+via via1 $rep_x [expr {[get mrep cy] + 38.5}]
+vline m2 $rep_x [expr {[get mrep cy] + 38.5}] $rep_y
+
+# VBN: MPV's west and MNV's east columns down to CFB's top plate
+foreach {name side y} {mpv -1 96.0 mnv 1 95.0} {
+    set x [column $name $side]
+    stack $x $y
+    rect m4 [expr {$x - 0.3}] [expr {$plate_top - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# SNR: MNR's source to the head of RNR
+set x [column mnr -1]
+set y [head rnr 1]
+via via1 $x [expr {[get mnr cy] + 6.5}]
+vline m2 $x [expr {[get mnr cy] + 6.5}] $y
+via via1 $x $y
+hline m1 $y $x [get rnr cx]
+
+# SREP: MREP's sources to the heads of the ten units
+set y [head rrep0 1]
+for {set k 0} {$k < 10} {incr k} {
+    via via1 [get rrep$k cx] $y
+}
+foreach k {0 2} {
+    via via1 [finger mrep $k] $y
+}
+rect m2 [expr {[get rrep0 cx] - 0.2}] [expr {$y - 0.2}] [expr {[finger mrep 2] + 0.2}] [expr {$y + 0.2}]
+
+# feet and rings of MNR, MREP and the units on the VSS rail
+foreach name [list mnr mrep {*}$units] {
+    ring_contact $name bottom [expr {[ring $name left] + 0.3}] [expr {[ring $name right] - 0.3}]
+}
+foreach name $units {
+    set x [get $name cx]
+    rect m1 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [head $name -1]
+}
+
+# CDLY's bottom plate from its east contact strip down to the VSS rail
+set x [expr {$cdly_x + 11.67}]
+rect m4 [expr {$x - 0.24}] 0.15 [expr {$x + 0.24}] [expr {$cdly_y - 10.0}]
+foreach kind {via1 via2 via3} {
+    via $kind $x 0.45
+}
+rect m3 [expr {$x - 0.3}] 0.15 [expr {$x + 0.3}] 0.75
+
 # ports
 
 via via2 $vbf_pin $vbf_track
@@ -387,6 +716,7 @@ pin EN m2 [expr {[get mpuf cx] - 0.13}] $edge [expr {[get mpup cx] + 0.13}] $cel
 pin VBF m2 [expr {$vbf_pin - 0.15}] $edge [expr {$vbf_pin + 0.15}] $cell_top
 pin VBN m2 [expr {$vbn_x - 0.15}] $edge [expr {$vbn_x + 0.15}] $cell_top
 pin VBP m2 [expr {$vbp_pin - 0.15}] $edge [expr {$vbp_pin + 0.15}] $cell_top
+pin EN_DLY_B m2 [expr {$en_dly_b_x - 0.15}] $edge [expr {$en_dly_b_x + 0.15}] $cell_top
 
 select top cell
 writeall force
