@@ -1,9 +1,8 @@
 * Bench-side top level: the six leaf cells with the top level's wire loads
 
-* wire loads between blocks, estimated until the macro is drawn
-.param wire_iin=15f wire_fb=5f wire_tout=20f wire_gout=25f wire_out=30f
-+ wire_vbn=20f wire_vbp=20f wire_vbf=20f wire_en=20f wire_en_b=20f wire_en_dly_b=20f
-+ wire_sel3=10f wire_sel2=10f wire_sel1=10f wire_sel0=10f
+* Wire loads between blocks, read from the drawn macro. FB is joined to IIN
+* by one via stack at hp_tia's corner, so its strap is in wire_iin.
+.include wire_loads.spice
 
 * The chain with the TIA's FB node brought out, so that the loop bench can
 * break it. hp_frontend closes it.
@@ -21,7 +20,6 @@ xbuffer GOUT OUT VBF EN_DLY_B VDD VSS hp_buffer
 
 * wire loads between blocks
 cw_iin IIN VSS {wire_iin}
-cw_fb FB VSS {wire_fb}
 cw_tout TOUT VSS {wire_tout}
 cw_gout GOUT VSS {wire_gout}
 cw_out OUT VSS {wire_out}
