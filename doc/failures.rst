@@ -435,3 +435,19 @@ generator spaces 0.15 um gates 0.48 um apart to fit their contacts.
 
 *Fix:* the script sets MPD's pitch to 0.48 um and joins the gate rows beyond
 the last source column.
+
+The varactor's cosh overflowed on the flat macro
+------------------------------------------------
+
+*Seen:* the first whole run of the macro's configuration voided three of its
+fifteen narrow-range runs (ac_narrow and noise at ff_cold, and the trim
+search at tt) with "out of range for cosh".
+
+*Cause:* the same overflow as in the trim search at the crossing. The flat
+extraction takes other Newton steps in gmin stepping than the chain of
+extracted leaves does, and a factor of 2 no longer kept every step small
+enough. A 1 TOhm shunt on every node, source stepping and a larger gmin did
+not cure ac_narrow at ff_cold.
+
+*Fix:* the macro's configuration steps gmin by a factor of 3, which solved
+all fifteen narrow-range runs with the same figures to 0.01 dB.
