@@ -195,14 +195,15 @@ set m3_right [expr {$cfb_x + 45.93}]
 set m3_bottom [expr {46.4 - 45.2}]
 set m3_top [expr {46.4 + 45.2}]
 
-# PMOS diodes in one n-well under the VDD rail: MBP, and MBF turned on
-# its side so that its drain faces the mirror row
+# PMOS diodes under the VDD rail: MBP, and MBF turned on its side.
+# MBF is two fingers of 12 um with the drain between them, so each source
+# row feeds one finger, as in MCS. One 24 um finger puts about 200 Ohm
+# between its source and the VDD pin in a resistance extraction.
 set pmos_ring 106.0
 place mbp sky130_fd_pr__pfet_01v8_lvt 2.2 [expr {$pmos_ring - 1.13}] {w 0.6 l 0.35 nf 1 guard 1}
 set mbf_x 17.2
-set mbf_y [expr {$pmos_ring - 1.715}]
-place mbf sky130_fd_pr__pfet_01v8_lvt $mbf_x $mbf_y {w 24 l 2 nf 1 guard 1} 1
-rect nwell 1.045 [expr {$mbf_y - 1.98}] [expr {$mbf_x + 13.095}] [expr {$mbf_y + 1.98}]
+set mbf_y [expr {$pmos_ring - 2.86}]
+place mbf sky130_fd_pr__pfet_01v8_lvt $mbf_x $mbf_y {w 12 l 2 nf 2 guard 1} 1
 
 # enable switches along the top edge, over CFB
 set switch_ring 93.6
@@ -294,8 +295,8 @@ paint via1
 # VDD rail over the top taps of the PMOS diodes
 rect m1 0 $vdd_bottom $cell_right $cell_top
 ring_contact mbp top [expr {[get mbp cx] - 0.4}] [expr {[get mbp cx] + 0.4}]
-box [um [expr {$mbf_x - 12.0}]] [um [expr {$pmos_ring - 0.085}]] \
-    [um [expr {$mbf_x + 12.0}]] [um [expr {$pmos_ring + 0.085}]]
+box [um [expr {$mbf_x - 6.3}]] [um [expr {$pmos_ring - 0.085}]] \
+    [um [expr {$mbf_x + 6.3}]] [um [expr {$pmos_ring + 0.085}]]
 sky130::mcon_draw
 
 # mirror row
@@ -346,24 +347,29 @@ tie_source mbp 1
 via via2 $vbp_x $vbp_track
 rect m3 [expr {$vbp_x - 0.2}] [expr {$vbp_track - 0.2}] $track_end [expr {$vbp_track + 0.2}]
 
-# VBF: MNF's drain up to MBF's drain row, MBF's gate tied at its east end
+# VBF: MNF's drain up to MBF's middle row, MBF's gates tied to it at the
+# east end
 set vbf_x [column mnf 1]
-set mbf_drain [expr {$mbf_y - 1.145}]
-set mbf_source [expr {$mbf_y + 1.145}]
+set mbf_drain $mbf_y
+set mbf_source [expr {$mbf_y + 2.29}]
+set mbf_lower [expr {$mbf_y - 2.29}]
+set mbf_gate [expr {$mbf_x + 6.32}]
 via via1 $vbf_x [expr {[get mnf cy] + 47.5}]
 rect m2 [expr {$vbf_x - 0.13}] [expr {[get mnf cy] + 47.5}] [expr {$vbf_x + 0.13}] $mbf_drain
-rect m2 [expr {$mbf_x + 11.7}] [expr {$mbf_drain - 0.13}] [expr {$vbf_x + 0.13}] [expr {$mbf_drain + 0.13}]
-via via1 [expr {$mbf_x + 11.7}] $mbf_drain
-rect m1 [expr {$mbf_x + 11.8}] [expr {$mbf_drain - 0.115}] [expr {$mbf_x + 12.435}] [expr {$mbf_drain + 0.45}]
-rect m1 [expr {$mbf_x - 11.0}] [expr {$mbf_source - 0.1}] [expr {$mbf_x + 11.0}] $vdd_bottom
+rect m2 [expr {$mbf_x + 7.6}] [expr {$mbf_drain - 0.13}] [expr {$vbf_x + 0.13}] [expr {$mbf_drain + 0.13}]
+via via1 [expr {$mbf_x + 7.6}] $mbf_drain
+rect m1 [expr {$mbf_x + 5.9}] [expr {$mbf_drain - 0.115}] [expr {$mbf_x + 7.7}] [expr {$mbf_drain + 0.115}]
+rect m1 [expr {$mbf_gate - 0.115}] [expr {$mbf_y - 2.0}] [expr {$mbf_gate + 0.115}] [expr {$mbf_y + 2.0}]
+rect m1 [expr {$mbf_x - 6.0}] [expr {$mbf_source - 0.1}] [expr {$mbf_x + 6.0}] $vdd_bottom
 
-# MBF's source row strapped to the rail on m2 as well, so that its 60 uA
-# drops under 1 mV, as each finger of MCS in hp_buffer does
-box [um [expr {$mbf_x - 11.5}]] [um [expr {$mbf_source - 0.13}]] [um [expr {$mbf_x + 11.5}]] [um [expr {$mbf_source + 0.13}]]
+# both source rows strapped to the rail on m2
+foreach y [list $mbf_source $mbf_lower] {
+    box [um [expr {$mbf_x - 5.6}]] [um [expr {$y - 0.13}]] [um [expr {$mbf_x + 5.6}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+box [um [expr {$mbf_x - 5.6}]] [um [expr {$vdd_bottom + 0.1}]] [um [expr {$mbf_x + 5.6}]] [um [expr {$cell_top - 0.1}]]
 sky130::via1_draw
-box [um [expr {$mbf_x - 11.5}]] [um [expr {$vdd_bottom + 0.1}]] [um [expr {$mbf_x + 11.5}]] [um [expr {$cell_top - 0.1}]]
-sky130::via1_draw
-rect m2 [expr {$mbf_x - 11.6}] [expr {$mbf_source - 0.2}] [expr {$mbf_x + 11.6}] [expr {$cell_top - 0.05}]
+rect m2 [expr {$mbf_x - 5.7}] [expr {$mbf_lower - 0.2}] [expr {$mbf_x + 5.7}] [expr {$cell_top - 0.05}]
 via via2 $vbf_x $vbf_track
 rect m3 [expr {$vbf_x - 0.2}] [expr {$vbf_track - 0.2}] [expr {$vbf_pin + 0.2}] [expr {$vbf_track + 0.2}]
 
