@@ -22,7 +22,7 @@ drives IIN, so light pushes current into IIN and OUT rises.
     anode -----+------>| hp_tia   |    +---------+---------+
           FB joined    | Rt || Cf |--TOUT--> hp_gain --GOUT--> hp_buffer --> OUT (2 pF)
           to IIN       +----+-----+                               ^
-                            | VBN VBP                             | VBF
+                            | VBN VBP                             | VBF, EN_DLY_B
     IREF (10 uA in) --> hp_bias ----------------------------------+
     EN RANGE CODE2..0 --> hp_ctrl --> SEL3..SEL0, EN_B
 
@@ -47,16 +47,29 @@ drives IIN, so light pushes current into IIN and OUT rises.
      - drawn, simulated from its extraction
    * - hp_bias
      - Mirrors of IREF for the TIA current cap (VBN), the TIA cascode (VBP)
-       and the buffer (VBF)
-     - schematic
+       and the buffer (VBF), and a delay of EN (EN_DLY_B) during which a
+       replica of the reference precharges VBN
+     - drawn, simulated from its extraction
    * - hp_buffer
-     - Body-tied PMOS source follower with a PMOS current source
-     - schematic
+     - Body-tied PMOS source follower with a PMOS current source, and MPD,
+       which holds OUT at ground until EN_DLY_B falls
+     - drawn, simulated from its extraction
    * - hp_ctrl
      - Decoder of sky130_fd_sc_hd cells, SEL3 = EN and RANGE,
        SEL2..SEL0 = EN and RANGE and CODE2..CODE0, EN_B = not EN
-     - schematic of kit cells; the same logic in rtl/hp_ctrl.sv is routed
-       by the stock flow
+     - drawn from kit cells, simulated from its extraction; the same logic
+       in rtl/hp_ctrl.sv is routed by the stock flow
+   * - hp_frontend
+     - The macro: the six cells above, the straps between them, a VDD and
+       VSS ring and the pins on its edge
+     - drawn, with a LEF; the macro's rows are simulated on its whole
+       extraction, the loop and mismatch rows on the chain of extracted
+       cells with the macro's wire loads
+
+Every figure below names its source. "Extracted" on a chain row means the
+six cells from their extraction joined by the wire loads of the drawn macro
+(benches/chain.spice), and "extracted macro" means the flat extraction of
+hp_frontend, read at its pins only.
 
 Pins
 ----
@@ -1038,12 +1051,89 @@ which is the residue of the white and flicker fit.
 Physical design
 ---------------
 
-Every leaf cell is drawn in Magic, from the kit's own device generators and,
+The front end is delivered as the hard macro hp_frontend, 330.6 x 197.4 um
+(65260 um^2), with a GDS written by Magic (build/layout/hp_frontend.gds) and
+a LEF abstract (build/layout/hp_frontend.lef) that ``signoff run
+signoff/hp_frontend.toml`` checks against the layout. Every pin is on metal
+at the macro's edge. The coordinates below are those of the LEF, with the
+origin at the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Edge
+     - Layer
+     - Shape (x1, y1, x2, y2 in um)
+   * - IIN
+     - west
+     - met3
+     - 0.00, 160.30, 12.75, 160.90
+   * - IREF
+     - west
+     - met3
+     - 0.00, 113.49, 12.80, 114.09
+   * - OUT
+     - south
+     - met3
+     - 262.14, 0.00, 262.74, 32.67
+   * - EN
+     - south
+     - met3
+     - 271.19, 0.00, 271.59, 20.75
+   * - RANGE
+     - south
+     - met3
+     - 272.055, 0.00, 272.455, 25.80
+   * - CODE2, CODE1, CODE0
+     - south
+     - met3
+     - x from 274.50, 276.80 and 279.10, each 0.4 um wide, y 0.00 to 27.00
+   * - VFINE
+     - east
+     - met3
+     - 317.85, 96.80, 330.60, 97.40
+   * - VDD
+     - north
+     - met4
+     - 184.30, 190.40, 186.30, 197.40
+   * - VSS
+     - north
+     - met5
+     - 87.94, 193.40, 330.60, 197.40 (the ring's outer band)
+
+A VSS band (outside) and a VDD band (inside) on met5, each 4 um wide, ring
+the core. hp_bias sits in the lower left corner with hp_tia above it, so
+that VBN and VBP run a few tens of um. hp_gain lies east of hp_tia with TOUT
+level on both sides, hp_bank fills the east half, and hp_buffer and hp_ctrl
+share a row under the bank, so that the select lines run along the bank's
+switch edge and never pass IIN, FB or TOUT. FB is joined to IIN by one via
+stack at hp_tia's corner. Straps between cells run north and south on met3
+and east and west on met4.
+
+The leaf cells are drawn in Magic from the kit's own device generators and,
 for hp_ctrl, its standard cells. Their areas are 1917 (hp_tia), 938
-(hp_gain), 15862 (hp_bank), 13442 (hp_bias), 626 (hp_buffer) and 38 (hp_ctrl)
+(hp_gain), 15862 (hp_bank), 16129 (hp_bias), 936 (hp_buffer) and 38 (hp_ctrl)
 um^2, from ``signoff run`` on each cell's configuration. The bank's 16 units
-(15 and one dummy tied to VSS) form a 4 x 4 common-centroid array. The top
-level is not drawn in this release, so there is no macro GDS or LEF yet, and
-the chain carries estimated wire loads between the blocks.
+(15 and one dummy tied to VSS) form a 4 x 4 common-centroid array.
+
+The chain's loop and mismatch rows run on the extracted cells in a
+bench-side top level whose wire loads come from a hierarchical extraction of
+the macro (``make wire-loads`` writes benches/wire_loads.spice, and ``make
+check`` fails if that file no longer matches the layout). Each load is the
+net's capacitance in the top cell to substrate plus every coupling that
+names it, taken to ground. They run from 2.1 fF (TOUT) to 44.5 fF (EN).
+
+MBF in hp_bias and MCS in hp_buffer form the 1:5 mirror of the buffer's
+current, so their source drops must match. A resistance extraction of both
+cells (``make resistance``, outside CI) gives buffer_current 281.6 to
+292.8 uA, against 284.8 to 297.3 uA without wire resistance, both inside
+260 to 300 uA. In the macro both cells reach the VDD band by their own
+straps. A resistance network of the band, worked from its drawn width and
+met5's 29 mOhm/sq with the tt currents of each cell, puts hp_bias's tap
+0.60 mV and hp_buffer's 0.75 mV below the VDD pin, so the ring adds about
+0.15 mV between the two sources of the mirror.
+
 The chain uses most of its transimpedance window, so a redraw of these cells
 must keep the width and length of every resistor.

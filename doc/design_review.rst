@@ -6,7 +6,9 @@ reading and hand calculation from the specification, the plan and the kit's
 model files. The findings are R1 to R11 below, and a second reading of the
 plan added C1 and C2. After the first circuit, the plan's sections on
 crossings, layout, the model, the logic and the flow had a review of their
-own (R12 to R16), and the first run at the crossings added X1. Each line gives the failing case, its severity, what was done,
+own (R12 to R16), and the first run at the crossings added X1. The drawn
+macro's plan had a third round (R17 to R23), and the drawn leaves, read as
+they landed, a fifth and sixth (R29 to R37 and R41). Each line gives the failing case, its severity, what was done,
 and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
@@ -223,3 +225,80 @@ says ``make sim``.
        generator of its width.
      - ``signoff run signoff/hp_bias.toml``: lvs matches 14 devices, and the
        rows tia_cap and buffer_current hold at every corner
+   * - R29
+     - The model bench's clock loses its fraction of a ns under Verilator
+       5.046, so six 20 ps against 200 ps checks miss by up to 0.085.
+     - medium
+     - The bench copies ``$realtime`` into a real before it scales it.
+     - ``make model-check``: the six checks pass under Verilator and are off
+       tests/cases/verilator_known_misses.txt
+   * - R30
+     - Verilator's ``$random(seed)`` repeats the model's white noise every
+       4398 steps (a line at 11.4 MHz) and leaves its variance 3 % off.
+     - high
+     - The model draws with ``$dist_uniform(seed, 32'sh8000_0000,
+       32'sh7fff_ffff)``, the standard's sequence in both simulators. A new
+       check of the bench fails on a recurring 8-step window of white
+       samples; run once on the old generator under Verilator it failed at a
+       lag of 4398 steps, with the variance at 2.579e-13 failing beside it.
+     - ``make model-check`` (132 checks): the recurrence and variance checks
+       pass under Verilator, whose known misses are only the five four-state
+       checks
+   * - R31
+     - hp_buffer's gain is -0.703 dB at ff_hot against the -0.67 dB floor,
+       because MF's gm/gds is 12.4 at L = 0.35 um.
+     - medium
+     - MF is 0.38 um long and 130 um wide, at the same gm.
+     - ``signoff run signoff/hp_buffer.toml``: buffer_gain -0.47 to
+       -0.62 dB
+   * - R32
+     - The datasheet's block table called three drawn cells schematic.
+     - low
+     - The table says for every cell and the macro where its figures come
+       from.
+     - read with the datasheet of this release
+   * - R33
+     - The macro's rows could drift from the specification's.
+     - medium
+     - signoff/hp_frontend.toml includes the locked
+       signoff/hp_frontend.limits.toml and takes its corners from it. Its
+       own decks (benches/macro) read only the macro's pins.
+     - ``signoff run signoff/hp_frontend.toml``: every locked row met on the
+       whole extraction at every corner
+   * - R34
+     - MBF's source was 200 Ohm from VDD in hp_bias, so a resistance
+       extraction put buffer_current at 300.5 to 311.3 uA, past its ceiling.
+     - medium
+     - MBF is two 12 um fingers, each source row strapped to the VDD rail
+       (about 21 Ohm, 0.6 mV), as each finger pair of MCS is in hp_buffer.
+       In the macro each cell has its own strap to the VDD band, and a
+       network estimate of the band puts 0.15 mV between the two taps.
+     - ``make resistance`` (outside CI): buffer_current 281.6 to 292.8 uA
+   * - R35
+     - OUT reached 2 mV of its final value only 7.3 to 11.5 us after EN,
+       because VBN slews at IREF's 10 uA into CFB.
+     - high
+     - hp_bias delays EN by about 1 us (EN_DLY_B). During the delay a
+       replica of the reference at ten times its current charges VBN, with
+       RF opened by MRF, and both are off after it.
+     - project row ``settle_2mv`` on the start-up bench, chain and macro:
+       at most 2.50 us on the macro (ss_hot), against 3 us
+   * - R36
+     - OUT fell to -0.10 to -0.17 V as EN rose, through MF's gate capacitance.
+     - medium
+     - MPD in hp_buffer is held on by EN_DLY_B until GOUT has come down, and
+       is 64 um wide, since in the narrow range the bank pulls GOUT down in
+       under 1 ns.
+     - project row ``out_min`` on the start-up bench, chain and macro: at
+       least -24 mV on the macro (ff_hot), against -50 mV
+   * - R37
+     - A bypass of RF would not speed VBN, which is slewing.
+     - high
+     - No bypass. The replica charges CFB directly (R35).
+     - as R35; the noise, power and off-current rows still hold
+   * - R41
+     - Holding GOUT low while EN is low would bring back M3's leakage.
+     - medium
+     - GOUT still floats up with EN low; the dip is stopped at OUT (R36).
+     - project rows ``off_current`` (at most 0.41 uA, ff_hot) and
+       ``out_min``

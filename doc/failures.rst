@@ -436,18 +436,26 @@ generator spaces 0.15 um gates 0.48 um apart to fit their contacts.
 *Fix:* the script sets MPD's pitch to 0.48 um and joins the gate rows beyond
 the last source column.
 
-The varactor's cosh overflowed on the flat macro
-------------------------------------------------
+The varactor's cosh overflowed again with the drawn macro
+---------------------------------------------------------
 
-*Seen:* the first whole run of the macro's configuration voided three of its
-fifteen narrow-range runs (ac_narrow and noise at ff_cold, and the trim
-search at tt) with "out of range for cosh".
+*Seen:* once the chain carried the macro's wire loads and the new hp_bias,
+gmin stepping by a factor of 2 voided the narrow-range runs at ff_cold
+(ac_narrow, noise, loop, trim and the model bench) with "out of range for
+cosh", and so did the flat macro's narrow-range runs. Factors of 2.5, 3, 4
+and 5 each cured some of these runs and voided others, and which ones moved
+with every small change of the layout.
 
-*Cause:* the same overflow as in the trim search at the crossing. The flat
-extraction takes other Newton steps in gmin stepping than the chain of
-extracted leaves does, and a factor of 2 no longer kept every step small
-enough. A 1 TOhm shunt on every node, source stepping and a larger gmin did
-not cure ac_narrow at ff_cold.
+*Cause:* the kit varactor's charge is a function of the voltage across its
+inner node, which reaches the rest of the circuit only through a resistor
+whose value depends on that same voltage. Gmin stepping takes Newton steps
+of hundreds of volts on that node.
 
-*Fix:* the macro's configuration steps gmin by a factor of 3, which solved
-all fifteen narrow-range runs with the same figures to 0.01 dB.
+*Fix:* the narrow-range decks (ac_narrow, noise, loop and trim, the macro's
+too) set ngspice's rshunt to 1 GOhm, a conductance from every node to
+ground, which gives the inner node a DC path and cured every case tried. A
+1 TOhm shunt did not. The decks that read the supply current keep no
+shunt, because 1 GOhm on every node of the flat macro raised its off current
+at ff_hot from 0.41 to 2.36 uA. The model bench, which reads the supply
+current in the same run as its narrow-range noise, stays at a gmin factor of
+2.5, the one value that kept it clean at every corner.
