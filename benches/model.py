@@ -43,7 +43,10 @@ def spice(deck, **values):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=FOLDER, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (FOLDER / f"{path.stem}.log").write_text(log)
-    if done.returncode or re.search(r"^error|failed|out of range|singular|timestep too small|no such file", log, re.I | re.M):
+    # ngspice falls back from dynamic to true gmin stepping on its own; only
+    # a failure of that fallback or of any later step voids the run
+    checked = re.sub(r"^Warning: Dynamic gmin stepping failed$", "", log, flags=re.M)
+    if done.returncode or re.search(r"^error|failed|out of range|singular|timestep too small|no such file", checked, re.I | re.M):
         fail(f"{deck} did not run cleanly, see {path.stem}.log\n{log[-1500:]}")
     return log
 

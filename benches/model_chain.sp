@@ -4,6 +4,9 @@
 .include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=0 code=4 vfine=0.6 en_start=1 t_en=1u
+* Gmin stepping by a factor of 2.5 rather than the configuration's 2, the
+* one factor that kept the kit varactor's cosh in range at every corner here.
+.option gminfactor=2.5
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
@@ -35,8 +38,11 @@ let chain_mag = mag(v(out))
 let chain_ph = 180/pi*cph(v(out))
 wrdata @DIR@/chain_wide.txt tia_re tia_im chain_mag chain_ph
 
-* narrow range at CODE 4, VFINE 0.6 V, as the noise row reads it
+* narrow range at CODE 4, VFINE 0.6 V, as the noise row reads it, with the
+* 1 GOhm shunt of the narrow-range decks; the supply currents above are read
+* without it
 alterparam range_bit = 1
+option rshunt=1e9
 reset
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg
@@ -46,6 +52,7 @@ wrdata @DIR@/chain_noise.txt inoise_spectrum
 * start-up from EN in the wide range
 alterparam range_bit = 0
 alterparam en_start = 0
+option rshunt=0
 reset
 tran 2n 6u 0 5n
 wrdata @DIR@/chain_startup.txt v(out)

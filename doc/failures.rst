@@ -453,9 +453,17 @@ of hundreds of volts on that node.
 
 *Fix:* the narrow-range decks (ac_narrow, noise, loop and trim, the macro's
 too) set ngspice's rshunt to 1 GOhm, a conductance from every node to
-ground, which gives the inner node a DC path and cured every case tried. A
-1 TOhm shunt did not. The decks that read the supply current keep no
-shunt, because 1 GOhm on every node of the flat macro raised its off current
-at ff_hot from 0.41 to 2.36 uA. The model bench, which reads the supply
-current in the same run as its narrow-range noise, stays at a gmin factor of
-2.5, the one value that kept it clean at every corner.
+ground, which gives the inner node a DC path. With gmin stepping by a factor
+of 2 in the chain and 3 in the macro, every narrow-range run was then clean.
+A 1 TOhm shunt did not cure it, nor did 1 GOhm with a factor of 2.5. The
+decks that read the supply current keep no shunt, because 1 GOhm on every
+node of the flat macro raised its off current at ff_hot from 0.41 to
+2.36 uA. The model bench reads the supply current in the same run as its
+narrow-range noise, so that run turns the shunt on only after the supply
+currents are read, and steps gmin by a factor of 2.5. Its check of the
+ngspice log now lets ngspice's own fallback from dynamic to true gmin
+stepping pass, which the shunt brings about in some runs; a failure of the
+fallback still voids the run. With the planted fault that shorts a unit of
+Rs, the model bench had been voided at ff_cold in the same way, so the fault
+could not be caught until this fix. These settings were found by trial on
+this layout and may need a new trial after a change of it.

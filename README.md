@@ -8,13 +8,15 @@ pole is set by a tunable capacitor bank. The bank combines binary-weighted
 MIM branches (the coarse code) with a MOS varactor in each branch, tuned by a
 fine voltage, and needs no inductive peaking.
 
-In this release every leaf cell is drawn: hp_tia (with Rt and Cf), hp_gain,
-hp_bank, hp_bias, hp_buffer and hp_ctrl are laid out in Magic from the kit's
-device generators and standard cells, checked for DRC and LVS, and every row
-of the chain is simulated on their extracted netlists. The wires between the
-blocks are still estimated loads in a bench-side top level
-(benches/chain.spice), since the front end is not yet assembled as one drawn
-macro with its LEF; signoff/pending lists that. The release also holds a
+In this release the front end is one drawn hard macro, hp_frontend, with its
+GDS, a LEF written by Magic and every row of the specification met on its
+whole extraction. Its six leaf cells (hp_tia with Rt and Cf, hp_gain,
+hp_bank, hp_bias, hp_buffer and hp_ctrl) are laid out in Magic from the
+kit's device generators and standard cells, and the macro's script places
+them and draws the straps between them. The chain's benches, which also
+break the TIA loop and run the mismatch samples, simulate the six extracted
+leaves in a bench-side top level (benches/chain.spice) whose wire loads are
+read from a hierarchical extraction of the macro. The release also holds a
 real-number model of the front end for the microcontroller's chip
 simulations (model/), which runs in Icarus Verilog and Verilator, the
 decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
@@ -31,7 +33,7 @@ flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
   anode -----+------>| hp_tia   |    +---------+---------+
         FB joined    | Rt || Cf |--TOUT--> hp_gain --GOUT--> hp_buffer --> OUT (2 pF)
         to IIN       +----+-----+                               ^
-                          | VBN VBP                             | VBF
+                          | VBN VBP                             | VBF, EN_DLY_B
   IREF (10 uA in) --> hp_bias ----------------------------------+
   EN RANGE CODE2..0 --> hp_ctrl --> SEL3..SEL0, EN_B
 ```
@@ -41,7 +43,11 @@ MN2 caps the current at about 400 uA, and Rt with Cf closes the loop. The gain
 stage is a source-degenerated lvt PMOS in its own n-well whose gain is the
 ratio of two strings of one res_high_po unit; an NMOS switch at the foot of RD
 opens the stage when EN is low. The bank loads GOUT in the narrow range, and a
-body-tied PMOS follower drives OUT.
+body-tied PMOS follower drives OUT. When EN rises, hp_bias delays it by
+about 1 us (EN_DLY_B). During that time a replica of the reference at ten
+times its current charges VBN's filter, and MPD in hp_buffer holds OUT at
+ground while GOUT comes down, so OUT neither dips below ground nor drifts
+for microseconds after it enters its window.
 
 ## Results
 
@@ -91,6 +97,34 @@ reports it, and the range spans the five corners.
 The mismatch run kept all 100 samples in the quiescent window and above
 34 MHz at ss_hot and at ss_cold.
 
+The drawn macro's own configuration, signoff/hp_frontend.toml, holds the
+specification's rows (locked in signoff/hp_frontend.limits.toml) and three
+project rows of the start-up bench. Its decks (benches/macro) read only the
+macro's pins, on the flat extraction of the whole macro with the straps
+between the cells. These figures come from one `signoff run
+signoff/hp_frontend.toml` of this tree, source "extracted macro".
+
+| figure | limit | tt | worst | range over corners | source | run |
+|---|---|---|---|---|---|---|
+| transimpedance, wide range | 72 to 76 dBOhm | 74.22 | 72.68 (ff_hot) | 72.68 to 75.58 | extracted macro | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.20 | 72.66 (ff_hot) | 72.66 to 75.55 | extracted macro | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 90.5 | 79.6 (ss_hot) | 79.6 to 107.0 | extracted macro | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted macro | trim |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.45 | 8.25 (ff_hot) | 4.82 to 8.25 | extracted macro | noise |
+| quiescent OUT | 0.5 to 1.3 V | 0.913 | 0.779 (ff_hot) | 0.779 to 1.036 | extracted macro | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.180 | 1.340 (ss_cold) | 1.003 to 1.340 | extracted macro | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.53 | 74.53 | tt only | extracted macro | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.53 | 75.74 (ss_hot) | 73.01 to 75.74 | extracted macro | tran |
+| start-up from EN, both ranges | at most 10 us | 1.20 | 1.43 (ss_hot) | 1.02 to 1.43 | extracted macro | startup |
+| power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted macro | tran |
+| supply current with EN low (project row) | at most 1 uA | 0.18 | 0.41 (ff_hot) | 0.16 to 0.41 | extracted macro | startup |
+| OUT within 2 mV of its final value after EN (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.50 (ss_hot) | 1.05 to 2.50 | extracted macro | startup |
+| lowest OUT after EN rises (project row) | at least -50 mV | -13 mV | -24 mV (ff_hot) | -24 to -0.5 mV | extracted macro | startup |
+
+The macro's DRC ends open on the licon.16 item of the kit's varactors in
+hp_bank, as hp_bank's own does (see Layout), so this run ends SIGNOFF OPEN;
+LVS, the LEF check, every row and the planted fault pass.
+
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
 signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
 signoff/hp_buffer.toml, signoff/hp_ctrl.toml) with DRC, LVS, extraction and
@@ -133,7 +167,9 @@ The tuning curves at ss_cold are in doc/img/tuning_ss_cold.png.
 ## Layout
 
 The six leaf cells are drawn by short Magic scripts (layout/*.tcl) that place
-the kit's own device generators and wire them. `make layout` writes
+the kit's own device generators and wire them, and layout/hp_frontend.tcl
+places the six cells, draws the straps and the supply ring, and writes the
+macro's GDS and LEF. `make layout` writes
 build/layout/CELL.mag and CELL.gds, and `make pictures` draws the pictures
 below from them. Sizes and wiring capacitance are the figures of `signoff run`
 on each cell's configuration.
@@ -143,9 +179,10 @@ on each cell's configuration.
 | hp_tia | 49.7 x 38.6 um | 1917 | 314 | MP1 over MP2 in one n-well, MN2 and MN1 below with RDEG beside MN1, Rt as one strip with a dummy on each side, Cf below Rt |
 | hp_gain | 36.8 x 25.5 um | 938 | 160 | 13 units of Rs and RD in one row, X D S D S D D S D D S D S D X, M3 below in its own n-well tapped to S5, the enable switch MEN west of the row at the foot of RD |
 | hp_bank | 127.3 x 124.6 um | 15862 | 1020 | 4 x 4 MIM units in common centroid (A B C A / A D A B / B A X A / A C B A), each with its varactor on its left, switches and hold-downs along the bottom |
-| hp_bias | 126.1 x 106.6 um | 13442 | 836 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge |
-| hp_buffer | 48.9 x 12.8 um | 626 | 162 | MF in its own n-well tied to OUT, MCS in a VDD well beside it, MPD below MF's east end, GOUT on the west edge and OUT on the east |
+| hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
+| hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
+| hp_frontend | 330.6 x 197.4 um | 65260 | 3228 (cells included) | the six cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
 ![hp_gain](doc/img/layout_hp_gain.png)
@@ -153,6 +190,7 @@ on each cell's configuration.
 ![hp_bias](doc/img/layout_hp_bias.png)
 ![hp_buffer](doc/img/layout_hp_buffer.png)
 ![hp_ctrl](doc/img/layout_hp_ctrl.png)
+![hp_frontend](doc/img/layout_hp_frontend.png)
 
 Where the drawing departs from the plan's floorplan:
 
@@ -175,8 +213,16 @@ above 2 MHz at code 0 from 14 % to 7 % at ss_hot, and about 0.1 pF to TOUT and
 50 fF to GOUT, which lowers the wide-range bandwidth from 104.8 to 93.1 MHz
 at tt.
 
+The macro's top level adds 2.1 fF (TOUT) to 44.5 fF (EN) to the nets
+between cells, read by `make wire-loads` from a hierarchical extraction
+(tools/wire_loads.tcl, then tools/wire_loads.py, which writes
+benches/wire_loads.spice). The chain's benches take these loads, and `make
+check` fails if the committed file no longer matches the layout. A
+resistance extraction of hp_bias and hp_buffer (`make resistance`, outside
+CI) gives buffer_current 281.6 to 292.8 uA over the corners.
+
 Magic's full rules flag licon.16 (every tap contacted) in the middle of each
-varactor in hp_bank. A lone cap_var_lvt from the kit's own generator fails
+varactor in hp_bank, and so in the macro. A lone cap_var_lvt from the kit's own generator fails
 in the same way, because the kit's Magic technology counts the varactor's
 diffusion as a tap, while the kit's KLayout deck, which the same DRC check
 runs, finds nothing. The item stays open in signoff/pending with a 'tool:'
@@ -223,16 +269,17 @@ command bench of signoff/humanpulse.toml) runs at each corner:
 the files that a chip team uses. They are generated and committed with
 their generator, and the project row model_params_current fails if a file no
 longer matches its corner's block runs. `make model-check` runs the model's
-self-checking bench (model/hp_frontend_model_tb.sv, 131 checks of steps,
+self-checking bench (model/hp_frontend_model_tb.sv, 132 checks of steps,
 tones, both time steps, the bank law, power-down and noise on round
 parameters in tests/cases) and checks that each bad parameter file stops
 the model, first in Icarus Verilog and then in Verilator
-(`verilator --binary --timing`). The model uses only what IEEE 1800 defines.
-Under Verilator 12 checks of the bench fail and are kept as listed misses in
-tests/cases/verilator_known_misses.txt: five checks of unknown inputs, which
-a two-state simulator cannot hold, and seven comparisons of the two time
-steps and of the white-noise variance, whose cause is not found yet. The
-target fails on any other failing check, or if a listed one passes.
+(`verilator --binary --timing`). The model uses only what IEEE 1800 defines,
+reads the time through a real and draws its noise with `$dist_uniform`, so
+both simulators see the same sequence. Under Verilator five checks of the
+bench fail and are kept as listed misses in
+tests/cases/verilator_known_misses.txt: checks of unknown inputs, which a
+two-state simulator cannot hold. The target fails on any other failing
+check, or if a listed one passes.
 
 ![model against transistors](doc/img/model_tt.png)
 
@@ -348,17 +395,15 @@ and each must turn a passing check into a failing one.
 | gain_well_to_vdd | M3's n-well tap strapped to VDD in the layout of hp_gain | lvs of hp_gain |
 | gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
+| macro_sel_crossed | the SEL2 and SEL1 straps crossed in layout/hp_frontend.tcl | lvs of hp_frontend (the bank's 4-unit and 2-unit branches swapped) |
 
 ## Open items
 
 signoff/pending lists what is not met or not built, and CI prints it:
 
 - the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
-  (a 'tool:' item), so `signoff run signoff/hp_bank.toml` ends SIGNOFF OPEN
-  on DRC alone;
-- the gain of hp_buffer at ff_hot, -0.703 dB against the gain split's floor
-  of -0.67 dB, so `signoff run signoff/hp_buffer.toml` ends SIGNOFF OPEN;
-- the front end as one drawn macro, with its LEF, its own configuration on
-  the whole extraction and a planted top-level fault, which is not built
-  yet, and the wire loads of the chain, which are still estimates;
-- the twelve checks of the model's bench that fail under Verilator.
+  and in the macro that holds it (two 'tool:' items), so `signoff run
+  signoff/hp_bank.toml` and `signoff run signoff/hp_frontend.toml` end
+  SIGNOFF OPEN on DRC alone;
+- the crossings of the three cells drawn last, which have not been run;
+- the start-up offset servo, which is not built yet.
