@@ -634,6 +634,8 @@ state.
      - EN_B goes high and every SEL goes low.
    * - hp_bias
      - A switch on EN_B shunts IREF to VSS and another pulls VBN to VSS.
+       CDLY is emptied, so EN_DLY_B is high, and the replica's gate is held
+       low.
        VBP and VBF are pulled to VDD. The reference source keeps sourcing
        its 10 uA into the shunt, so the system should turn it off to save
        that current.
@@ -648,85 +650,96 @@ state.
      - Every branch opens and its hold-down NMOS holds the branch node at
        VSS.
    * - hp_buffer
-     - The current source is off with VBF at VDD, and OUT is pulled to VSS.
+     - The current source is off with VBF at VDD, and MPD, on EN_DLY_B,
+       pulls OUT to VSS.
+
+When EN rises, hp_bias holds EN_DLY_B high for about 1 us (MDLY charges
+CDLY from a copy of the buffer's bias). During that time a replica of the
+reference at ten times its current drives VBN through MPV and MNV while MRF
+holds RF open, so CFB is charged in a fraction of a microsecond instead of
+slewing at IREF's 10 uA, and MPD in hp_buffer holds OUT at ground while GOUT
+comes down from VDD. When EN_DLY_B falls the replica and its switches turn
+off, so the power, the noise and RF's filtering of VBN are those of normal
+operation. The replica's small copy error settles out through RF.
 
 The startup bench ramps the supply from 0 over 1 us, holds EN low, and raises
 EN at 3 us with a 1 ns edge through 1 kOhm. It runs a wide-range and a
 narrow-range front end (CODE = 4, VFINE = 0.6 V) side by side on one supply,
-and reads the power-down state at 2.9 us. Start-up time is the time from EN
-rising until OUT enters the 0.5 to 1.3 V window and stays there. The figures
-come from the startup bench of one ``signoff run signoff/humanpulse.toml``
-(the CI run of this release), with every leaf cell extracted.
+and reads the power-down state at 2.9 us. It gives three times from EN
+rising: the entry into the 0.5 to 1.3 V window (the specification's
+start-up row), the time after which OUT stays within 2 mV of its value
+30 us after EN, and OUT's lowest value. The chain figures come from the
+startup bench of one ``signoff run signoff/humanpulse.toml`` of this tree,
+with every leaf cell extracted, and the macro figures from the same bench
+of ``signoff run signoff/hp_frontend.toml`` on the macro's whole extraction.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 20 7 9 7 7 10 7 9
+   :widths: 30 10 10 10 10 10 10 10
 
-   * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
+   * - Figure (chain, wide / narrow)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
      - Limit
-     - Source
-     - Run
-   * - Start-up time from EN, wide range
-     - RANGE = 0
-     - 0.76
-     - 1.40
-     - 1.72
-     - us
+     - Unit
+   * - Window entry after EN
+     - 1.20 / 1.20
+     - 1.43 / 1.43
+     - 1.29 / 1.29
+     - 1.02 / 1.02
+     - 1.14 / 1.14
      - at most 10
-     - extracted
-     - sign-off, startup
-   * - Start-up time from EN, narrow range
-     - RANGE = 1
-     - 0.76
-     - 1.51
-     - 1.78
      - us
-     - at most 10
-     - extracted
-     - sign-off, startup
-   * - Supply current, EN low
-     - one front end, averaged from 2.5 to 2.9 us
-     - 0.11
-     - 3.3
-     - 99
-     - nA
-     - at most 1000 (project row)
-     - extracted
-     - sign-off, startup (off_current_ua)
-   * - IREF pin voltage, EN low
-     - 
-     - 2.6
-     - 3.9
-     - 5.7
+   * - Within 2 mV of the final OUT
+     - 1.23 / 1.30
+     - 2.40 / 2.49
+     - 2.18 / 2.25
+     - 1.05 / 1.17
+     - 1.87 / 1.93
+     - at most 3 (project row)
+     - us
+   * - Lowest OUT after EN
+     - -1.1 / -13.6
+     - -1.3 / -12.2
+     - -0.5 / -5.0
+     - -0.4 / -5.1
+     - -2.1 / -25.1
+     - at least -50 (project row)
      - mV
-     - 
-     - extracted
-     - sign-off, startup (iref_off_v)
-   * - GOUT, EN low
-     - 
-     - 1.15
-     - 1.36
-     - 1.98
-     - V
-     - 
-     - extracted
-     - sign-off, startup (gout_off_v)
-   * - OUT, EN low
-     - 
-     - 0.00002
-     - 0.0017
-     - 30
-     - uV
-     - 
-     - extracted
-     - sign-off, startup (out_off_v)
+   * - Supply current, EN low, one front end
+     - 0.18
+     - 0.21
+     - 0.16
+     - 0.17
+     - 0.41
+     - at most 1 (project row)
+     - uA
 
-The supply current with EN low at each corner, from the same run:
+On the extracted macro the same bench gives the window entry at 1.02 to
+1.43 us, 2 mV settling at 1.05 to 2.50 us (ss_hot the slowest), the lowest OUT
+at -24 mV (ff_hot, narrow range) and 0.16 to 0.41 uA with EN low.
+
+OUT dips lowest in the narrow range, because SEL rises with EN and the
+bank's branches, held at VSS while off, pull GOUT down from VDD in under
+1 ns. MF's gate couples that edge onto OUT, and MPD (64 um) sinks it. In the
+wide range GOUT falls in about 20 ns and OUT stays above -3 mV.
+
+The current with EN low is highest at ff_hot. Before hp_gain had its enable
+it was 2.2 uA there, nearly all of it the leakage of M3 (the 300 um
+low-threshold PMOS) through Rs. MEN now opens the foot of RD with EN low.
+It was 3 to 99 nA before the precharge replica was added, and is now 0.16
+to 0.41 uA. In a transient of the schematic at tt with EN low, the gate of
+the replica's 1:10 copy (MCP, 100 um of low-threshold PMOS) sat at 1.52 V
+with VDD at 1.8 V, which leaves MCP in weak inversion. That is the likely
+source, though no probe of MCP's current has been run. IIN and TOUT read
+VDD at every corner.
+
+The 50 uA step of the tran bench settles to 1 % of its size, from the
+start of its 2 ns edge, in these times on the extracted macro (``signoff
+run signoff/hp_frontend.toml``, tran, settle_1pct_ns):
 
 .. list-table::
    :header-rows: 1
@@ -737,27 +750,12 @@ The supply current with EN low at each corner, from the same run:
      - ss_cold
      - ff_cold
      - ff_hot
-   * - Supply current, EN low (nA)
-     - 3.3
-     - 13.4
-     - 0.11
-     - 0.33
-     - 99.4
-
-IIN and TOUT read VDD at every corner. The current is highest at ff_hot. It
-was 2.2 uA there before hp_gain had its enable, nearly all of it the leakage
-of M3 (the 300 um low-threshold PMOS) through Rs. MEN now opens the foot of
-RD with EN low, so that path carries no current, and GOUT floats up until
-M3's leakage and MEN's balance. The bench shares one supply between its two
-front ends, and prints the current of one.
-
-At the end of the start-up time OUT is inside its window but still settling.
-The model bench's start-up run (``signoff run signoff/humanpulse.toml``,
-bench model, EN rising at 1 us in the wide range) ends 5 us after EN with OUT
-still 1.2 % (ff_cold) to 5.5 % (ss_hot) below its operating point, 3.0 % at
-tt. A reading that needs the quiescent level to 1 % must therefore wait
-longer than 5 us after EN rises, or subtract a dark reading taken just
-before.
+   * - 1 % settling of the 50 uA step, wide range (ns)
+     - 20.4
+     - 23.0
+     - 18.0
+     - 16.9
+     - 20.9
 
 Real-number model
 -----------------

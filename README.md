@@ -54,41 +54,43 @@ for microseconds after it enters its window.
 Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
 of this tree. That run simulates all six leaf cells from their extraction
 (capacitance only, so the resistors keep their drawn values), joined by the
-estimated wire loads of benches/chain.spice; the source column reads
+macro's wire loads in benches/chain.spice; the source column reads
 "extracted" for such a row. The run column names the
 bench. "Worst" is the corner value nearest its limit, as the sign-off tool
 reports it, and the range spans the five corners.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 74.16 | 75.53 (ss_hot) | 72.61 to 75.53 | extracted | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 74.15 | 75.51 (ss_hot) | 72.60 to 75.51 | extracted | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 90.5 | 79.6 (ss_hot) | 79.6 to 107.0 | extracted | ac_wide |
+| transimpedance, wide range | 72 to 76 dBOhm | 74.22 | 75.58 (ss_hot) | 72.68 to 75.58 | extracted | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.20 | 75.55 (ss_hot) | 72.66 to 75.55 | extracted | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 90.4 | 79.5 (ss_hot) | 79.5 to 106.9 | extracted | ac_wide |
 | narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted | trim |
-| phase margin, wide range | at least 50 deg | 62.4 | 61.0 (ss_cold) | 61.0 to 67.6 | extracted | loop |
-| phase margin, narrow range | at least 50 deg | 62.2 | 58.9 (ss_cold) | 58.9 to 68.2 | extracted | loop |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.48 | 8.28 (ff_hot) | 4.85 to 8.28 | extracted | noise |
-| quiescent OUT | 0.5 to 1.3 V | 0.886 | 0.751 (ff_hot) | 0.751 to 1.011 | extracted | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.151 | 1.315 (ss_cold) | 0.973 to 1.315 | extracted | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.48 | 74.48 | tt only | extracted | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.48 | 75.74 (ss_hot) | 72.96 to 75.74 | extracted | tran |
-| start-up from EN, both ranges | at most 10 us | 1.40 wide, 1.51 narrow | 1.78 (ff_hot) | 0.76 to 1.78 | extracted | startup |
+| phase margin, wide range | at least 50 deg | 63.2 | 62.0 (ss_cold) | 62.0 to 68.2 | extracted | loop |
+| phase margin, narrow range | at least 50 deg | 62.9 | 59.6 (ss_cold) | 59.6 to 68.8 | extracted | loop |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.45 | 8.25 (ff_hot) | 4.82 to 8.25 | extracted | noise |
+| quiescent OUT | 0.5 to 1.3 V | 0.913 | 0.779 (ff_hot) | 0.779 to 1.036 | extracted | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.180 | 1.340 (ss_cold) | 1.003 to 1.340 | extracted | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.53 | 74.53 | tt only | extracted | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.53 | 75.74 (ss_hot) | 73.01 to 75.74 | extracted | tran |
+| start-up from EN, both ranges | at most 10 us | 1.20 | 1.43 (ss_hot) | 1.02 to 1.43 | extracted | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted | tran |
 | mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | extracted | mc |
-| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.5 | -41.4 (ff_hot) | -49.9 to -41.4 | extracted | thd |
-| supply current with EN low, one front end (project row) | at most 1 uA | 0.0033 | 0.099 (ff_hot) | 0.0001 to 0.099 | extracted | startup |
-| overlap of adjacent codes (project row) | at least 0 % | 8.3 | 4.0 (ss_hot) | 4.0 to 13.9 | extracted | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 36.7 | 6.4 (ss_hot) | 6.4 to 80.1 | extracted | trim |
-| room below 2 MHz at code 7 (project row) | at least 3 % | 38.8 | 21.8 (ff_cold) | 21.8 to 50.9 | extracted | trim |
+| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.8 | -41.7 (ff_hot) | -49.7 to -41.7 | extracted | thd |
+| supply current with EN low, one front end (project row) | at most 1 uA | 0.18 | 0.41 (ff_hot) | 0.16 to 0.41 | extracted | startup |
+| OUT within 2 mV of its final value after EN, both ranges (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.49 (ss_hot) | 1.05 to 2.49 | extracted | startup |
+| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -14 mV | -25 mV (ff_hot) | -25 to -0.4 mV | extracted | startup |
+| overlap of adjacent codes (project row) | at least 0 % | 8.5 | 4.1 (ss_hot) | 4.1 to 14.1 | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 36.7 | 6.5 (ss_hot) | 6.5 to 80.1 | extracted | trim |
+| room below 2 MHz at code 7 (project row) | at least 3 % | 38.8 | 22.0 (ff_cold) | 22.0 to 50.9 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
-| model against transistors, wide-range bandwidth | at most 10 % | 1.15 | 4.15 (ff_hot) | 1.15 to 4.15 | model and extracted | model |
-| model transimpedance (project row) | 72 to 76 dBOhm | 74.17 | 75.54 (ss_hot) | 72.61 to 75.54 | model | model |
-| model wide-range bandwidth (project row) | at least 40 MHz | 89.4 | 77.4 (ff_hot) | 77.4 to 107.0 | model | model |
+| model against transistors, wide-range bandwidth | at most 10 % | 1.00 | 4.76 (ff_hot) | 0.22 to 4.76 | model and extracted | model |
+| model transimpedance (project row) | 72 to 76 dBOhm | 74.22 | 75.58 (ss_hot) | 72.68 to 75.58 | model | model |
+| model wide-range bandwidth (project row) | at least 40 MHz | 89.4 | 77.0 (ff_hot) | 77.0 to 106.8 | model | model |
 | model narrow-range bandwidth at its own trim (project row) | 1.9 to 2.1 MHz | 1.996 | 1.996 (ff_hot) | 1.996 to 1.996 | model | model |
-| model against transistors at that setting (project row) | at most 10 % | 1.29 | 1.29 (tt) | 0.34 to 1.29 | model and extracted | model |
-| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.56 | 8.45 (ff_hot) | 4.85 to 8.45 | model | model |
-| model power (project row) | at most 3.0 mW | 1.399 | 1.399 | tt only | model | model |
-| delivered model parameters against this run (project row) | at most 1 % | 0.0013 | 0.0018 (ff_hot) | 0.0005 to 0.0018 | model | model |
+| model against transistors at that setting (project row) | at most 10 % | 1.45 | 1.45 (tt) | 0.22 to 1.45 | model and extracted | model |
+| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.54 | 8.42 (ff_hot) | 4.83 to 8.42 | model | model |
+| model power (project row) | at most 3.0 mW | 1.400 | 1.400 | tt only | model | model |
+| delivered model parameters against this run (project row) | at most 1 % | 0 | 0 | 0 at every corner | model | model |
 | control logic bench and reset test | 0 failures | 0 | 0 | no corners | RTL | logic |
 | flow setup slack, slow and fast, 5 % derate | at least 0 ns | 4.03 | 4.03 | flow's own two corners | routed | flow |
 | flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
@@ -142,8 +144,8 @@ cells alone. These figures come from `signoff run` on each configuration.
 | gain of hp_gain at 100 kHz | 1.32 to 1.84 dB | 1.53 | 1.49 (ff_hot) | 1.49 to 1.60 | extracted | hp_gain: gain_block |
 | bank span, code 7 at 1.8 V over code 0 at 0 V | at least 1.91 | 2.24 | 2.18 (ss_hot) | 2.18 to 2.31 | extracted | hp_bank: bank_block |
 | TIA current cap that VBN sets in a copy of MN2 over RDEG | 300 to 400 uA | | 384.7 (worst) | | extracted | hp_bias: bias_block |
-| buffer current that VBF sets in a copy of MCS | 260 to 300 uA | | 297.6 (worst) | | extracted | hp_bias: bias_block |
-| gain of hp_buffer into 2 pF at 100 kHz | -0.67 to -0.41 dB | -0.594 | -0.703 (ff_hot), unmet | -0.703 to -0.499 | extracted | hp_buffer: buffer_block |
+| buffer current that VBF sets in a copy of MCS | 260 to 300 uA | | 297.3 (worst) | 284.8 to 297.3 | extracted | hp_bias: bias_block |
+| gain of hp_buffer into 2 pF at 100 kHz | -0.67 to -0.41 dB | -0.537 | -0.622 (ff_hot) | -0.622 to -0.470 | extracted | hp_buffer: buffer_block |
 | hp_ctrl outputs off the truth table, 32 input combinations | 0 | 0 | 0 | 0 at every corner | extracted | hp_ctrl: ctrl_block |
 
 The terms of the transimpedance are printed at every corner by ac_wide (TIA,
