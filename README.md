@@ -331,7 +331,12 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 - `make sim` builds the netlists and the layouts and runs the main benches at
   tt. A test (tests/test_fresh_clone.py) runs its first bench in a fresh
   clone.
-- `make layout` runs the layout scripts into build/layout.
+- `make layout` runs the layout scripts into build/layout, the macro's
+  GDS and LEF included.
+- `make wire-loads` reads the macro's wire loads into
+  benches/wire_loads.spice after a change of the layout.
+- `make resistance` runs hp_bias and hp_buffer with wire resistance
+  (resistance/*.toml, outside CI).
 - `make check` builds the netlists and the layouts, runs the project's tests
   (pytest) and the model's self-checking bench (`make model-check`), and runs
   `signoff run` on each configuration in signoff/. CI runs this.
@@ -356,15 +361,16 @@ flow and the six drawn cells' configurations included.
 | folder | contents |
 |---|---|
 | cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the macro's schematic |
-| layout | the Magic scripts of the six leaf cells |
-| benches | ngspice decks, one per bench, the shared fixture, the bench-side top level with its wire loads (chain.spice), the trim search and the block benches of the drawn cells |
+| layout | the Magic scripts of the six leaf cells and of the macro |
+| benches | ngspice decks, one per bench, the shared fixture, the bench-side top level (chain.spice) with the macro's wire loads (wire_loads.spice, generated), the trim search, the block benches of the drawn cells and the macro's own decks (benches/macro) |
+| resistance | copies of the configurations of hp_bias and hp_buffer with wire resistance, run by `make resistance` |
 | signoff | the configurations, the locked limits, the sign-off corners shared by the drawn cells (blocks/corners.toml) and the list of open items |
 | crossings | configurations that run the benches at the crossings, outside CI |
 | model | the real-number model, its self-checking bench, its sweep for the model bench, and the parameter files of each corner (params, generated) |
 | rtl | hp_ctrl in SystemVerilog |
 | flow | the stock flow's configuration and constraints for hp_ctrl |
 | tests | pytest cases of the benches' measurements, of the crossings table and of the model bench's code, the model's test parameter files, and the planted faults |
-| tools | the bandwidth, noise and model fits of the model bench, and the curve, model-plot, crossings-table and layout-picture generators |
+| tools | the bandwidth, noise and model fits of the model bench, the wire-load reader of the macro, and the curve, model-plot, crossings-table and layout-picture generators |
 | doc | datasheet, design review, design failures, crossings, the curves and the layout pictures |
 
 The benches' measurements are tested on stand-in front ends with known
@@ -373,6 +379,12 @@ RC start-up, a noisy resistor and a tunable pole for the trim search,
 including a garbled netlist that must fail. The lines of a bench that read
 the inner nets of the real cells are dropped in those tests, since a stand-in
 has no such nets; they are read only in the sign-off runs.
+
+The wire-load reader (tools/wire_loads.py) is tested on a small
+hand-written extraction with known sums (tests/cases/wire_loads_top.ext):
+the scale of its capacitances, the couplings counted on both nets, rounding
+up, and an unlabelled net, a garbled line, a missing scale line and a
+missing file, which must fail.
 
 The model bench's own code (tools/bandwidth.py, tools/noise.py,
 tools/modelfit.py) is tested on responses with known answers: a single
