@@ -88,7 +88,6 @@ proc gate_row {name side} {
 
 # guard ring tap centre lines, of a MOS or a resistor
 proc ring {name side} {
-    global dev
     set device [get $name device]
     set l [get $name l]
     if {[string match *res_high_po_0p69 $device]} {
@@ -98,8 +97,7 @@ proc ring {name side} {
         set half_x 1.27
         set half_y [expr {$l / 2.0 + 2.645}]
     } else {
-        set nf [expr {[dict exists $dev($name) nf] ? [get $name nf] : 1}]
-        set half_x [expr {$nf * ($l + 0.29) / 2.0 + 0.57}]
+        set half_x [expr {[get $name nf] * ($l + 0.29) / 2.0 + 0.57}]
         set half_y [expr {[get $name w] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785)}]
     }
     switch $side {
