@@ -2,11 +2,7 @@
 .include chain.spice
 .include fixture.spice
 .param vprobe=1 iprobe=0
-* A 1 GOhm shunt on every node gives the kit varactor's inner node a DC path,
-* so that gmin stepping no longer overflows its cosh at some corners. Its
-* 1 nA at most per node is far below every bias current here; it stays out
-* of the decks that read the supply current.
-.option rshunt=1e9
+.include varactor_shunt.spice
 
 * wide range: the chain of hp_frontend with FB and IIN apart
 xwide VDD VSS IIN FB OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_chain

@@ -4,9 +4,7 @@
 .include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=1 code=@CODE@ vfine=@VFINE@
-* A 1 GOhm shunt on every node, as in the narrow-range decks, keeps the kit
-* varactor's cosh in range during gmin stepping.
-.option rshunt=1e9
+.include @ROOT@/benches/varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1

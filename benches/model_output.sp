@@ -4,9 +4,7 @@
 .include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=0 code=0 vfine=0 tout_v=@TOUT_V@ drive=1 probe=0
-* A 1 GOhm shunt on every node, as in the narrow-range decks, keeps the kit
-* varactor's cosh in range during gmin stepping.
-.option rshunt=1e9
+.include @ROOT@/benches/varactor_shunt.spice
 
 * The chain below TOUT, fed by an ideal source at the TIA's own operating
 * point, with the bias and decoder of the chain.

@@ -2,11 +2,7 @@
 .include chain.spice
 .include fixture.spice
 .param range_bit=1 code=4 vfine=0.6
-* A 1 GOhm shunt on every node gives the kit varactor's inner node a DC path,
-* so that gmin stepping no longer overflows its cosh at some corners. Its
-* 1 nA at most per node is far below every bias current here; it stays out
-* of the decks that read the supply current.
-.option rshunt=1e9
+.include varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1

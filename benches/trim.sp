@@ -4,11 +4,7 @@
 .include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=1 code=0 vfine=0
-* A 1 GOhm shunt on every node gives the kit varactor's inner node a DC path,
-* so that gmin stepping no longer overflows its cosh at some corners. Its
-* 1 nA at most per node is far below every bias current here; it stays out
-* of the decks that read the supply current.
-.option rshunt=1e9
+.include @ROOT@/benches/varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
