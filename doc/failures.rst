@@ -452,8 +452,8 @@ whose value depends on that same voltage. Gmin stepping takes Newton steps
 of hundreds of volts on that node.
 
 *Fix:* the narrow-range decks (ac_narrow, noise, loop and trim, the macro's
-too) set ngspice's rshunt to 1 GOhm, a conductance from every node to
-ground, which gives the inner node a DC path. With gmin stepping by a factor
+too) include benches/varactor_shunt.spice, which sets ngspice's rshunt to
+1 GOhm, a conductance from every node to ground, which gives the inner node a DC path. With gmin stepping by a factor
 of 2 in the chain and 3 in the macro, every narrow-range run was then clean.
 A 1 TOhm shunt did not cure it, nor did 1 GOhm with a factor of 2.5. The
 decks that read the supply current keep no shunt, because 1 GOhm on every
