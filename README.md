@@ -352,12 +352,12 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit e6af82b,
-with an empty HOME, took 1593 s on 8 cores (limit 30 minutes): 566 s for the
-chain's rows of signoff/humanpulse.toml, 535 s for its four planted faults,
-258 s for the macro's rows on its whole extraction, and the rest for the
+signoff/pending. The last whole CI run on a clean clone of commit 4e5101f,
+with an empty HOME, took 1534 s on 8 cores (limit 30 minutes): 464 s for the
+chain's rows of signoff/humanpulse.toml, 519 s for its four planted faults,
+237 s for the macro's rows on its whole extraction, and the rest for the
 netlists, the layouts, the tests, the wire-load and model checks and the six
-drawn cells' configurations. The servo's rows will have to fit in the 337 s
+drawn cells' configurations. The servo's rows will have to fit in the 266 s
 left under the limit.
 
 ## Layout of the tree
