@@ -1,0 +1,149 @@
+* servo: EN rising after the supply, the start-up offset servo, wide range
+.include chain.spice
+.include fixture.spice
+.param en_start=0 t_en=3u supply_start=0
+
+* The supply ramps over 1 us and EN rises at 3 us.
+xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend_servo
+isig VDD IIN 0
+
+* Hold forcing, each source behind 1e15 Ohm during the transient: hold
+* nodes stepped by 1 mV for their gain to OUT, then the window shut and the
+* OTA off in a copy of hp_servo whose pins sit at the chain's held voltages.
+vforce_n force_n 0 0
+rforce_n force_n xwide.xchain.xservo.chn 1e15
+vforce_p force_p 0 0
+rforce_p force_p xwide.xchain.xservo.chp 1e15
+
+xhold HOLD_EN HOLD_OUT HOLD_IIN HOLD_VBF VSS HOLD_RANGE_W HOLD_VDD VSS hp_servo
+vhold_en HOLD_EN 0 0
+vhold_out HOLD_OUT 0 0
+vhold_iin HOLD_IIN 0 0
+vhold_vbf HOLD_VBF 0 0
+vhold_vdd HOLD_VDD 0 0
+vws ws_force 0 0
+rws ws_force xhold.ws 1e15
+vws_b ws_b_force 0 0
+rws_b ws_b_force xhold.ws_b 1e15
+vota ota_force 0 0
+rota ota_force xhold.ota_on_b 1e15
+vent ent_force 0 0
+rent ent_force xhold.ent 1e15
+vrst rst_force 0 0
+rrst rst_force xhold.rst 1e15
+vhold_n hold_n 0 0
+rhold_n hold_n xhold.chn 1e15
+vhold_p hold_p 0 0
+rhold_p hold_p xhold.chp 1e15
+
+* one hold capacitor alone, for its value at the corner
+xcap cap_top 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
+vcap cap_top 0 dc 0 ac 1
+
+.control
+set num_threads=1
+save v(out) v(vdd) v(xwide.xchain.xservo.chn) v(xwide.xchain.xservo.chp) v(xwide.xchain.xservo.done) i(v.xwide.xchain.vservo_vdd) i(v.xwide.xchain.vservo_vss) v(iin) v(xwide.xchain.vbf) i(vhold_n) i(vhold_p) i(vcap)
+tran 2n 16u 0 5n
+* window: EN rising to the servo's hold
+meas tran hold_at when v(xwide.xchain.xservo.done)=0.9 rise=1
+let window_us = (hold_at - 3u)*1e6
+print window_us
+
+* residual 13 us after EN, against 0.45 VDD
+meas tran vdd_end find v(vdd) at=16u
+meas tran out_end find v(out) at=16u
+let residual_mv = (out_end - 0.45*vdd_end)*1e3
+print residual_mv
+
+* start-up: EN rising until OUT stays within 10 mV of its final value
+let miss = abs(v(out) - out_end) - 10m
+meas tran stay when miss=0 cross=last
+let settle_10mv_us = (stay - 3u)*1e6
+print settle_10mv_us
+
+* Charge injection: OUT 2 us after the hold against its mean over the last
+* 0.2 us of the window
+meas tran before avg v(out) from={hold_at-0.2u} to=hold_at
+meas tran after find v(out) at={hold_at+2u}
+let injection_mv = abs(after - before)*1e3
+print injection_mv
+
+* The servo's own supply and the correction through the TIA: the larger of
+* its two pin currents, times VDD, once it holds
+meas tran servo_vdd avg i(v.xwide.xchain.vservo_vdd) from=13u to=16u
+meas tran servo_vss avg i(v.xwide.xchain.vservo_vss) from=13u to=16u
+let servo_power_mw = (servo_vdd + servo_vss + abs(servo_vdd - servo_vss))/2*vdd_end*1e3
+print servo_power_mw
+
+* hold nodes and the chain's pins as the window left them
+meas tran chn_held find v(xwide.xchain.xservo.chn) at=16u
+meas tran chp_held find v(xwide.xchain.xservo.chp) at=16u
+meas tran iin_held find v(iin) at=16u
+meas tran vbf_held find v(xwide.xchain.vbf) at=16u
+meas tran supply find v(vdd) at=16u
+let chn_up = chn_held + 1m
+let chp_up = chp_held + 1m
+set supply = $&supply
+set chn_held = $&chn_held
+set chp_held = $&chp_held
+set chn_up = $&chn_up
+set chp_up = $&chp_up
+set out_held = $&out_end
+set iin_held = $&iin_held
+set vbf_held = $&vbf_held
+
+* gain from each hold node to OUT, the chain at rest with EN high
+alter vsupply dc=$supply
+alter ven dc=$supply
+alter vforce_n dc=$chn_held
+alter vforce_p dc=$chp_held
+alter rforce_n = 1
+alter rforce_p = 1
+op
+let out_base = v(out)
+set out_base = $&out_base
+alter vforce_n dc=$chn_up
+op
+let gain_n = (v(out) - $out_base)/1m
+set gain_n = $&gain_n
+alter vforce_n dc=$chn_held
+alter vforce_p dc=$chp_up
+op
+let gain_p = (v(out) - $out_base)/1m
+set gain_p = $&gain_p
+
+* hold: the node currents of the copy, with gmin and abstol at 1e-15
+option gmin=1e-15 abstol=1e-15
+alter vhold_vdd dc=$supply
+alter vhold_en dc=$supply
+alter vhold_out dc=$out_held
+alter vhold_iin dc=$iin_held
+alter vhold_vbf dc=$vbf_held
+alter vws_b dc=$supply
+alter vota dc=$supply
+alter vent dc=$supply
+alter vhold_n dc=$chn_held
+alter vhold_p dc=$chp_held
+alter rws = 1
+alter rws_b = 1
+alter rota = 1
+alter rent = 1
+alter rrst = 1
+alter rhold_n = 1
+alter rhold_p = 1
+op
+let leak_n_pa = i(vhold_n)*1e12
+let leak_p_pa = i(vhold_p)*1e12
+print leak_n_pa leak_p_pa
+set leak_n = $&leak_n_pa
+set leak_p = $&leak_p_pa
+
+ac lin 1 1meg 1meg
+let c_hold = abs(imag(i(vcap)))/(2*pi*1e6)
+print c_hold
+
+* OUT's drift over 10 ms, both hold nodes leaking the same way
+let hold_drift_mv = (abs($leak_n*$gain_n) + abs($leak_p*$gain_p))*1e-12*10m/c_hold*1e3
+print hold_drift_mv
+.endc
+.end
