@@ -27,7 +27,7 @@ $(NETLIST_DIR)/hp_frontend.spice: cells/hp_frontend.spice cells/hp_ctrl.spice $(
 	cat cells/hp_ctrl.spice cells/hp_frontend.spice >> $@
 
 # drawn cells: each script runs in build/layout and writes CELL.mag and CELL.gds
-LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_bias hp_buffer hp_ctrl
+LAYOUT_CELLS = hp_tia hp_gain hp_bank hp_bias hp_buffer hp_ctrl hp_servo
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/hp_frontend.gds
