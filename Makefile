@@ -35,6 +35,9 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/hp_frontend.gds
 # The macro places the leaves' saved views and writes its LEF beside its GDS.
 build/layout/hp_frontend.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
+# hp_servo takes its devices and nets from its schematic netlist
+build/layout/hp_servo.gds: $(NETLIST_DIR)/hp_servo.spice
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@ $(@D)/$*.mag
