@@ -10,6 +10,7 @@ isig VDD IIN 0
 * Hold forcing, each source behind 1e15 Ohm during the transient: hold
 * nodes stepped by 1 mV for their gain to OUT, then the window shut and the
 * OTA off in a copy of hp_servo whose pins sit at the chain's held voltages.
+* The copy's supply is off during the transient.
 vforce_n force_n 0 0
 rforce_n force_n xwide.xchain.xservo.chn 1e15
 vforce_p force_p 0 0
@@ -112,8 +113,12 @@ op
 let gain_p = (v(out) - $out_base)/1m
 set gain_p = $&gain_p
 
-* hold: the node currents of the copy, with gmin and abstol at 1e-15
+* Hold: the node currents of the copy, with gmin and abstol at 1e-15. The
+* chain is switched off for it, since its varactors fail gmin stepping at
+* that gmin.
 option gmin=1e-15 abstol=1e-15
+alter vsupply dc=0
+alter ven dc=0
 alter vhold_vdd dc=$supply
 alter vhold_en dc=$supply
 alter vhold_out dc=$out_held

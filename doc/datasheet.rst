@@ -757,6 +757,74 @@ run signoff/hp_frontend.toml``, tran, settle_1pct_ns):
      - 16.9
      - 20.9
 
+Start-up offset servo
+~~~~~~~~~~~~~~~~~~~~~
+
+hp_servo sets the baseline that the ADC sees. After each EN rising it
+drives OUT to 0.45 VDD, ratiometric to the ADC's reference, and then holds
+its correction at IIN until EN falls. The light source must stay off for
+the first 8 us after EN rises (4 us is the earliest end of the window at
+any corner, 8 us the latest). Ambient light during the window is taken as
+offset: a steady ambient current I shifts the held baseline by about
+Z I, so light that is still on after the window reads as a change of
+baseline of the same size. The sequence is:
+
+1. EN rises. Both hold nodes are held at zero correction, and every SEL is
+   held low, so the chain starts in the wide range.
+2. OUT comes up past about one NMOS threshold (1.0 to 1.5 us after EN).
+   The servo's OTA then compares OUT with 0.45 VDD and integrates the
+   error on one of its two hold capacitors, the sink side (OUT too high)
+   or the source side (OUT too low).
+3. An 8 R C timer ends the window. The hold nodes are then parked behind
+   their followers, the OTA and the divider switch off, and RANGE reaches
+   hp_ctrl.
+
+Figures from `signoff sim signoff/humanpulse.toml servo` on the extracted
+hp_servo in the bench-side chain (runs of this tree at the three corners
+named; the schematic gave -3.3 to +2.6 mV and 4.1 to 7.5 us at all five):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - OUT against 0.45 VDD after the window (mV)
+     - 1.95
+     - 3.06
+     - -3.12
+     - within 10
+   * - End of the window after EN (us)
+     - 5.98
+     - 7.59
+     - 4.58
+     - 4 to 8
+   * - Step of OUT as the window shuts (mV)
+     - 0.65
+     - 0.64
+     - 0.02
+     - at most 5
+   * - Drift of OUT over 10 ms of hold (mV)
+     - 0.0009
+     - 0.016
+     - 0.0001
+     - at most 2
+   * - Power added by hp_servo (mW)
+     - 0.070
+     -
+     -
+     - at most 0.2 at tt
+
+The hold drift is computed, not simulated over 10 ms: the current into each
+hold node in an operating point with gmin and abstol at 1e-15, over its
+capacitor and times its gain to OUT. The servo is not yet part of the drawn
+macro, and power-up with EN already high is not covered: with no supply
+detector the window may end while VDD is still rising, so EN should rise
+after the supply has settled.
+
 Real-number model
 -----------------
 

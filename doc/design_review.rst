@@ -7,8 +7,10 @@ model files. The findings are R1 to R11 below, and a second reading of the
 plan added C1 and C2. After the first circuit, the plan's sections on
 crossings, layout, the model, the logic and the flow had a review of their
 own (R12 to R16), and the first run at the crossings added X1. The drawn
-macro's plan had a third round (R17 to R23), and the drawn leaves, read as
-they landed, a fifth and sixth (R29 to R37 and R41). Each line gives the failing case, its severity, what was done,
+macro's plan had a third round (R17 to R23), the start-up offset servo's
+plan a fourth (R24 to R28), and the drawn leaves, read as they landed, a
+fifth and sixth (R29 to R37 and R41). The sixth round's servo findings (R38
+to R40) are listed at the end with what is still open. Each line gives the failing case, its severity, what was done,
 and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
@@ -225,6 +227,51 @@ says ``make sim``.
        generator of its width.
      - ``signoff run signoff/hp_bias.toml``: lvs matches 14 devices, and the
        rows tia_cap and buffer_current hold at every corner
+   * - R24
+     - A servo running from EN would wind C_H to its limit while OUT comes
+       up from VSS, and a window timed from EN alone misses power-up with EN
+       high.
+     - high
+     - Both hold nodes are held at zero correction (CHN at VSS, CHP at VDD)
+       until OUT has first come up past about one NMOS threshold, latched in
+       ENT. The OTA's output range bounds each hold node. Power-up with EN
+       high is R38, not built.
+     - project rows ``servo_residual`` and ``servo_residual_narrow`` at
+       every corner (servo and servo_narrow benches)
+   * - R25
+     - The macro's decks cannot set the held state from pins alone.
+     - medium
+     - hp_servo's layout labels CHN, CHP and WS. It has two hold nodes, one
+       for each side of the correction, so three nets are labelled, not
+       two. hp_servo is not in the macro yet.
+     - LVS of hp_servo (signoff/hp_servo.toml); the macro's decks are open
+       (``servo_layout`` in signoff/pending)
+   * - R26
+     - +-60 uA does not reach the correction at ff_hot.
+     - high
+     - VT is 0.45 VDD. The sink (up to about 70 uA, 4.8 kOhm) and the
+       source (8 kOhm) each have their own hold node and rest off when
+       not in use. The side not in use carries 0.1 to 0.3 uA in the
+       schematic runs.
+     - ``servo_residual`` at every corner; mismatch is open
+       (``servo_mismatch``)
+   * - R27
+     - The hold row would measure the solver, and a 10 ms transient does
+       not fit in CI.
+     - medium
+     - Each window switch's far side is parked by a follower of its hold
+       node. The drift is the hold nodes' currents in an operating point
+       with gmin and abstol at 1e-15 (a copy of hp_servo with its pins at
+       the chain's held voltages, so that no varactor is in that operating
+       point), times 10 ms over the hold capacitor and the node's gain to
+       OUT.
+     - project row ``servo_hold_drift`` (servo bench)
+   * - R28
+     - A 5 us one-shot misses the 4 us bound.
+     - medium
+     - The window is 8 R C: a unit current from the buffer's mirror into
+       3.5 pF against eight such units into 200 kOhm, with no VDD term.
+     - project row ``servo_window`` at every corner
    * - R29
      - The model bench's clock loses its fraction of a ns under Verilator
        5.046, so six 20 ps against 200 ps checks miss by up to 0.085.
@@ -302,3 +349,16 @@ says ``make sim``.
      - GOUT still floats up with EN low; the dip is stopped at OUT (R36).
      - project rows ``off_current`` (at most 0.41 uA, ff_hot) and
        ``out_min``
+
+Open findings of the sixth round
+--------------------------------
+
+R38 (a slow supply ramp with EN tied high) has no fix yet: hp_servo has no
+supply detector, so at power-up with EN already high its window is timed
+from the supply ramp and may close while VDD still rises. R39 is fixed in
+hp_servo rather than in hp_ctrl: hp_servo passes RANGE on to hp_ctrl as
+RANGE_W only once the window has ended, so every SEL is low during the
+window. The project row ``servo_residual_narrow`` covers it with RANGE high
+from the start; the case of RANGE rising during the window has no bench.
+R40 is open: the start-up bench still runs the chain without the servo, so
+``settle_2mv`` is read on a chain whose servo is absent rather than held off.

@@ -467,3 +467,51 @@ fallback still voids the run. With the planted fault that shorts a unit of
 Rs, the model bench had been voided at ff_cold in the same way, so the fault
 could not be caught until this fix. These settings were found by trial on
 this layout and may need a new trial after a change of it.
+
+The idle side of the servo was drawn to the working one
+--------------------------------------------------------
+
+*Seen:* in the first cut of hp_servo, the hold node of the side not in use
+left its rail during the window and moved toward the working side's
+voltage, at about 0.1 V/us. At tt the source side reached 1.33 V, so both
+sides conducted at once.
+
+*Cause:* both hold nodes hang on outputs of the same OTA. As the error goes
+to zero, each output settles where its push and pull currents are equal.
+With plain mirror outputs, that point depends on the output voltage through
+channel-length modulation, and it lies at the working side's voltage.
+
+*Fix:* the OTA's output branches are cascoded, so the idle node moves only
+by the random offset current of its mirrors. The sink was also made wider
+(40 um), so that its hold node stays below the cascoded output's ceiling at
+1.62 V.
+
+The servo's latches set as EN rose
+----------------------------------
+
+*Seen:* at ss_cold the entry latch and the window latch were both set
+within 0.3 us of EN rising. The window then ended before OUT had come up.
+
+*Cause:* while EN is low, the entry detector's node and the comparator's
+output float, because their bias comes from VBF, which is off then. When EN
+rises, the latches are released before those nodes are driven.
+
+*Fix:* a PMOS holds the detector's node high and an NMOS holds the
+comparator's output low while EN is low. The window latch can also only be
+set once the entry latch is.
+
+The servo's hold analysis hit the varactor's cosh
+-------------------------------------------------
+
+*Seen:* the hold operating point with gmin at 1e-15 printed "out of range
+for cosh" at ff_cold.
+
+*Cause:* that operating point was taken on the whole chain, whose bank
+varactors fail in gmin stepping at that gmin. The 1 GOhm shunt that cures
+them elsewhere would itself leak 0.7 nA from each hold node.
+
+*Fix:* the leakage comes from a copy of hp_servo in the same deck, with its
+pins held at the chain's voltages at the end of the transient, and with the
+chain's own supply at zero for that operating point, so that no varactor is
+biased in it. The gain from each hold node to OUT is
+still taken on the chain, at the default gmin.

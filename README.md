@@ -22,6 +22,10 @@ simulations (model/), which runs in Icarus Verilog and Verilator, the
 decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
 flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
+A start-up offset servo, hp_servo, is drawn and signed off as a leaf cell of
+its own and runs in its own benches on the bench-side chain, but it is not
+in the macro, the model or the chain's other benches yet (see Open items).
+
 ## Block diagram
 
 ```
@@ -98,6 +102,30 @@ reports it, and the range spans the five corners.
 
 The mismatch run kept all 100 samples in the quiescent window and above
 34 MHz at ss_hot and at ss_cold.
+
+### Start-up offset servo
+
+hp_servo drives OUT to 0.45 VDD after each EN rising and then holds its
+correction. Its rows run on hp_frontend_servo in benches/chain.spice, the
+chain above with the drawn hp_servo added, simulated from its extraction.
+The figures below come from `signoff sim signoff/humanpulse.toml servo`
+(and `servo_narrow`) at the corners named, each run on its own while the
+cell was being finished; the CI run of this tree repeats them at every
+corner.
+
+| figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| OUT against 0.45 VDD after the window, wide range | within 10 mV | 1.95 mV | 3.06 mV | -3.12 mV | servo |
+| the same, narrow range | within 10 mV | | 3.07 mV | | servo_narrow |
+| end of the window after EN | 4 to 8 us | 5.98 | 7.59 | 4.58 | servo |
+| OUT within 10 mV of its held value after EN | at most 10 us | 2.74 | 2.99 | 1.04 | servo |
+| step of OUT as the window shuts | at most 5 mV | 0.65 mV | 0.64 mV | 0.02 mV | servo |
+| drift of OUT over 10 ms of hold | at most 2 mV | 0.0009 mV | 0.016 mV | 0.0001 mV | servo |
+| power that hp_servo adds | at most 0.2 mW at tt | 0.070 mW | | | servo |
+| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.99 mV | 2.90 mV | 0.90 mV | servo_block, in `signoff run signoff/hp_servo.toml` |
+
+On the schematic of hp_servo, the same benches gave residuals of -3.3 to
++2.6 mV and windows of 4.1 to 7.5 us over the five corners.
 
 The drawn macro's own configuration, signoff/hp_frontend.toml, holds the
 specification's rows (locked in signoff/hp_frontend.limits.toml) and three
@@ -364,8 +392,8 @@ left under the limit.
 
 | folder | contents |
 |---|---|
-| cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells) and hp_frontend, the macro's schematic |
-| layout | the Magic scripts of the six leaf cells and of the macro |
+| cells | the leaf cells (xschem .sch and .sym), hp_ctrl (SPICE of kit cells), hp_frontend, the macro's schematic, and hp_servo's device table (hp_servo.table), from which tools/schematic_table.py types out its schematic |
+| layout | the Magic scripts of the leaf cells and of the macro; hp_servo's script places and wires the devices of its schematic netlist |
 | benches | ngspice decks, one per bench, the shared fixture, the bench-side top level (chain.spice) with the macro's wire loads (wire_loads.spice, generated), the trim search, the block benches of the drawn cells and the macro's own decks (benches/macro) |
 | resistance | copies of the configurations of hp_bias and hp_buffer with wire resistance, run by `make resistance` |
 | signoff | the configurations, the locked limits, the sign-off corners shared by the drawn cells (blocks/corners.toml) and the list of open items |
@@ -414,6 +442,7 @@ and each must turn a passing check into a failing one.
 | gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 | macro_sel_crossed | the SEL2 and SEL1 straps crossed in layout/hp_frontend.tcl | lvs of hp_frontend (the bank's 4-unit and 2-unit branches swapped) |
+| servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_residual (477 mV at tt on the schematic) |
 
 ## Open items
 
@@ -424,4 +453,7 @@ signoff/pending lists what is not met or not built, and CI prints it:
   signoff/hp_bank.toml` and `signoff run signoff/hp_frontend.toml` end
   SIGNOFF OPEN on DRC alone;
 - the crossings of the three cells drawn last, which have not been run;
-- the start-up offset servo, which is not built yet.
+- the start-up offset servo's missing parts: the chain's other benches with
+  the servo in and holding, its loop margin, noise and mismatch rows, the
+  supply detector for power-up with EN high, its place in the macro, and
+  the model.
