@@ -23,12 +23,21 @@ cload_n OUT_N VSS 2p
 vprobe_n FB_N IIN_N dc 0 ac {vprobe}
 iprobe_n 0 FB_N dc 0 ac {iprobe}
 
+* both chains' servos held
+.control
+set servo_chains = ( xwide xnarrow )
+.endc
+.include servo_held.spice
+
 .control
 set num_threads=1
 ac dec 40 10k 10g
-alterparam vprobe=0
-alterparam iprobe=1
-reset
+* The probes are switched by alter, since a reset would drop the servos'
+* held state.
+alter @vprobe[acmag] = 0
+alter @vprobe_n[acmag] = 0
+alter @iprobe[acmag] = 1
+alter @iprobe_n[acmag] = 1
 ac dec 40 10k 10g
 
 * Tian: ac1 holds the voltage injection, ac2 the current injection

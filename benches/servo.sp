@@ -4,17 +4,15 @@
 .param en_start=0 t_en=3u supply_start=0
 
 * The supply ramps over 1 us and EN rises at 3 us.
-xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend_servo
+xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN 0
 
-* Hold forcing, each source behind 1e15 Ohm during the transient: hold
-* nodes stepped by 1 mV for their gain to OUT, then the window shut and the
-* OTA off in a copy of hp_servo whose pins sit at the chain's held voltages.
-* The copy's supply is off during the transient.
-vforce_n force_n 0 0
-rforce_n force_n xwide.xchain.xservo.chn 1e15
-vforce_p force_p 0 0
-rforce_p force_p xwide.xchain.xservo.chp 1e15
+* After the transient, the chain's hold nodes are stepped by 1 mV through
+* its own forcing sources (benches/chain.spice) for their gain to OUT. The
+* hold current comes from the hold nodes of a copy
+* of hp_servo whose pins sit at the chain's held voltages. At DC with EN
+* high the copy's latches settle in hold, with the window shut. The copy's
+* supply is off during the transient.
 
 xhold HOLD_EN HOLD_OUT HOLD_IIN HOLD_VBF VSS HOLD_RANGE_W HOLD_VDD VSS hp_servo
 vhold_en HOLD_EN 0 0
@@ -22,16 +20,6 @@ vhold_out HOLD_OUT 0 0
 vhold_iin HOLD_IIN 0 0
 vhold_vbf HOLD_VBF 0 0
 vhold_vdd HOLD_VDD 0 0
-vws ws_force 0 0
-rws ws_force xhold.ws 1e15
-vws_b ws_b_force 0 0
-rws_b ws_b_force xhold.ws_b 1e15
-vota ota_force 0 0
-rota ota_force xhold.ota_on_b 1e15
-vent ent_force 0 0
-rent ent_force xhold.ent 1e15
-vrst rst_force 0 0
-rrst rst_force xhold.rst 1e15
 vhold_n hold_n 0 0
 rhold_n hold_n xhold.chn 1e15
 vhold_p hold_p 0 0
@@ -84,11 +72,15 @@ meas tran vbf_held find v(xwide.xchain.vbf) at=16u
 meas tran supply find v(vdd) at=16u
 let chn_up = chn_held + 1m
 let chp_up = chp_held + 1m
+let chp_below = supply - chp_held
+let chp_up_below = supply - chp_up
 set supply = $&supply
 set chn_held = $&chn_held
 set chp_held = $&chp_held
 set chn_up = $&chn_up
 set chp_up = $&chp_up
+set chp_below = $&chp_below
+set chp_up_below = $&chp_up_below
 set out_held = $&out_end
 set iin_held = $&iin_held
 set vbf_held = $&vbf_held
@@ -96,19 +88,19 @@ set vbf_held = $&vbf_held
 * gain from each hold node to OUT, the chain at rest with EN high
 alter vsupply dc=$supply
 alter ven dc=$supply
-alter vforce_n dc=$chn_held
-alter vforce_p dc=$chp_held
-alter rforce_n = 1
-alter rforce_p = 1
+alter v.xwide.xchain.vforce_n dc=$chn_held
+alter v.xwide.xchain.vforce_p dc=$chp_below
+alter r.xwide.xchain.rforce_n = 1
+alter r.xwide.xchain.rforce_p = 1
 op
 let out_base = v(out)
 set out_base = $&out_base
-alter vforce_n dc=$chn_up
+alter v.xwide.xchain.vforce_n dc=$chn_up
 op
 let gain_n = (v(out) - $out_base)/1m
 set gain_n = $&gain_n
-alter vforce_n dc=$chn_held
-alter vforce_p dc=$chp_up
+alter v.xwide.xchain.vforce_n dc=$chn_held
+alter v.xwide.xchain.vforce_p dc=$chp_up_below
 op
 let gain_p = (v(out) - $out_base)/1m
 set gain_p = $&gain_p
@@ -124,16 +116,8 @@ alter vhold_en dc=$supply
 alter vhold_out dc=$out_held
 alter vhold_iin dc=$iin_held
 alter vhold_vbf dc=$vbf_held
-alter vws_b dc=$supply
-alter vota dc=$supply
-alter vent dc=$supply
 alter vhold_n dc=$chn_held
 alter vhold_p dc=$chp_held
-alter rws = 1
-alter rws_b = 1
-alter rota = 1
-alter rent = 1
-alter rrst = 1
 alter rhold_n = 1
 alter rhold_p = 1
 op

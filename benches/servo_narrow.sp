@@ -3,7 +3,7 @@
 .include fixture.spice
 .param en_start=0 t_en=3u supply_start=0 range_bit=1
 
-xnarrow VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend_servo
+xnarrow VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN 0
 
 .control

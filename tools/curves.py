@@ -22,6 +22,7 @@ HEAD = f"""* curves
 .include {ROOT}/benches/chain.spice
 .include {ROOT}/benches/fixture.spice
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
+.include {ROOT}/benches/servo_held.spice
 """
 AC_SOURCE = "isig VDD IIN dc 0 ac 1"
 
