@@ -32,6 +32,7 @@ set servo_chains = ( xwide xnarrow )
 .control
 set num_threads=1
 ac dec 40 10k 10g
+set voltage_injection = $curplot
 * The probes are switched by alter, since a reset would drop the servos'
 * held state.
 alter @vprobe[acmag] = 0
@@ -40,9 +41,9 @@ alter @iprobe[acmag] = 1
 alter @iprobe_n[acmag] = 1
 ac dec 40 10k 10g
 
-* Tian: ac1 holds the voltage injection, ac2 the current injection
-let t_wide = -1/(1-1/(2*(ac1.i(vprobe)*v(fb)-ac1.v(fb)*i(vprobe))+ac1.v(fb)+i(vprobe)))
-let t_narrow = -1/(1-1/(2*(ac1.i(vprobe_n)*v(fb_n)-ac1.v(fb_n)*i(vprobe_n))+ac1.v(fb_n)+i(vprobe_n)))
+* Tian: the first AC plot holds the voltage injection, the current plot the current injection
+let t_wide = -1/(1-1/(2*({$voltage_injection}.i(vprobe)*v(fb)-{$voltage_injection}.v(fb)*i(vprobe))+{$voltage_injection}.v(fb)+i(vprobe)))
+let t_narrow = -1/(1-1/(2*({$voltage_injection}.i(vprobe_n)*v(fb_n)-{$voltage_injection}.v(fb_n)*i(vprobe_n))+{$voltage_injection}.v(fb_n)+i(vprobe_n)))
 
 let mag_wide = db(t_wide)
 let phase_wide = 180*cph(t_wide)/pi

@@ -1,4 +1,4 @@
-* mc: one mismatch sample, quiescent output and wide-range bandwidth
+* mc: one mismatch sample, quiescent output, wide-range bandwidth and the servo's residual
 .include chain.spice
 .include fixture.spice
 .param range_bit=0
@@ -12,6 +12,12 @@ set num_threads=1
 op
 let vq_v = v(out)
 print vq_v
+set quiescent = $curplot
+
+* the servo's residual, its hold nodes where the window left them
+let residual_mv = (v(out) - 0.45*v(vdd))*1e3
+let servo_pass = abs(residual_mv) le 10
+print residual_mv servo_pass
 ac dec 20 100k 1g
 let tz = db(v(out))
 meas ac tz_db find tz at=100k
@@ -19,7 +25,7 @@ let limit = tz_db - 3
 meas ac bw_hz when tz=limit fall=1
 let bw_mhz = bw_hz/1e6
 print bw_mhz
-let pass = (op1.vq_v ge 0.5) and (op1.vq_v le 1.3) and (bw_mhz ge 34)
+let pass = ({$quiescent}.vq_v ge 0.5) and ({$quiescent}.vq_v le 1.3) and (bw_mhz ge 34)
 print pass
 .endc
 .end

@@ -29,9 +29,15 @@ op
 let idd_off_a = -i(vsupply)
 print idd_off_a
 
-* wide range: TIA at TOUT and the whole chain at OUT
 alterparam en_start = 1
 reset
+.endc
+
+* A reset drops the servo's held state, so it is found again after each.
+.include @ROOT@/benches/servo_held.spice
+
+.control
+* wide range: TIA at TOUT and the whole chain at OUT
 ac dec 40 10k 1g
 let tia_re = real(v(xdut.xchain.tout))
 let tia_im = imag(v(xdut.xchain.tout))
@@ -45,12 +51,17 @@ wrdata @DIR@/chain_wide.txt tia_re tia_im chain_mag chain_ph
 alterparam range_bit = 1
 option rshunt=1e9
 reset
+.endc
+
+.include @ROOT@/benches/servo_held.spice
+
+.control
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg
 setplot previous
 wrdata @DIR@/chain_noise.txt inoise_spectrum
 
-* start-up from EN in the wide range
+* start-up from EN in the wide range, the servo running its window
 alterparam range_bit = 0
 alterparam en_start = 0
 option rshunt=0

@@ -6,18 +6,34 @@
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
+
+* the servo's held correction from an ideal, noiseless source, for its share
+icorrection IIN VSS dc 0
 .include servo_held.spice
 
 .control
 set num_threads=1
+op
+let correction = i(v.xdut.xchain.vservo_vss) - i(v.xdut.xchain.vservo_vdd)
+set correction = "$&correction"
 ac dec 10 1k 2meg
 meas ac tz_ohm find vm(out) at=100k
 
 * KLU breaks .noise, so this deck keeps the default sparse solver.
 option noisemode=1
 noise v(out) isig dec 20 1k 2meg 1
-setplot noise2
 let in_rms_na = inoise_total*1e9
 print in_rms_na
+set with_servo = "$&in_rms_na"
+
+* The servo's share: its hold nodes at the rails and the same correction
+* from icorrection, which is noiseless, then the difference in power
+alter v.xdut.xchain.vforce_n dc=0
+alter v.xdut.xchain.vforce_p dc=0
+alter icorrection dc=$correction
+noise v(out) isig dec 20 1k 2meg 1
+let without_na = inoise_total*1e9
+let servo_noise_na = sqrt(abs($with_servo^2 - without_na^2))
+print without_na servo_noise_na
 .endc
 .end

@@ -24,13 +24,13 @@ print tia_current_ua mn1_vds_mv gain_current_ua gm_t_ms inverse_gm_device_ohm
 * narrow-range noise by device, referred to the input through the midband gain
 ac dec 10 1k 2meg
 meas ac tz_ohm find vm(out) at=100k
+set midband = $curplot
 
 * KLU breaks .noise, so this deck keeps the default sparse solver.
 option noisemode=1
 noise v(out) isig dec 20 1k 2meg 1
-setplot noise2
 let in_rms_na = inoise_total*1e9
-let scale = 1e9/ac1.tz_ohm
+let scale = 1e9/{$midband}.tz_ohm
 let rt_na = onoise_total_r.xdut.xchain.xtia.xrt.rbody*scale
 let mp1_na = onoise_total.m.xdut.xchain.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt*scale
 let mn2_na = onoise_total.m.xdut.xchain.xtia.xmn2.msky130_fd_pr__nfet_01v8*scale

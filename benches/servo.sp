@@ -44,6 +44,12 @@ meas tran out_end find v(out) at=16u
 let residual_mv = (out_end - 0.45*vdd_end)*1e3
 print residual_mv
 
+* OUT at the window's earliest end, 4 us after EN
+meas tran out_early find v(out) at=7u
+meas tran vdd_early find v(vdd) at=7u
+let early_mv = (out_early - 0.45*vdd_early)*1e3
+print early_mv
+
 * start-up: EN rising until OUT stays within 10 mV of its final value
 let miss = abs(v(out) - out_end) - 10m
 meas tran stay when miss=0 cross=last

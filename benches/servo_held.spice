@@ -18,6 +18,13 @@ end
 let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
 
+* The servo runs with the light off, so the photocurrent's DC is set aside
+* while the held state is found. With the window open the servo holds every
+* SEL low, as in its real window.
+let light_dc = @isig[dc]
+set light_dc = "$&light_dc"
+alter isig dc=0
+
 * window held open: at DC the loop closes through both sides
 foreach chain $servo_chains
   alter v.{$chain}.vforce_ws dc=$supply
@@ -52,4 +59,5 @@ foreach chain $servo_chains
   alter r.{$chain}.rforce_ws = 1e15
   echo servo held in $chain at CHN = $held_n V, CHP = $held_p V
 end
+alter isig dc=$light_dc
 .endc

@@ -54,7 +54,7 @@ def transimpedance():
 def noise():
     figure, axis = plt.subplots(figsize=(6, 3.6))
     data = run("noise", ".param range_bit=1 code=4 vfine=0.6", AC_SOURCE,
-               "noise v(out) isig dec 20 1k 10meg\nsetplot noise1", ["inoise_spectrum"])
+               "noise v(out) isig dec 20 1k 10meg\nsetplot previous", ["inoise_spectrum"])
     axis.loglog(data[:, 0], data[:, 1] * 1e12)
     axis.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)", title=f"Narrow-range input noise at {CORNER}, CODE 4, VFINE 0.6 V")
     axis.grid(True, which="both", alpha=0.3)
