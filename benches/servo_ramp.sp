@@ -25,15 +25,15 @@ isig VDD IIN 0
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.xchain.xservo.ws)
-tran 10n 200u 0 50n
+tran 10n 240u 0 50n
 
 * the window shuts for good after the ramp
 meas tran hold_at when v(xdut.xchain.xservo.ws)=0.9 fall=last
 let hold_after_ramp_us = (hold_at - 100u)*1e6
 print hold_after_ramp_us
 
-meas tran vdd_end find v(vdd) at=200u
-meas tran out_end find v(out) at=200u
+meas tran vdd_end find v(vdd) at=240u
+meas tran out_end find v(out) at=240u
 let residual_mv = (out_end - 0.45*vdd_end)*1e3
 print residual_mv
 .endc
