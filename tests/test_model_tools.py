@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from bandwidth import bandwidth_hz, error_pct, read_table
-from modelfit import (KEYS, fit_bank, fit_pair, fit_real_pole, output_pole, pair, read_params, trim_setting,
+from modelfit import (KEYS, fit_bank, fit_pair, fit_real_pole, fit_servo, output_pole, pair, read_params, trim_setting,
                       unit_law, write_params)
 from noise import fit_white_flicker, integrate_rms
 
@@ -141,3 +141,41 @@ def test_parameter_file(tmp_path):
 def test_garbled_parameter_file():
     with pytest.raises(ValueError):
         read_params(CASES / "model_params_garbled.txt")
+
+
+# servo
+
+def servo_start(entry, tau, window, start=0.91, held=0.81, dead=0.0, vdd=1.8, t_enable=1e-6):
+    """ENT, DONE and OUT of one start: OUT sits at start from entry, waits
+    dead, then falls to held with tau."""
+    time = np.linspace(0, 12e-6, 24001)
+    since = time - t_enable
+    entered = np.where(since >= entry, vdd, 0.0)
+    done = np.where(since >= window, vdd, 0.0)
+    moving = np.clip(since - entry - dead, 0, window - entry - dead)
+    out = np.where(since >= entry, held + (start - held) * np.exp(-moving / tau), 0.0)
+    return time, out, entered, done
+
+
+def test_servo_fit_of_an_exponential():
+    found = fit_servo(*servo_start(1.2e-6, 0.3e-6, 5e-6, dead=0.7e-6), 1.8, 1e-6)
+    assert found["servo_entry_us"] == pytest.approx(1.2, abs=1e-3)
+    assert found["servo_window_us"] == pytest.approx(5.0, abs=1e-3)
+    assert found["servo_tau_us"] == pytest.approx(0.3, rel=3e-3)
+    assert found["delay_us"] == pytest.approx(0.7, abs=2e-3)
+    assert found["start_v"] == pytest.approx(0.91, abs=1e-9)
+    assert found["held_v"] == pytest.approx(0.81, abs=1e-5)
+
+
+def test_servo_fit_refuses_a_start_that_does_not_settle():
+    with pytest.raises(ValueError):
+        fit_servo(*servo_start(1.2e-6, 3e-6, 5e-6), 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        fit_servo(*servo_start(1.2e-6, 0.3e-6, 5e-6, dead=3.2e-6), 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        fit_servo(*servo_start(1.2e-6, 0.3e-6, 5e-6, start=0.815), 1.8, 1e-6)
+    time, out, entered, done = servo_start(1.2e-6, 0.3e-6, 5e-6)
+    with pytest.raises(ValueError):
+        fit_servo(time, out, entered, np.zeros_like(done), 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        fit_servo(time, out, np.full_like(entered, 1.8), done, 1.8, 1e-6)

@@ -162,6 +162,75 @@ def trim_setting(params, target, vdd):
     return best, min(max(vfine, low), high)
 
 
+def first_rise(time, values, level):
+    """Time of the first upward crossing of level, by linear interpolation;
+    a signal that starts above the level has no such crossing."""
+    time = np.asarray(time, float)
+    above = np.asarray(values, float) >= level
+    if above[0]:
+        raise ValueError("the signal starts above the level")
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        raise ValueError("the signal never rises through the level")
+    index = rises[0]
+    low, high = values[index], values[index + 1]
+    return float(time[index] + (level - low) / (high - low) * (time[index + 1] - time[index]))
+
+
+def last_fall(time, values, level, low, high):
+    """Last time in (low, high) at which values fall through level, by
+    linear interpolation."""
+    inside = np.nonzero((time > low) & (time < high))[0]
+    above = np.nonzero(values[inside] > level)[0]
+    if above.size == 0 or above[-1] + 1 >= inside.size:
+        raise ValueError("the signal does not fall through the level inside the interval")
+    index = inside[above[-1]]
+    share = (values[index] - level) / (values[index] - values[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def fit_servo(time, out, entered, done, vdd, t_enable):
+    """Entry, window end and time constant of the start-up servo from one
+    start, in us from EN rising, with OUT's level before and after the
+    correction in V and the delay before the correction takes hold in us.
+
+    Entry and window end are the first rises of the servo's ENT and DONE
+    nets through VDD/2. The start level is OUT's mean from 20 to 100 ns after
+    entry, before the correction has built up. The held level is OUT's mean
+    over the 100 ns that end 10 ns before DONE's crossing, since the window
+    switches inject a few mV for some tens of ns as they open. The time
+    constant is the time OUT's distance from the held level takes to fall
+    from 1/e to 1/e^2 of the step, each read at its last crossing before the
+    window ends. The circuit's hold capacitor has to reach the sink's or the
+    source's threshold before OUT moves, which this leaves out; the delay
+    is that wait."""
+    time = np.asarray(time, float)
+    out = np.asarray(out, float)
+    t_entry = first_rise(time, entered, vdd / 2)
+    t_done = first_rise(time, done, vdd / 2)
+    t_held = t_done - 10e-9
+    if not (t_enable < t_entry < t_held - 200e-9 and t_done < time[-1]):
+        raise ValueError("entry and window end are not in order after EN rises")
+
+    def mean(low, high):
+        return float(np.mean(np.interp(np.linspace(low, high, 101), time, out)))
+
+    out_start = mean(t_entry + 20e-9, t_entry + 100e-9)
+    out_held = mean(t_held - 100e-9, t_held)
+    step = out_start - out_held
+    if abs(step) < 0.01:
+        raise ValueError(f"OUT moves {1e3 * step:.1f} mV in the window, too little to fit a time constant")
+    distance = (out - out_held) / step
+    first = last_fall(time, distance, math.exp(-1), t_entry, t_held)
+    second = last_fall(time, distance, math.exp(-2), t_entry, t_held)
+    tau = second - first
+    if not (0 < tau and first + 3 * tau < t_held):
+        raise ValueError("OUT does not settle within the window")
+    return {"servo_entry_us": 1e6 * (t_entry - t_enable), "servo_window_us": 1e6 * (t_done - t_enable),
+            "servo_tau_us": 1e6 * tau, "delay_us": 1e6 * (first - tau - t_entry),
+            "start_v": out_start, "held_v": out_held}
+
+
 def write_params(path, params, corner):
     missing = [key for key in KEYS if key not in params]
     extra = [key for key in params if key not in KEYS]
