@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from bandwidth import bandwidth_hz, error_pct, read_table  # noqa: E402
-from modelfit import fit_bank, fit_pair, fit_real_pole, read_params, trim_setting, write_params  # noqa: E402
+from modelfit import fit_bank, fit_pair, fit_real_pole, fit_servo, read_params, trim_setting, write_params  # noqa: E402
 from noise import fit_white_flicker, integrate_rms  # noqa: E402
 
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
@@ -24,6 +24,8 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 NOISE_BAND = (1e3, 2e6)
 TARGET_HZ = 2e6
 QUIESCENT_WINDOW = (0.5, 1.3)
+SERVO_EN = 1e-6
+SERVO_STEP = 0.1
 
 
 def fail(message):
@@ -119,6 +121,22 @@ def main():
             poles[(code, round(0.3 * step, 6))] = fit_real_pole(table[:, 0], table[:, 1])
     bank = fit_bank(poles, r_d, c_out)
 
+    # Start-up with the servo, wide range, from OUT set SERVO_STEP above
+    # 0.45 VDD by a DC input current. OUT is read again at the run's end to
+    # see how well the correction holds.
+    z_total = z_tia * gain_stage * gain_buffer
+    target = 0.45 * VDD
+    spice("model_servo.sp", ISTEP=f"{(target + SERVO_STEP - vq) / z_total:.6e}")
+    wave = np.array(read_table(FOLDER / "servo_wave.txt", 4, positive_start=False))
+    try:
+        servo = fit_servo(*wave.T, VDD, SERVO_EN)
+    except ValueError as error:
+        fail(f"servo fit: {error}")
+    if abs(servo["start_v"] - target - SERVO_STEP) > 0.02:
+        fail(f"OUT starts {1e3 * (servo['start_v'] - target):.1f} mV from 0.45 VDD in the servo run, "
+             f"not {1e3 * SERVO_STEP:.0f} mV")
+    servo_hold = wave[-1, 1] - servo["held_v"]
+
     params = {
         "vq_v": vq, "z_tia_ohm": z_tia, "f0_tia_hz": f0, "q_tia": q,
         "gain_stage": gain_stage, "gain_buffer": gain_buffer,
@@ -126,7 +144,9 @@ def main():
         "c_unit_min_f": bank["c_unit_min_f"], "c_unit_span_f": bank["c_unit_span_f"],
         "v_mid_v": bank["v_mid_v"], "v_width_v": bank["v_width_v"],
         "in_white_a2hz": in_white, "f_corner_hz": f_corner,
-        "idd_on_a": idd_on, "idd_off_a": idd_off, "t_start_s": t_start,
+        "idd_on_a": idd_on, "idd_off_a": idd_off, "t_start_s": t_start, "vdd_v": VDD,
+        "servo_entry_us": servo["servo_entry_us"], "servo_tau_us": servo["servo_tau_us"],
+        "servo_window_us": servo["servo_window_us"],
     }
     corner = f"{CORNER} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {VDD} V, {os.environ.get('SIGNOFF_TEMP', '?')} C)"
     path = FOLDER / "hp_params.txt"
@@ -146,6 +166,8 @@ def main():
     model_tz = response[0, 1]
     model_bw = bandwidth_hz(list(response[:, 0]), list(response[:, 1]))
     model_noise = integrate_rms(density[:, 0], density[:, 1], *NOISE_BAND)
+    model_window = printed(log, "servo_window_s")
+    model_residual = printed(log, "servo_residual_v")
 
     # model trim, then the model and the transistors at that setting
     code, vfine = trim_setting(params, TARGET_HZ, VDD)
@@ -167,6 +189,14 @@ def main():
     print(f"noise_na = {model_noise * 1e9:.3f}")
     print(f"chain_noise_na = {chain_noise * 1e9:.3f}")
     print(f"power_mw = {idd_on * VDD * 1e3:.4f}")
+    print(f"servo_entry_us = {servo['servo_entry_us']:.4f}")
+    print(f"servo_tau_us = {servo['servo_tau_us']:.4f}")
+    print(f"servo_window_us = {model_window * 1e6:.4f}")
+    print(f"chain_servo_window_us = {servo['servo_window_us']:.4f}")
+    print(f"servo_residual_mv = {model_residual * 1e3:.4f}")
+    print(f"chain_servo_residual_mv = {(servo['held_v'] - target) * 1e3:.4f}")
+    print(f"chain_servo_hold_mv = {servo_hold * 1e3:.4f}")
+    print(f"chain_servo_delay_us = {servo['delay_us']:.4f}")
     print(f"off_current_ua = {idd_off * 1e6:.4f}")
 
 

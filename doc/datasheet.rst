@@ -869,6 +869,19 @@ or CODE gives OUT = NaN, so that a floating control input shows at once. The
 model is linear between its clamps, so distortion and the gain change near
 full scale are in the transistor figures only.
 
+After each EN rise the start-up servo corrects OUT's DC level. From
+servo_entry_us after EN the level moves from vq toward 0.45 vdd_v, a
+first-order approach with the time constant servo_tau_us. At
+servo_window_us the correction freezes and holds until EN falls, which
+clears it. Through the window the decoder sees RANGE low, so every SEL is
+low and the narrow range applies only once the window has ended, as with
+hp_servo. The transistors wait 0.7 to 1.2 us after entry before the
+correction takes hold, while their hold capacitor reaches the sink's or
+the source's threshold; the model leaves that wait out and reaches
+0.45 VDD earlier, and both have settled when the window ends. The model
+holds what its approach leaves at the window's end, without the servo's own
+offset of a few mV.
+
 The parameter file holds one "key value" pair a line, and '#' starts a
 comment. The model bench writes one file a corner (model/params/CORNER.txt)
 from transistor block runs at that corner.
@@ -901,6 +914,12 @@ from transistor block runs at that corner.
      - Supply current with EN high and with EN low in A
    * - t_start_s
      - Start-up hold after EN rises in s
+   * - vdd_v
+     - Supply of the corner in V; the servo's target is 0.45 vdd_v
+   * - servo_entry_us, servo_window_us
+     - Servo's entry and the end of its window after EN rises in us
+   * - servo_tau_us
+     - Time constant of the servo's approach in us
 
 The model compiles with Icarus Verilog, which needs -g2012 for real ports.
 A chip testbench instantiates it like this (the names outside the model are

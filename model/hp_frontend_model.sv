@@ -3,6 +3,9 @@
 // GOUT pole with the buffer (one real pole whose capacitance follows the bank),
 // and OUT = vq + z_tia gain_stage gain_buffer times the filtered current. Each
 // update is exact for an input held over the step, so neither pole moves with DT.
+// The start-up servo moves OUT's DC level from vq toward 0.45 vdd_v between its
+// entry and the end of its window after each EN rise, holds it until EN falls,
+// and keeps every SEL low through the window.
 // steps of #(DT * 1e9) ns are rounded to 1 fs
 `timescale 1ns / 1fs
 
@@ -26,6 +29,7 @@ module hp_frontend_model #(
   real vq, z_tia, f0_tia, q_tia, gain_stage, gain_buffer;
   real r_d, c_out, c_unit_min, c_unit_span, v_mid, v_width;
   real in_white, f_corner, idd_on, idd_off, t_start;
+  real vdd_corner, servo_entry, servo_tau, servo_window;
 
   string file_key [0:63];
   real   file_value [0:63];
@@ -38,6 +42,8 @@ module hp_frontend_model #(
   // decoder and bank
   logic [3:0] sel;
   logic       en_b;
+  logic       window_done;
+  wire        range_gated = RANGE & window_done;
   wire        select_unknown = ^sel === 1'bx;
   wire        enable_unknown = EN !== 1'b0 && EN !== 1'b1;
   integer     units;
@@ -57,6 +63,10 @@ module hp_frontend_model #(
   logic running;
   integer hold_steps, start_steps;
 
+  // servo, counted in steps from EN rising
+  integer servo_steps, entry_steps, window_steps;
+  real    servo_target, servo_correction;
+
   // noise
   localparam integer MAX_FLICKER = 12;
   integer seed;
@@ -67,7 +77,7 @@ module hp_frontend_model #(
 
   hp_ctrl decoder (
     .EN   (EN),
-    .RANGE(RANGE),
+    .RANGE(range_gated),
     .CODE (CODE),
     .SEL  (sel),
     .EN_B (en_b)
@@ -157,6 +167,11 @@ module hp_frontend_model #(
     idd_on      = required("idd_on_a");
     idd_off     = required("idd_off_a");
     t_start     = required("t_start_s");
+    vdd_corner  = required("vdd_v");
+
+    servo_entry  = required("servo_entry_us") * 1e-6;
+    servo_tau    = required("servo_tau_us") * 1e-6;
+    servo_window = required("servo_window_us") * 1e-6;
 
     for (int index = 0; index < file_entries; index++)
       if (!file_used[index]) $fatal(1, "%s: unknown key %s", parameter_file, file_key[index]);
@@ -166,6 +181,9 @@ module hp_frontend_model #(
              parameter_file);
     if (c_unit_min < 0.0 || in_white < 0.0 || f_corner < 0.0 || t_start < 0.0)
       $fatal(1, "%s: c_unit_min_f, in_white_a2hz, f_corner_hz and t_start_s must not be negative",
+             parameter_file);
+    if (vdd_corner <= 0.0 || servo_tau <= 0.0 || servo_entry < 0.0 || servo_window <= servo_entry)
+      $fatal(1, "%s: need vdd_v > 0, servo_tau_us > 0 and 0 <= servo_entry_us < servo_window_us",
              parameter_file);
   endtask
 
@@ -260,6 +278,28 @@ module hp_frontend_model #(
     end
   endtask
 
+  // Servo
+  //
+  // The correction follows its first-order approach in closed form from the
+  // step count, so that runs at different DT hold the same value once the
+  // window has ended.
+
+  task rest_servo;
+    servo_steps      = 0;
+    servo_correction = 0.0;
+    window_done      = 1'b0;
+  endtask
+
+  task advance_servo;
+    if (servo_steps < window_steps) begin
+      servo_steps++;
+      if (servo_steps > entry_steps)
+        servo_correction =
+          servo_target * (1.0 - $exp(-(servo_steps - entry_steps) * DT / servo_tau));
+      window_done = servo_steps == window_steps;
+    end
+  endtask
+
   // chain
 
   task rest_chain;
@@ -307,9 +347,12 @@ module hp_frontend_model #(
     phi_21  = -w0 * w0 * pair_odd(DT);
     phi_22  = pair_even(DT) - alpha * pair_odd(DT);
 
-    // hold rounded to whole steps
-    start_steps = $rtoi(t_start / DT + 0.5);
-    hold_steps  = start_steps;
+    // hold and servo times rounded to whole steps
+    start_steps  = $rtoi(t_start / DT + 0.5);
+    hold_steps   = start_steps;
+    entry_steps  = $rtoi(servo_entry / DT + 0.5);
+    window_steps = $rtoi(servo_window / DT + 0.5);
+    servo_target = 0.45 * vdd_corner - vq;
 
     sigma_white   = $sqrt(in_white / (2.0 * DT));
     sigma_flicker = $sqrt(in_white * f_corner * $ln(10.0));
@@ -323,6 +366,7 @@ module hp_frontend_model #(
 
     tau_coefficients = -1.0;
     rest_chain();
+    rest_servo();
     OUT = 0.0;
   end
 
@@ -342,6 +386,9 @@ module hp_frontend_model #(
   always begin
     #(DT * 1e9);
 
+    if (EN === 1'b1) advance_servo();
+    else rest_servo();
+
     if (EN !== 1'b1) begin
       rest_chain();
       hold_steps = start_steps;
@@ -359,7 +406,7 @@ module hp_frontend_model #(
     else if (!running)
       OUT = 0.0;
     else begin
-      OUT = vq + z_tia * gain_stage * gain_buffer * i_out;
+      OUT = vq + servo_correction + z_tia * gain_stage * gain_buffer * i_out;
       if (OUT > VDD) OUT = VDD;
       if (OUT < 0.0) OUT = 0.0;
     end

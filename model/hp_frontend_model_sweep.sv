@@ -56,8 +56,8 @@ module hp_frontend_model_sweep #(
     // step k sets IIN for tick k and reads OUT of tick k - 1
     for (int k = 0; k <= settle_steps + samples; k++) begin
       if (k - 1 >= settle_steps) begin
-        sum_sin += (out - model.vq) * sine;
-        sum_cos += (out - model.vq) * cosine;
+        sum_sin += (out - model.vq - model.servo_correction) * sine;
+        sum_cos += (out - model.vq - model.servo_correction) * cosine;
       end
       if (k > 0) begin
         next   = sine * rotate_cos + cosine * rotate_sin;
@@ -76,7 +76,7 @@ module hp_frontend_model_sweep #(
   initial begin
     integer range_value, code_value, per_decade, tones, settle_steps, fd;
     real    f_min, f_max, f, f_used, magnitude, phase, previous_phase;
-    real    idd_on, idd_off, tau_pair, tau_slowest;
+    real    idd_on, idd_off, tau_pair, tau_slowest, hold;
     string  parameter_file, response_file, density_file;
 
     // plusargs
@@ -116,10 +116,15 @@ module hp_frontend_model_sweep #(
     idd_on = idd;
     $display("idd_on_a = %g", idd_on);
     $display("idd_off_a = %g", idd_off);
-    $display("units = %0d", model.units);
 
-    // start-up hold, then settle on the slowest time constant
-    wait_steps($rtoi($ceil(model.t_start / DT)) + 2);
+    // Start-up hold and the servo's window, then settle on the slowest time
+    // constant. The narrow range only applies once the window has ended.
+    hold = model.t_start > model.servo_window ? model.t_start : model.servo_window;
+    wait_steps($rtoi($ceil(hold / DT)) + 2);
+    if (model.window_done !== 1'b1) $fatal(1, "the servo's window has not ended");
+    $display("units = %0d", model.units);
+    $display("servo_window_s = %g", model.window_steps * DT);
+    $display("servo_residual_v = %.9g", out - 0.45 * model.vdd_corner);
     tau_pair     = model.q_tia >= 0.5 ? 1.0 / model.alpha : 1.0 / (model.alpha - model.omega_d);
     tau_slowest  = model.tau_out > tau_pair ? model.tau_out : tau_pair;
     settle_steps = $rtoi($ceil(SETTLE_TAUS * tau_slowest / DT));

@@ -25,12 +25,18 @@ module hp_frontend_model_tb;
   localparam real IDD_ON      = 780e-6;
   localparam real IDD_OFF     = 1e-9;
   localparam real T_START     = 1.5e-6;
+  localparam real VDD_CORNER  = 1.8;
+
+  localparam real SERVO_ENTRY  = 1.0e-6;
+  localparam real SERVO_TAU    = 0.5e-6;
+  localparam real SERVO_WINDOW = 5.0e-6;
 
   localparam real Z_TOTAL = Z_TIA * GAIN_STAGE * GAIN_BUFFER;
   localparam real PI      = 3.141592653589793;
 
   localparam real DT_FINE   = 20e-12;
   localparam real DT_COARSE = 200e-12;
+  localparam real DT_SERVO  = 1e-9;
   localparam integer COARSE_RATIO = 10;
 
   // tolerances, relative unless the name says otherwise
@@ -47,6 +53,9 @@ module hp_frontend_model_tb;
   localparam real TOL_NOISE_VARIANCE   = 0.03;
   localparam real TOL_NOISE_LAG_ABS    = 0.02;
   localparam real TOL_DENSITY          = 1e-9;
+  localparam real TOL_SERVO_ABS        = 2e-3;  // V, OUT against 0.45 VDD
+  localparam real TOL_SERVO_HOLD_ABS   = 1e-3;  // V
+  localparam real SERVO_HOLD           = 40e-6;
 
   localparam integer NOISE_SAMPLES = 100000;
   localparam integer REPEAT_WINDOW = 8;
@@ -67,6 +76,12 @@ module hp_frontend_model_tb;
   real        out_pair [0:3];
   real        idd_pair [0:3];
 
+  // servo held over tens of us with no light, on a coarse grid of its own
+  logic       en_servo;
+  real        out_servo, idd_servo;
+
+  real    en_rise;
+  logic   servo_checked;
   integer failures;
 
   // white noise record and its hash table of first steps
@@ -108,6 +123,11 @@ module hp_frontend_model_tb;
     .OUT(out_pair[3]), .IDD(idd_pair[3])
   );
 
+  hp_frontend_model #(.DT(DT_SERVO), .PARAMS(PARAMS)) servo_hold (
+    .IIN(0.0), .VDD(vdd), .VFINE(vfine), .EN(en_servo), .RANGE(1'b1), .CODE(3'd4),
+    .OUT(out_servo), .IDD(idd_servo)
+  );
+
   // closed-form answers
 
   // the pair's unit step response at time t
@@ -135,6 +155,16 @@ module hp_frontend_model_tb;
     real limited;
     limited = v < 0.0 ? 0.0 : (v > supply ? supply : v);
     return C_UNIT_MIN + C_UNIT_SPAN * (1.0 + $tanh((limited - V_MID) / V_WIDTH)) / 2.0;
+  endfunction
+
+  // servo correction after a number of steps of dt from EN rising
+  function automatic real servo_expected(input integer steps, input real dt);
+    integer entry_steps, window_steps, counted;
+    entry_steps  = $rtoi(SERVO_ENTRY / dt + 0.5);
+    window_steps = $rtoi(SERVO_WINDOW / dt + 0.5);
+    counted      = steps < window_steps ? steps : window_steps;
+    if (counted <= entry_steps) return 0.0;
+    return (0.45 * VDD_CORNER - VQ) * (1.0 - $exp(-(counted - entry_steps) * dt / SERVO_TAU));
   endfunction
 
   function automatic real tau_expected(input integer units, input real v, input real supply);
@@ -207,6 +237,11 @@ module hp_frontend_model_tb;
     real now_ns;
     now_ns = $realtime;
     return now_ns * 1e-9;
+  endfunction
+
+  // fine's DC level: vq and the servo's correction since the last EN rise
+  function automatic real offset_expected();
+    return VQ + servo_expected($rtoi((now_seconds() - en_rise) / DT_FINE + 0.5), DT_FINE);
   endfunction
 
   // wait until the next fine tick is also a coarse tick
@@ -380,6 +415,7 @@ module hp_frontend_model_tb;
     integer limit;
 
     rise_time = now_seconds();
+    en_rise   = rise_time;
     en        = 1'b1;
     limit     = $rtoi(T_START / DT_FINE) + 100;
     first_out = 0.0;
@@ -391,10 +427,45 @@ module hp_frontend_model_tb;
     hold = now_seconds() - DT_FINE / 2.0 - rise_time;
   endtask
 
+  // Servo on its own model at 1 ns: OUT at 0.45 VDD by the window's end,
+  // held with no light, and no correction once EN falls
+  initial begin
+    real rise, held;
+    integer selected;
+
+    servo_checked = 1'b0;
+    en_servo      = 1'b0;
+    #(DT_SERVO * 1e9 / 2.0);
+    rise     = now_seconds();
+    en_servo = 1'b1;
+    selected = 0;
+    while (now_seconds() - rise < SERVO_WINDOW - DT_SERVO) begin
+      if (servo_hold.sel !== 4'b0000) selected++;
+      #(DT_SERVO * 1e9);
+    end
+    #(2.0 * DT_SERVO * 1e9);
+    check("servo 1 ns: steps with a SEL high in the window", selected, 0, 0);
+    check("servo 1 ns: OUT at the window end vs 0.45 VDD (V)", out_servo,
+          0.45 * VDD_CORNER, TOL_SERVO_ABS);
+    check("servo 1 ns: units after the window, code 4", servo_hold.units, 12, 0);
+
+    held = out_servo;
+    #(SERVO_HOLD * 1e9);
+    check("servo 1 ns: OUT change over 40 us, no light (V)", out_servo - held, 0.0,
+          TOL_SERVO_HOLD_ABS);
+
+    en_servo = 1'b0;
+    #(2.0 * DT_SERVO * 1e9);
+    check("servo 1 ns: correction after EN falls (V)", servo_hold.servo_correction, 0.0, 0.0);
+    check("servo 1 ns: OUT after EN falls (V)", out_servo, 0.0, 0.0);
+    servo_checked = 1'b1;
+  end
+
   initial begin
     real value, expected, hold, first_out, pole, f_used, magnitude, phase;
     real worst_pair, worst_out, worst_shape, peak_value, peak_time, w0, wd, tau;
     real sum, sum_squares, sum_lag, previous, mean, variance, lag;
+    integer selected;
     string name;
 
     failures     = 0;
@@ -428,19 +499,20 @@ module hp_frontend_model_tb;
     start_up(hold, first_out);
     check("IDD when on (A)", idd_fine, IDD_ON, 1e-12 * IDD_ON);
     check("start-up hold (s)", hold, T_START, TOL_HOLD_ABS);
-    check("first OUT after the hold, from rest (V)", first_out, VQ, 1e-12);
+    check("first OUT after the hold, from rest (V)", first_out,
+          VQ + servo_expected($rtoi(hold / DT_FINE + 0.5), DT_FINE), 1e-12);
 
     // low-frequency transimpedance, wide range
     wait_time(200e-9);
-    check_relative("transimpedance wide, +10 uA (ohm)", (out_fine - VQ) / iin, Z_TOTAL,
-                   TOL_TRANSIMPEDANCE);
+    check_relative("transimpedance wide, +10 uA (ohm)", (out_fine - offset_expected()) / iin,
+                   Z_TOTAL, TOL_TRANSIMPEDANCE);
     iin = -10e-6;
     wait_time(200e-9);
-    check_relative("transimpedance wide, -10 uA (ohm)", (out_fine - VQ) / iin, Z_TOTAL,
-                   TOL_TRANSIMPEDANCE);
+    check_relative("transimpedance wide, -10 uA (ohm)", (out_fine - offset_expected()) / iin,
+                   Z_TOTAL, TOL_TRANSIMPEDANCE);
     iin = 0.0;
     wait_time(200e-9);
-    check_relative("quiescent OUT (V)", out_fine, VQ, 1e-12);
+    check_relative("quiescent OUT (V)", out_fine, offset_expected(), 1e-12);
 
     // clamp to 0 .. VDD
     iin = 1e-3;
@@ -450,6 +522,27 @@ module hp_frontend_model_tb;
     wait_time(100e-9);
     check("OUT clamped at 0, -1 mA (V)", out_fine, 0.0, 0.0);
     iin = 0.0;
+    wait_time(200e-9);
+
+    // Servo window with the narrow range asked for. The coarse model's window
+    // may end up to one of its steps before fine's, so the SEL watch stops
+    // two coarse steps short.
+    range_select = 1'b1;
+    code         = 3'd4;
+    selected     = 0;
+    while (now_seconds() - en_rise < SERVO_WINDOW - 2.0 * DT_COARSE) begin
+      if (fine.sel !== 4'b0000 || coarse.sel !== 4'b0000) selected++;
+      wait_steps(1);
+    end
+    check("servo: steps with a SEL high in the window", selected, 0, 0);
+    wait_time(SERVO_WINDOW + 2.0 * DT_COARSE - (now_seconds() - en_rise));
+    check("servo: OUT at the window's end vs 0.45 VDD (V)", out_fine, 0.45 * VDD_CORNER,
+          TOL_SERVO_ABS);
+    check("servo: OUT held from the window's end (V)", out_fine, offset_expected(), 1e-12);
+    check("servo: OUT, 20 ps against 200 ps (V)", out_coarse, out_fine, 1e-12);
+    check("servo: units after the window, narrow, code 4", fine.units, 12, 0);
+    range_select = 1'b0;
+    code         = 3'd0;
     wait_time(200e-9);
 
     // TIA pair step, and both DT read the same
@@ -489,8 +582,8 @@ module hp_frontend_model_tb;
     tau = tau_expected(12, vfine, vdd);
     iin = 10e-6;
     wait_time(40.0 * tau);
-    check_relative("transimpedance narrow, +10 uA (ohm)", (out_fine - VQ) / iin, Z_TOTAL,
-                   TOL_TRANSIMPEDANCE);
+    check_relative("transimpedance narrow, +10 uA (ohm)", (out_fine - offset_expected()) / iin,
+                   Z_TOTAL, TOL_TRANSIMPEDANCE);
     iin = 0.0;
     wait_time(40.0 * tau);
     for (int i = 0; i < 2; i++) begin
@@ -566,7 +659,7 @@ module hp_frontend_model_tb;
     code         = 3'bxxx;
     wait_time(100e-9);
     check("units with CODE unknown, wide", fine.units, 0, 0);
-    check("OUT with CODE unknown, wide (V)", out_fine, VQ, 1e-12);
+    check("OUT with CODE unknown, wide (V)", out_fine, offset_expected(), 1e-12);
     code = 3'd0;
     en   = 1'bx;
     wait_steps(2);
@@ -579,16 +672,18 @@ module hp_frontend_model_tb;
     iin = 10e-6;
     start_up(hold, first_out);
     wait_time(200e-9);
-    check_relative("transimpedance after restart (ohm)", (out_fine - VQ) / iin, Z_TOTAL,
-                   TOL_TRANSIMPEDANCE);
+    check_relative("transimpedance after restart (ohm)", (out_fine - offset_expected()) / iin,
+                   Z_TOTAL, TOL_TRANSIMPEDANCE);
     en = 1'b0;
     wait_steps(2);
     check("power-down after running: OUT (V)", out_fine, 0.0, 0.0);
     check_relative("power-down after running: IDD (A)", idd_fine, IDD_OFF, 1e-12);
     check("power-down after running: chain state (A, A/s)", chain_state(), 0.0, 0.0);
+    check("power-down after running: servo correction (V)", fine.servo_correction, 0.0, 0.0);
     start_up(hold, first_out);
     check("second start-up hold (s)", hold, T_START, TOL_HOLD_ABS);
-    check("first OUT after the second hold, from rest (V)", first_out, VQ, 1e-12);
+    check("first OUT after the second hold, from rest (V)", first_out,
+          VQ + servo_expected($rtoi(hold / DT_FINE + 0.5), DT_FINE), 1e-12);
     en  = 1'b0;
     iin = 0.0;
 
@@ -621,6 +716,7 @@ module hp_frontend_model_tb;
     $sformat(name, "white noise, lag of a recurring %0d-step window", REPEAT_WINDOW);
     check(name, white_repeat_lag(), 0.0, 0.0);
 
+    wait (servo_checked === 1'b1);
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "%0d checks failed", failures);
     $finish;

@@ -7,7 +7,7 @@ import numpy as np
 
 KEYS = ("vq_v", "z_tia_ohm", "f0_tia_hz", "q_tia", "gain_stage", "gain_buffer", "r_d_ohm", "c_out_f",
         "c_unit_min_f", "c_unit_span_f", "v_mid_v", "v_width_v", "in_white_a2hz", "f_corner_hz",
-        "idd_on_a", "idd_off_a", "t_start_s")
+        "idd_on_a", "idd_off_a", "t_start_s", "vdd_v", "servo_entry_us", "servo_tau_us", "servo_window_us")
 
 BASE_UNITS = 8
 VFINE_RANGE = (0.0, 1.8)

@@ -251,6 +251,10 @@ decoder. The TIA is a complex pole pair, GOUT with the buffer one real pole
 whose capacitance follows the bank's units and a tanh law of the varactor,
 and the input noise is white plus flicker. Both poles are updated exactly
 for an input held over a step, so they do not move with the time step DT.
+After each EN rise the start-up servo moves OUT's DC level from vq toward
+0.45 VDD, a first-order approach from the servo's entry to the end of its
+window, and holds it until EN falls; through the window every SEL is low,
+as hp_servo makes them through the decoder's RANGE.
 The datasheet gives its ports, equations and use.
 
 Its parameters are never typed in. The model bench (benches/model.py, a
@@ -261,9 +265,12 @@ command bench of signoff/humanpulse.toml) runs at each corner:
 2. the gain stage with the bank and the buffer, driven at TOUT by an ideal
    source at the TIA's operating point, at every code and seven VFINE
    values, and the resistance at GOUT;
-3. the fits (tools/modelfit.py, tools/noise.py), which write the parameter
+3. the chain with hp_servo from EN rising (benches/model_servo.sp), with a
+   DC input current that puts OUT 100 mV above 0.45 VDD before the servo
+   acts, for the servo's entry, window end and time constant;
+4. the fits (tools/modelfit.py, tools/noise.py), which write the parameter
    file;
-4. the model in Icarus with tones (model/hp_frontend_model_sweep.sv), and the
+5. the model in Icarus with tones (model/hp_frontend_model_sweep.sv), and the
    chain's wide-range response and its narrow range at the model's own trim
    as the reference (tools/bandwidth.py).
 
@@ -271,9 +278,9 @@ command bench of signoff/humanpulse.toml) runs at each corner:
 the files that a chip team uses. They are generated and committed with
 their generator, and the project row model_params_current fails if a file no
 longer matches its corner's block runs. `make model-check` runs the model's
-self-checking bench (model/hp_frontend_model_tb.sv, 132 checks of steps,
-tones, both time steps, the bank law, power-down and noise on round
-parameters in tests/cases) and checks that each bad parameter file stops
+self-checking bench (model/hp_frontend_model_tb.sv, 144 checks of steps,
+tones, both time steps, the bank law, power-down, noise and the servo on
+round parameters in tests/cases) and checks that each bad parameter file stops
 the model, first in Icarus Verilog and then in Verilator
 (`verilator --binary --timing`). The model uses only what IEEE 1800 defines,
 reads the time through a real and draws its noise with `$dist_uniform`, so
