@@ -23,6 +23,7 @@ module logic_tb;
   // parameters from the model's file
   real vq_v, c_unit_min_f, c_unit_span_f, v_mid_v, v_width_v;
   real idd_on_a, idd_off_a, t_start_s;
+  real vdd_v, servo_entry_us, servo_tau_us, servo_window_us;
 
   task automatic fail(input string message);
     failures++;
@@ -45,27 +46,38 @@ module logic_tb;
       fields = $sscanf(line, "%s %f", key, value);
       if (fields == 2) begin
         case (key)
-          "vq_v":          begin vq_v = value;          found |= 1 << 0; end
-          "c_unit_min_f":  begin c_unit_min_f = value;  found |= 1 << 1; end
-          "c_unit_span_f": begin c_unit_span_f = value; found |= 1 << 2; end
-          "v_mid_v":       begin v_mid_v = value;       found |= 1 << 3; end
-          "v_width_v":     begin v_width_v = value;     found |= 1 << 4; end
-          "idd_on_a":      begin idd_on_a = value;      found |= 1 << 5; end
-          "idd_off_a":     begin idd_off_a = value;     found |= 1 << 6; end
-          "t_start_s":     begin t_start_s = value;     found |= 1 << 7; end
+          "vq_v":            begin vq_v = value;             found |= 1 << 0; end
+          "c_unit_min_f":    begin c_unit_min_f = value;     found |= 1 << 1; end
+          "c_unit_span_f":   begin c_unit_span_f = value;    found |= 1 << 2; end
+          "v_mid_v":         begin v_mid_v = value;          found |= 1 << 3; end
+          "v_width_v":       begin v_width_v = value;        found |= 1 << 4; end
+          "idd_on_a":        begin idd_on_a = value;         found |= 1 << 5; end
+          "idd_off_a":       begin idd_off_a = value;        found |= 1 << 6; end
+          "t_start_s":       begin t_start_s = value;        found |= 1 << 7; end
+          "vdd_v":           begin vdd_v = value;            found |= 1 << 8; end
+          "servo_entry_us":  begin servo_entry_us = value;   found |= 1 << 9; end
+          "servo_tau_us":    begin servo_tau_us = value;     found |= 1 << 10; end
+          "servo_window_us": begin servo_window_us = value;  found |= 1 << 11; end
           default: ;
         endcase
       end
     end
     $fclose(file);
-    if (found != 8'hff)
-      $fatal(1, "%0s lacks keys the bench needs (found mask %b)", path, found[7:0]);
+    if (found != 12'hfff)
+      $fatal(1, "%0s lacks keys the bench needs (found mask %b)", path, found[11:0]);
   endtask
 
   function automatic real c_unit(input real v);
     real limited;
     limited = v < 0.0 ? 0.0 : (v > vdd ? vdd : v);
     return c_unit_min_f + c_unit_span_f * (1.0 + $tanh((limited - v_mid_v) / v_width_v)) / 2.0;
+  endfunction
+
+  // OUT with no input once the servo's window has ended
+  function automatic real out_held();
+    real target;
+    target = 0.45 * vdd_v;
+    return target + (vq_v - target) * $exp(-(servo_window_us - servo_entry_us) / servo_tau_us);
   endfunction
 
   function automatic bit near(input real value, input real expected, input real tolerance);
@@ -97,8 +109,9 @@ module logic_tb;
     if (en_value) begin
       if (!near(idd, idd_on_a, 1e-6 * idd_on_a))
         fail($sformatf("%s: IDD=%g A, expected idd_on_a=%g A", where, idd, idd_on_a));
-      if (!near(out, vq_v, 1e-3))
-        fail($sformatf("%s: OUT=%g V, expected vq_v=%g V with no input", where, out, vq_v));
+      if (!near(out, out_held(), 1e-3))
+        fail($sformatf("%s: OUT=%g V, expected the servo's held %g V with no input", where, out,
+                       out_held()));
     end else begin
       if (!near(idd, idd_off_a, 1e-6 * idd_off_a))
         fail($sformatf("%s: IDD=%g A, expected idd_off_a=%g A", where, idd, idd_off_a));
@@ -142,7 +155,16 @@ module logic_tb;
     #(t_start_s * 0.5e9);
     if (out != 0.0)
       fail($sformatf("start-up: OUT=%g V before t_start_s", out));
-    #(t_start_s * 0.5e9 + 50);
+
+    // every SEL low through the servo's window, whatever RANGE and CODE ask
+    range_sel = 1'b1;
+    code = 3'b111;
+    #(t_start_s * 0.5e9);
+    if (dut.decoder.SEL !== 4'b0000)
+      fail($sformatf("servo window: SEL=%b with RANGE high", dut.decoder.SEL));
+    if (dut.units !== 0)
+      fail($sformatf("servo window: units=%0d with RANGE high", dut.units));
+    #(servo_window_us * 1e3 - t_start_s * 1e9 + 50);
 
     // running, every RANGE and CODE
     for (int r = 0; r < 2; r++)

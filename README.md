@@ -298,7 +298,8 @@ rtl/hp_ctrl.sv holds the decoder's logic as cells/hp_ctrl.spice does. The
 logic bench (benches/logic_tb.sv) runs all 32 combinations of EN, RANGE and
 CODE through hp_ctrl into the model and checks SEL, EN_B and the model's
 bank units, capacitance, OUT and IDD. Its reset test holds EN low with RANGE
-and CODE unknown. benches/flow.sh takes hp_ctrl through the kit's stock
+and CODE unknown, and after EN rises it checks that every SEL stays low
+until the servo's window has ended. benches/flow.sh takes hp_ctrl through the kit's stock
 OpenROAD-flow-scripts on sky130hd (flow/hp_ctrl): a 10 ns virtual clock,
 2 ns input and output delays on every port, a 70 fF load on every output,
 the slow and fast Liberty corners with a 5 % derate, and a 50 x 50 um die.
