@@ -193,7 +193,7 @@ def main():
     print(f"servo_tau_us = {servo['servo_tau_us']:.4f}")
     print(f"servo_window_us = {model_window * 1e6:.4f}")
     print(f"chain_servo_window_us = {servo['servo_window_us']:.4f}")
-    print(f"servo_residual_mv = {model_residual * 1e3:.4f}")
+    print(f"servo_residual_mv = {model_residual * 1e3:.3g}")
     print(f"chain_servo_residual_mv = {(servo['held_v'] - target) * 1e3:.4f}")
     print(f"chain_servo_hold_mv = {servo_hold * 1e3:.4f}")
     print(f"chain_servo_delay_us = {servo['delay_us']:.4f}")
