@@ -107,7 +107,7 @@ test:
 # file must stop the model; the sweep reads them, since a model that refused
 # one inside the bench would look like a failing check.
 MODEL = model/hp_frontend_model.sv rtl/hp_ctrl.sv
-BAD_PARAMS = garbled missing repeated unknown
+BAD_PARAMS = garbled missing no_window repeated unknown
 
 # Each bad parameter file must stop the sweep built for one simulator:
 # $(1) runs it, $(2) names the simulator in the logs, $(3) is its fatal marker.
