@@ -5,6 +5,12 @@
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
+
+* At 1.62 V and slow, OUT sits 0.2 V or more above 0.45 VDD, well beyond the
+* mismatch, so the servo works on its sink side.
+.control
+set servo_sink
+.endc
 .include servo_held.spice
 
 .control

@@ -17,9 +17,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point, EN high and low
+* OUT with the servo at zero correction, where the model starts, then the
+* operating point with the servo holding, EN high and low
+alter v.xdut.xchain.vforce_n dc=0
+alter v.xdut.xchain.vforce_p dc=0
 op
-let vq_v = v(out)
+let natural = v(out)
+set natural = "$&natural"
+alter v.xdut.xchain.vforce_n dc=$held_n
+alter v.xdut.xchain.vforce_p dc=$below_p
+op
+let vq_v = $natural
 let tout_v = v(xdut.xchain.tout)
 let idd_on_a = -i(vsupply)
 print vq_v tout_v idd_on_a
@@ -31,12 +39,12 @@ print idd_off_a
 
 alterparam en_start = 1
 reset
-.endc
+* a reset drops the servo's hold: the held voltages go back
+alter v.xdut.xchain.vforce_n dc=$held_n
+alter v.xdut.xchain.vforce_p dc=$below_p
+alter r.xdut.xchain.rforce_n = 1
+alter r.xdut.xchain.rforce_p = 1
 
-* A reset drops the servo's held state, so it is found again after each.
-.include @ROOT@/benches/servo_held.spice
-
-.control
 * wide range: TIA at TOUT and the whole chain at OUT
 ac dec 40 10k 1g
 let tia_re = real(v(xdut.xchain.tout))
@@ -51,11 +59,11 @@ wrdata @DIR@/chain_wide.txt tia_re tia_im chain_mag chain_ph
 alterparam range_bit = 1
 option rshunt=1e9
 reset
-.endc
+alter v.xdut.xchain.vforce_n dc=$held_n
+alter v.xdut.xchain.vforce_p dc=$below_p
+alter r.xdut.xchain.rforce_n = 1
+alter r.xdut.xchain.rforce_p = 1
 
-.include @ROOT@/benches/servo_held.spice
-
-.control
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg
 setplot previous

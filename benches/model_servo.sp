@@ -9,7 +9,7 @@
 * The DC input current sets OUT, before the servo acts, 100 mV above 0.45 VDD
 * at every corner: near some corners vq is too close to 0.45 VDD for OUT's
 * approach to give a time constant.
-xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend_servo
+xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc @ISTEP@
 
 .control
@@ -17,8 +17,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 13u 0 5n
-let ent = v(xwide.xchain.xservo.ent)
-let done = v(xwide.xchain.xservo.done)
+* The drawn hp_servo labels WS but not its latches: the entry is read as
+* OUT passing 0.5 V, the bottom of the quiescent window, and the hold as WS
+* falling.
+let ent = (v(out) gt 0.5)*v(vdd)
+let done = v(vdd) - v(xwide.xchain.xservo.ws)
 wrdata @DIR@/servo_wave.txt v(out) ent done
 .endc
 .end

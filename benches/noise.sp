@@ -13,9 +13,12 @@ icorrection IIN VSS dc 0
 
 .control
 set num_threads=1
+
+* inner nets: the servo's held correction, for its share below
 op
 let correction = i(v.xdut.xchain.vservo_vss) - i(v.xdut.xchain.vservo_vdd)
 set correction = "$&correction"
+
 ac dec 10 1k 2meg
 meas ac tz_ohm find vm(out) at=100k
 
@@ -24,10 +27,11 @@ option noisemode=1
 noise v(out) isig dec 20 1k 2meg 1
 let in_rms_na = inoise_total*1e9
 print in_rms_na
-set with_servo = "$&in_rms_na"
 
-* The servo's share: its hold nodes at the rails and the same correction
-* from icorrection, which is noiseless, then the difference in power
+* inner nets: the servo's share, with its hold nodes at the rails and the
+* same correction from icorrection, which is noiseless, as the difference in
+* power
+set with_servo = "$&in_rms_na"
 alter v.xdut.xchain.vforce_n dc=0
 alter v.xdut.xchain.vforce_p dc=0
 alter icorrection dc=$correction

@@ -31,10 +31,10 @@ vcap cap_top 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xwide.xchain.xservo.chn) v(xwide.xchain.xservo.chp) v(xwide.xchain.xservo.done) i(v.xwide.xchain.vservo_vdd) i(v.xwide.xchain.vservo_vss) v(iin) v(xwide.xchain.vbf) i(vhold_n) i(vhold_p) i(vcap)
+save v(out) v(vdd) v(xwide.xchain.xservo.chn) v(xwide.xchain.xservo.chp) v(xwide.xchain.xservo.ws) i(v.xwide.xchain.vservo_vdd) i(v.xwide.xchain.vservo_vss) v(iin) v(xwide.xchain.vbf) i(vhold_n) i(vhold_p) i(vcap)
 tran 2n 16u 0 5n
 * window: EN rising to the servo's hold
-meas tran hold_at when v(xwide.xchain.xservo.done)=0.9 rise=1
+meas tran hold_at when v(xwide.xchain.xservo.ws)=0.9 fall=1
 let window_us = (hold_at - 3u)*1e6
 print window_us
 

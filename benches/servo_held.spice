@@ -31,15 +31,23 @@ foreach chain $servo_chains
   alter v.{$chain}.vforce_p dc=0
   alter r.{$chain}.rforce_ws = 1
 end
-op
 
-* the idle side to its rail: the source's if the servo takes current from IIN
-foreach chain $servo_chains
-  let sink_net = i(v.{$chain}.vservo_vss) - i(v.{$chain}.vservo_vdd)
-  if sink_net > 0
+* The idle side to its rail: the source's if the servo takes current from
+* IIN. A deck that knows the side sets servo_sink, which saves this
+* operating point.
+if $?servo_sink
+  foreach chain $servo_chains
     alter r.{$chain}.rforce_p = 1
-  else
-    alter r.{$chain}.rforce_n = 1
+  end
+else
+  op
+  foreach chain $servo_chains
+    let sink_net = i(v.{$chain}.vservo_vss) - i(v.{$chain}.vservo_vdd)
+    if sink_net > 0
+      alter r.{$chain}.rforce_p = 1
+    else
+      alter r.{$chain}.rforce_n = 1
+    end
   end
 end
 op

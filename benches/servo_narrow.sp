@@ -1,18 +1,27 @@
-* servo_narrow: the start-up offset servo with RANGE high (CODE = 4, VFINE = 0.6 V)
+* servo_narrow: the start-up offset servo with RANGE rising during its window (CODE = 4, VFINE = 0.6 V)
 .include chain.spice
 .include fixture.spice
-.param en_start=0 t_en=3u supply_start=0 range_bit=1
+.param en_start=0 t_en=3u supply_start=0 range_bit=0
 
 xnarrow VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN 0
 
+* the supply's final level, for RANGE's step
+vlevel level 0 {vdd}
+
 .control
 set num_threads=1
-save v(out) v(vdd) v(xnarrow.xchain.xservo.done)
+
+* RANGE rises 2 us after EN, inside the window, which must not reach the bank
+let range_high = @vlevel[dc]
+set range_high = "$&range_high"
+alter @vrange[pwl] = [ 0 0 5u 0 5.001u $range_high ]
+
+save v(out) v(vdd) v(xnarrow.xchain.xservo.ws)
 tran 2n 16u 0 5n
 
 * window: EN rising to the servo's hold
-meas tran hold_at when v(xnarrow.xchain.xservo.done)=0.9 rise=1
+meas tran hold_at when v(xnarrow.xchain.xservo.ws)=0.9 fall=1
 let window_us = (hold_at - 3u)*1e6
 print window_us
 

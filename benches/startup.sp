@@ -19,13 +19,14 @@ cload_n OUT_N VSS 2p
 .control
 set num_threads=1
 
-* Both servos stay at zero correction, their hold nodes at the rails, so
-* that these rows read the chain's own start-up. The servo's start-up has
-* its own bench (servo).
+* inner nets: both servos stay at zero correction, their hold nodes at the
+* rails, so that these rows read the chain's own start-up. The servo's
+* start-up has its own bench (servo).
 alter r.xwide.xchain.rforce_n = 1
 alter r.xwide.xchain.rforce_p = 1
 alter r.xnarrow.xchain.rforce_n = 1
 alter r.xnarrow.xchain.rforce_p = 1
+
 tran 1n 33u 0 5n
 
 * power-down operating point just before EN rises

@@ -37,18 +37,28 @@ let trim_code = 0
 let trim_vfine_v = 0
 let bw_mhz = 0
 
-* reach of each code: VFINE = 0 gives the least capacitance, 1.8 V the most
+* Reach of each code: VFINE = 0 gives the least capacitance, 1.8 V the
+* most. Each reset drops the servo's hold, so the held voltages that
+* benches/servo_held.spice found are put back after it.
 let code = 0
 while code < 8
   alterparam code = $&code
   alterparam vfine = 0
   reset
+  alter v.xdut.xchain.vforce_n dc=$held_n
+  alter v.xdut.xchain.vforce_p dc=$below_p
+  alter r.xdut.xchain.rforce_n = 1
+  alter r.xdut.xchain.rforce_p = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
   let fast[code] = search_hz
   alterparam vfine = 1.8
   reset
+  alter v.xdut.xchain.vforce_n dc=$held_n
+  alter v.xdut.xchain.vforce_p dc=$below_p
+  alter r.xdut.xchain.rforce_n = 1
+  alter r.xdut.xchain.rforce_p = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -97,6 +107,10 @@ while step < 12
   alterparam code = $&best
   alterparam vfine = $&middle
   reset
+  alter v.xdut.xchain.vforce_n dc=$held_n
+  alter v.xdut.xchain.vforce_p dc=$below_p
+  alter r.xdut.xchain.rforce_n = 1
+  alter r.xdut.xchain.rforce_p = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -112,6 +126,10 @@ let trim_vfine_v = (low + high)/2
 alterparam code = $&best
 alterparam vfine = $&trim_vfine_v
 reset
+alter v.xdut.xchain.vforce_n dc=$held_n
+alter v.xdut.xchain.vforce_p dc=$below_p
+alter r.xdut.xchain.rforce_n = 1
+alter r.xdut.xchain.rforce_p = 1
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k
 meas ac search_hz when vdb(out)=search_tz-3 fall=1

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SERVO_HELD = re.compile(r"^\.include\s+\S*servo_held\.spice")
 
 
 class DeckError(RuntimeError):
@@ -28,12 +29,12 @@ def assemble(bench, standin, params=""):
     ngspice keeps the first definition of a subcircuit, so the stand-in's
     hp_frontend or hp_chain wins. Blocks that read the inner nets of the
     real cells, which a stand-in does not have, are dropped with their
-    prints."""
+    prints, and so is the servo's held state, which needs the real hp_servo."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body, probes = [], False
     for line in lines[1:]:
         probes = line.startswith("* inner nets") or probes and line.strip() != ""
-        if probes:
+        if probes or SERVO_HELD.search(line):
             continue
         match = re.match(r"\.include\s+(\S+)", line)
         if match:
@@ -55,8 +56,19 @@ def run(bench, standin, params=""):
 
 
 def run_trim(netlist, params, folder):
-    """benches/trim.sh as the sign-off tool calls it, with a header of our own."""
+    """benches/trim.sh as the sign-off tool calls it, with a header of our own.
+
+    It runs in a copy of benches/ whose trim deck leaves out the servo's held
+    state, as assemble() does."""
     header = Path(folder) / "header.spice"
     header.write_text(f"* test header\n.param vdd=1.8\n{params}\n.temp 27\n")
+    copy = Path(folder) / "root"
+    (copy / "benches").mkdir(parents=True, exist_ok=True)
+    for source in (ROOT / "benches").glob("*"):
+        if source.is_file():
+            lines = source.read_text().splitlines(keepends=True)
+            if source.name == "trim.sp":
+                lines = [line for line in lines if not SERVO_HELD.search(line)]
+            (copy / "benches" / source.name).write_text("".join(lines))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
-    return subprocess.run(["bash", "benches/trim.sh"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    return subprocess.run(["bash", "benches/trim.sh"], cwd=copy, env=environment, capture_output=True, text=True, timeout=600)

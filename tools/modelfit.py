@@ -194,8 +194,9 @@ def fit_servo(time, out, entered, done, vdd, t_enable):
     start, in us from EN rising, with OUT's level before and after the
     correction in V and the delay before the correction takes hold in us.
 
-    Entry and window end are the first rises of the servo's ENT and DONE
-    nets through VDD/2. The start level is OUT's mean from 20 to 100 ns after
+    Entry and window end are the first rises of the two given traces through
+    VDD/2; the model bench gives OUT passing 0.5 V and the inverse of the
+    window switch's gate. The start level is OUT's mean from 20 to 100 ns after
     entry, before the correction has built up. The held level is OUT's mean
     over the 100 ns that end 10 ns before DONE's crossing, since the window
     switches inject a few mV for some tens of ns as they open. The time
