@@ -19,10 +19,14 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc via {kind x y {width 0} {height 0}} {
     set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind]
-    set width [expr {max($width, $least) / 2.0}]
-    set height [expr {max($height, $least) / 2.0}]
-    box [um [expr {$x - $width}]] [um [expr {$y - $height}]] \
-        [um [expr {$x + $width}]] [um [expr {$y + $height}]]
+    set width [expr {max($width, $least)}]
+    set height [expr {max($height, $least)}]
+
+    # Round the lower corner and add the size, so that a centre on a half
+    # grid step cannot lose one step of the via's least size.
+    set left [expr {round(($x - $width / 2.0) * 200) / 200.0}]
+    set bottom [expr {round(($y - $height / 2.0) * 200) / 200.0}]
+    box [um $left] [um $bottom] [um [expr {$left + $width}]] [um [expr {$bottom + $height}]]
     sky130::${kind}_draw
 }
 
@@ -57,11 +61,13 @@ foreach line [split $text \n] {
 # Each drawn item: kind (mos, res, cap), generator, parameters and its nets
 # in terminal order (d g s; top end, bottom end; top plate, bottom plate).
 proc item {drawn name args} {
-    global schematic item
+    global schematic item drawn_devices
     if {$drawn eq "DUMMY"} {
-        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_0p69 l 20 nets {VSS VSS}]
+        set length [expr {[llength $args] ? [lindex $args 0] : 20}]
+        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_0p69 l $length nets {VSS VSS}]
         return $name
     }
+    dict incr drawn_devices $drawn
     set record $schematic($drawn)
     set model [dict get $record model]
     set nets [dict get $record nets]
@@ -93,25 +99,30 @@ proc items {args} {
 
 # row plan, bottom to top
 
-set cap_row [items CHN CHP CT]
+set cap_row [items CHN CHP CT CD CSD]
 
 set nmos_power [items MONPULL MONPC MONCOPY MOPCOPY MOPPC MOPPULL MLD1 MLD2 MSINK \
-    MBN MBCP MDCN MFNT MFN1 MFN2 MFPT MFP1 MFP2]
+    MBN MBCP MDCN MFNT MFN1 MFN2 MFPT MFP1 MFP2 MPUD MPUO MDT2 MD1 MD2 MSD]
 
 set nmos_logic [items MCT MC1 MC2 MCR MTR MDET MWNN MRN MPNN MWPN MPPN \
-    MI1N MI2N MIENN MIDETN MLE1NA MLE1NB MLE2NA MLE2NB MIRSTN MGDNA MGDNB MIGDN \
-    MLD1NA MLD1NB MLD2NA MLD2NB MGWNA MGWNB MIGWN MGONA MGONB MGONC MGRNA MGRNB MIGRN]
+    MCGNN MCGNOFF MCGPN MSDR MPUR MDR \
+    MI1N MI2N MI3N MI4N MIENN MIDETN MIDT1N MIDT2N MLE1NA MLE1NB MLE2NA MLE2NB MIRSTN \
+    MGDNA MGDNB MIGDN MLD1NA MLD1NB MLD2NA MLD2NB MGWNA MGWNB MIGWN MGONA MGONB \
+    MGRNA MGRNB MIGRN MGCNA MGCNB MIGCN MLP1NA MLP1NB MLP2NA MLP2NB \
+    MGDRNA MGDRNB MGSNA MGSNB MIGSN]
 
-set pmos_logic [items MTI MTC MDETL MDETR MFNL1 MFNL2 MFPL1 MFPL2 MCL1 MCL2 \
-    MWNP MPNP MWPP MRP MPPP MI1P MI2P MIENP MIDETP MLE1PA MLE1PB MLE2PA MLE2PB \
-    MIRSTP MGDPA MGDPB MIGDP MLD1PA MLD1PB MLD2PA MLD2PB MGWPA MGWPB MIGWP \
-    MGOPA MGOPB MGOPC MGRPA MGRPB MIGRP]
+set pmos_logic [items MTC MDETR MFNL1 MFNL2 MFPL1 MFPL2 MCL1 MCL2 MDL1 MDL2 \
+    MWNP MPNP MWPP MRP MPPP MCGNP MCGPP MCGPOFF MSDS \
+    MI1P MI2P MI3P MI4P MIENP MIDETP MIDT1P MIDT2P MLE1PA MLE1PB MLE2PA MLE2PB MIRSTP \
+    MGDPA MGDPB MIGDP MLD1PA MLD1PB MLD2PA MLD2PB MGWPA MGWPB MIGWP MGOPA MGOPB \
+    MGRPA MGRPB MIGRP MGCPA MGCPB MIGCP MLP1PA MLP1PB MLP2PA MLP2PB \
+    MGDRPA MGDRPB MGSPA MGSPB MIGSP]
 
 # input pair as ABBA: each device in two fingers of 8 um
 set pmos_power [items MONPD MONPUSH MONPPC MDS MTS MT MBP MBCN]
 lappend pmos_power [item MIN1 MIN1A 8 1] [item MIN2 MIN2A 8 1] \
     [item MIN2 MIN2B 8 1] [item MIN1 MIN1B 8 1]
-lappend pmos_power {*}[items MOPPPC MOPPUSH MOPPD MSRC MDCP]
+lappend pmos_power {*}[items MOPPPC MOPPUSH MOPPD MSRC MDCP MSDL MPU MPUP MPUS MTI MDETL]
 
 # VT divider, common centroid about its middle DH unit, a dummy at each end
 set high 0
@@ -129,6 +140,25 @@ for {set k 0} {$k < 10} {incr k} {
     lappend resistors [item RT$k RT$k]
 }
 lappend resistors {*}[items RS1 RS2 RSP RSN]
+
+# supply detector divider, interleaved and mirrored about its middle SDH unit
+set high 0
+set low 0
+set names {}
+foreach slot {H L H L H L H L H L H H H L H L H L H L H L H} {
+    switch $slot {
+        H {lappend names [item RSDH$high RSDH$high]; incr high}
+        L {lappend names [item RSDL$low RSDL$low]; incr low}
+    }
+}
+lappend resistors [item DUMMY RDUMMY2 40] {*}$names [item DUMMY RDUMMY3 40]
+
+# every schematic device drawn once
+foreach name [array names schematic] {
+    if {![dict exists $drawn_devices $name]} {
+        error "$name is in the schematic but not drawn"
+    }
+}
 
 set rows [list $cap_row $nmos_power $nmos_logic $pmos_logic $pmos_power $resistors]
 set bodies {{} VSS VSS VDD VDD VSS}
