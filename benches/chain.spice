@@ -50,6 +50,7 @@ cw_sel3 SEL3 VSS {wire_sel3}
 cw_sel2 SEL2 VSS {wire_sel2}
 cw_sel1 SEL1 VSS {wire_sel1}
 cw_sel0 SEL0 VSS {wire_sel0}
+cw_range_w RANGE_W VSS {wire_range_w}
 .ends hp_chain
 
 .subckt hp_frontend VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF

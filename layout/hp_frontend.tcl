@@ -122,9 +122,34 @@ proc place {cell x y} {
     read_ports $cell
 }
 
+# Place a leaf upside down with the lower left corner of its bounding box
+# at (x, y), so that ports on its own north edge face south.
+proc place_flipped {cell x y} {
+    global flipped frame
+    getcell $cell child 0um 0um parent 0um 0um
+    identify x$cell
+    select cell x$cell
+    lassign [lmap v [select bbox] {expr {$v * 0.005}}] own_x1 own_y1 own_x2 own_y2
+    upsidedown
+    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
+    nudge [expr {$x - $x1}] [expr {$y - $y1}]
+    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
+    select clear
+    if {abs($x1 - $x) > 0.001 || abs($y1 - $y) > 0.001} {
+        error "$cell landed at ($x1, $y1), not ($x, $y)"
+    }
+    set flipped($cell) [list [expr {$x - $own_x1}] [expr {$y + $own_y2}]]
+    set frame($cell) [list $x1 $y1 $x2 $y2]
+    read_ports $cell
+}
+
 # a point of a leaf in the macro's um
 proc at {cell x y} {
-    global origin
+    global origin flipped
+    if {[info exists flipped($cell)]} {
+        lassign $flipped($cell) dx top
+        return [list [expr {$x + $dx}] [expr {$top - $y}]]
+    }
     lassign $origin($cell) dx dy
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
 }
@@ -193,9 +218,13 @@ place hp_gain [expr {[edge hp_tia east] + $v1_width}] 0
 shift hp_gain 0 [expr {[port_y hp_tia TOUT] - [port_y hp_gain TOUT]}]
 
 # Channel V2 east of hp_bias and hp_gain carries GOUT, the enables and VBF
-# down to the bank's switch edge, the buffer and the decoder.
-set v2_width 20
+# down to the bank's switch edge, the buffer and the decoder, and OUT, RANGE
+# and RANGE_W between the south edge and hp_servo.
+set v2_width 26
 set column_x [expr {max([edge hp_bias east], [edge hp_gain east]) + $v2_width}]
+foreach {net offset} {RANGE_W -21 RANGE -19 OUT -17 GOUT -15 EN_B -13 EN -11 VBF -9 EN_DLY_B -7} {
+    set v2($net) [expr {$column_x + $offset}]
+}
 
 # The buffer and the decoder share one row under the bank. The channel below
 # the row feeds the buffer's bias and enable and the decoder's inputs; the
@@ -206,8 +235,24 @@ place hp_ctrl [expr {[edge hp_buffer east] + 10}] $row_y
 set row_top [expr {max([edge hp_buffer north], [edge hp_ctrl north])}]
 place hp_bank $column_x [expr {$row_top + 16}]
 
+# hp_servo lies upside down over the TIA and the gain, its ports facing
+# channel H2 below it, so that IIN's strap to the TIA stays short.
+set lower_top [expr {max([edge hp_tia north], [edge hp_bank north], [edge hp_gain north])}]
+set h2_height 24
+place_flipped hp_servo $core [expr {$lower_top + $h2_height}]
+
+# EN's port stands over its V2 column, which keeps the other ports' drops
+# clear of the columns.
+set shift [expr {$v2(EN) - [port_x hp_servo EN]}]
+select cell xhp_servo
+nudge $shift 0
+select clear
+lset flipped(hp_servo) 0 [expr {[lindex $flipped(hp_servo) 0] + $shift}]
+lassign $frame(hp_servo) x1 y1 x2 y2
+set frame(hp_servo) [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+
 set width [expr {[edge hp_bank east] + $core}]
-set height [expr {max([edge hp_tia north], [edge hp_bank north], [edge hp_gain north]) + $core}]
+set height [expr {max($lower_top, [edge hp_servo north]) + $core}]
 set die_width $width
 set die_height $height
 
@@ -233,6 +278,19 @@ set vss_south $vss_west
 set vdd_south $vdd_west
 set vss_north [expr {$height - $vss_west}]
 set vdd_north [expr {$height - $vdd_west}]
+
+# Channel H2 under hp_servo: port stubs, a VDD bar on metal5 between the
+# ring's sides, a VSS bar on metal4 to the ring's west side, then one
+# metal4 run for each signal.
+set servo_bottom [edge hp_servo south]
+set servo_stub_y [expr {$servo_bottom - 1.5}]
+set vdd_bar_y [expr {$servo_bottom - 4.5}]
+set vss_bar_y [expr {$servo_bottom - 8.5}]
+foreach {net offset} {IIN 12 VBF 14 OUT 16 RANGE 18 RANGE_W 20 EN 22} {
+    set h2($net) [expr {$servo_bottom - $offset}]
+}
+rect metal5 [expr {$ring + $ring_gap}] [expr {$vdd_bar_y - 1.5}] \
+    [expr {$width - $ring - $ring_gap}] [expr {$vdd_bar_y + 1.5}]
 
 # Rails of a leaf that run to a ring band: extend the rail on its own metal
 # to the band's centre and stack up to metal5 there.
@@ -266,12 +324,22 @@ set v1_x [edge hp_tia east]
 set spine_x [expr {$v1_x + 12}]
 rail_to hp_tia VDD 1 $spine_x
 rail_to hp_gain VDD 1 $spine_x
-wire metal5 2.0 $spine_x [port_y hp_gain VDD] $spine_x $vdd_north
+wire metal5 2.0 $spine_x [port_y hp_gain VDD] $spine_x $vdd_bar_y
 
 # hp_gain's VSS is its resistor ring, reached beside the west dummy unit.
 lassign [at hp_gain -13.3 0.4] x y
 stack $x $y 1 3
-strap_to $x $y $vss_north 0.8
+wire metal3 0.8 $x $y $x $vss_bar_y
+stack $x $vss_bar_y 3 4 0.8
+
+# hp_servo's supplies down its port trunks to the bars
+set x [port_x hp_servo VDD]
+wire metal4 1.0 $x $servo_bottom $x $vdd_bar_y
+stack $x $vdd_bar_y 4 5 1.6
+set x [port_x hp_servo VSS]
+wire metal4 1.0 $x $servo_bottom $x $vss_bar_y
+wire metal4 2.0 $vss_west $vss_bar_y [expr {$x + 0.5}] $vss_bar_y
+stack $vss_west $vss_bar_y 4 5 1.6
 
 # The bank's rails run out of its east side to the ring.
 foreach name {VSS VDD} level {1 2} band_x [list $vss_east $vdd_east] {
@@ -337,14 +405,11 @@ foreach {net offset} {VBN 2.5 VBP 4.5 EN_B 6.5 EN 8.5 VBF 10.5 EN_DLY_B 12.5} {
 foreach {net offset} {VBN 3 VBP 5 EN_B 7 EN 9} {
     set v1($net) [expr {$v1_x + $offset}]
 }
-foreach {net offset} {GOUT -15 EN_B -13 EN -11 VBF -9 EN_DLY_B -7} {
-    set v2($net) [expr {$column_x + $offset}]
-}
 set sel_y [expr {$row_top + 2.5}]
 foreach {net offset} {GOUT 0 EN_B 2 SEL3 4 SEL2 6 SEL1 8 SEL0 10} {
     set channel($net) [expr {$sel_y + $offset}]
 }
-foreach {net offset} {VBF -3 ENABLE -5 EN -7} {
+foreach {net offset} {VBF -3 ENABLE -5 EN -7 RANGE_W -9 OUT -11} {
     set low($net) [expr {$row_y + $offset}]
 }
 
@@ -425,7 +490,7 @@ run $channel(EN_B) $v2(EN_B) $x
 # the row from V2
 column $v2(EN) $track(EN) $low(EN)
 set ctrl_bottom [edge hp_ctrl south]
-foreach name {EN RANGE CODE2 CODE1 CODE0} drop {0.8 2.0 0.8 0.8 0.8} {
+foreach name {EN CODE2 CODE1 CODE0} drop {0.8 0.8 0.8 0.8} {
     set x [riser hp_ctrl $name [expr {$ctrl_bottom - $drop}] 0]
     pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
     if {$name eq "EN"} {
@@ -468,6 +533,7 @@ stack $x $y 3 4
 lassign [at hp_tia 0.5 20.0] fb_x
 stack $fb_x $y 2 4
 set west_x [expr {$core - 3.0}]
+set iin_y $y
 run $y $x $west_x
 wire metal3 0.6 $west_x $y 0 $y
 pin IIN metal3 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
@@ -489,10 +555,54 @@ pin VFINE metal3 [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}
 lassign [port_box hp_buffer OUT] x1 y1 x2 y2
 set y [expr {($y1 + $y2) / 2.0}]
 set x [expr {$x2 + 2.0}]
+set out_x $x
 wire metal2 0.6 [expr {$x2 - 0.3}] $y $x $y
 stack $x $y 2 3
 wire metal3 0.6 $x $y $x 0
 pin OUT metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
+
+# hp_servo's signals: a stub and a drop from each port to its run in H2
+proc servo_drop {net} {
+    global servo_stub_y h2
+    set x [port_x hp_servo $net]
+    lassign [port_box hp_servo $net] x1 y1 x2 y2
+    wire metal4 0.46 $x [expr {min($y1, $y2)}] $x $servo_stub_y
+    stack $x $servo_stub_y 3 4
+    column $x $servo_stub_y $h2($net)
+    return $x
+}
+
+# IIN from the TIA's west column up and east to the servo
+set x [servo_drop IIN]
+column $west_x $iin_y $h2(IIN)
+run $h2(IIN) $west_x $x
+
+# VBF and EN up their V2 columns
+foreach net {VBF EN} {
+    set x [servo_drop $net]
+    column $v2($net) $track($net) $h2($net)
+    run $h2($net) $v2($net) $x
+}
+
+# OUT under the row from its pin strap to V2, and up
+set x [servo_drop OUT]
+column $v2(OUT) $low(OUT) $h2(OUT)
+run $h2(OUT) $v2(OUT) $x
+run $low(OUT) $out_x $v2(OUT)
+
+# The RANGE pin sits at the foot of its V2 column and feeds hp_servo, which
+# passes it on as RANGE_W to the decoder's RANGE input.
+set x [servo_drop RANGE]
+column $v2(RANGE) 0 $h2(RANGE)
+run $h2(RANGE) $v2(RANGE) $x
+pin RANGE metal3 [expr {$v2(RANGE) - 0.2}] 0 [expr {$v2(RANGE) + 0.2}] 1.0
+
+set x [servo_drop RANGE_W]
+set ctrl_range_x [riser hp_ctrl RANGE [expr {$ctrl_bottom - 2.0}] $low(RANGE_W)]
+column $v2(RANGE_W) $low(RANGE_W) $h2(RANGE_W)
+run $h2(RANGE_W) $v2(RANGE_W) $x
+run $low(RANGE_W) $v2(RANGE_W) $ctrl_range_x
+name_net RANGE_W metal4 $v2(RANGE_W) $h2(RANGE_W)
 
 # supply pins on the north edge: VSS on its band, VDD brought out on metal4
 set x [expr {$width / 2.0}]

@@ -27,6 +27,7 @@ NETS = {
     "SEL2": "wire_sel2",
     "SEL1": "wire_sel1",
     "SEL0": "wire_sel0",
+    "RANGE_W": "wire_range_w",
 }
 
 
