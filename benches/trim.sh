@@ -4,14 +4,20 @@ set -euo pipefail
 
 deck="$SIGNOFF_DIR/trim.sp"
 log="$SIGNOFF_DIR/trim.log"
-# The macro's extraction brings its own hp_frontend, so the chain stays out.
+# The macro's extraction brings its own hp_frontend, so the chain stays out
+# and the servo is held through the macro's own forcing sources.
 drop_chain=""
+held=""
 case "${1-}" in
   "") ;;
-  macro) drop_chain="/benches\/chain\.spice/d" ;;
+  macro)
+    drop_chain="/benches\/chain\.spice/d"
+    held="s|benches/servo_held\.spice|benches/macro/servo_held.spice|"
+    ;;
   *) echo "trim: unknown argument $1" >&2; exit 1 ;;
 esac
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" ${drop_chain:+-e "$drop_chain"} benches/trim.sp > "$deck"
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" \
+  ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} benches/trim.sp > "$deck"
 ngspice -b "$deck" > "$log" 2>&1 || { tail -n 20 "$log"; echo "trim: ngspice failed" >&2; exit 1; }
 
 # A failed measure or any ngspice error voids the search.

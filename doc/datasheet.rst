@@ -1117,8 +1117,8 @@ which is the residue of the white and flicker fit.
 Physical design
 ---------------
 
-The front end is delivered as the hard macro hp_frontend, 330.6 x 197.4 um
-(65260 um^2), with a GDS written by Magic (build/layout/hp_frontend.gds) and
+The front end is delivered as the hard macro hp_frontend, 336.6 x 426.2 um
+(143470 um^2), with a GDS written by Magic (build/layout/hp_frontend.gds) and
 a LEF abstract (build/layout/hp_frontend.lef) that ``signoff run
 signoff/hp_frontend.toml`` checks against the layout. Every pin is on metal
 at the macro's edge. The coordinates below are those of the LEF, with the
@@ -1143,31 +1143,31 @@ origin at the lower left corner.
    * - OUT
      - south
      - met3
-     - 262.14, 0.00, 262.74, 32.67
+     - 268.14, 0.00, 268.74, 16.75
    * - EN
      - south
      - met3
-     - 271.19, 0.00, 271.59, 20.75
+     - 277.19, 0.00, 277.59, 20.75
    * - RANGE
      - south
      - met3
-     - 272.055, 0.00, 272.455, 25.80
+     - 174.10, 0.00, 174.50, 187.15
    * - CODE2, CODE1, CODE0
      - south
      - met3
-     - x from 274.50, 276.80 and 279.10, each 0.4 um wide, y 0.00 to 27.00
+     - x from 280.50, 282.80 and 285.10, each 0.4 um wide, y 0.00 to 27.00
    * - VFINE
      - east
      - met3
-     - 317.85, 96.80, 330.60, 97.40
+     - 323.85, 96.80, 336.60, 97.40
    * - VDD
      - north
      - met4
-     - 184.30, 190.40, 186.30, 197.40
+     - 187.30, 419.23, 189.30, 426.23
    * - VSS
      - north
      - met5
-     - 87.94, 193.40, 330.60, 197.40 (the ring's outer band)
+     - 0.00, 422.23, 336.60, 426.23 (the ring's outer band)
 
 A VSS band (outside) and a VDD band (inside) on met5, each 4 um wide, ring
 the core. hp_bias sits in the lower left corner with hp_tia above it, so
@@ -1177,6 +1177,13 @@ share a row under the bank, so that the select lines run along the bank's
 switch edge and never pass IIN, FB or TOUT. FB is joined to IIN by one via
 stack at hp_tia's corner. Straps between cells run north and south on met3
 and east and west on met4.
+
+hp_servo lies upside down over hp_tia and hp_gain, its ports facing a
+channel under it that holds a VDD bar on met5, a VSS bar on met4 and one
+met4 run for each of its signals. IIN reaches it from the column west of
+hp_tia; OUT, RANGE and RANGE_W come up the channel between hp_gain and
+hp_bank, and the RANGE pin feeds the servo, which passes RANGE on to
+hp_ctrl as RANGE_W.
 
 The leaf cells are drawn in Magic from the kit's own device generators and,
 for hp_ctrl, its standard cells. Their areas are 1917 (hp_tia), 938

@@ -4,6 +4,7 @@
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
+.include servo_held.spice
 
 .control
 set num_threads=1

@@ -15,8 +15,80 @@ vrange_n range_n_drive 0 {vdd}
 rrange_n range_n_drive RANGE_N 1k
 cload_n OUT_N VSS 2p
 
+* Both servos at zero correction, CHN at VSS and CHP at VDD through 1 Ohm,
+* so that these rows read the chain's own start-up. WS is forced only
+* during the net check below.
+vforce_ws force_ws 0 0
+rforce_ws force_ws xwide.xservo_ws 1e15
+rforce_ws_n force_ws xnarrow.xservo_ws 1e15
+vforce_n force_n 0 0
+rforce_n force_n xwide.xservo_chn 1
+rforce_n_n force_n xnarrow.xservo_chn 1
+vforce_p VDD force_p 0
+rforce_p force_p xwide.xservo_chp 1
+rforce_p_n force_p xnarrow.xservo_chp 1
+
+* the full supply, for the net check
+vfull full 0 {vdd}
+rfull full 0 1meg
+
 .control
 set num_threads=1
+
+* Net check at full supply with EN high, one macro at a time, as in
+* servo_held.spice: the hold nodes pulled to the opposite rails, the window
+* forced open and then shut. A forcing resistor makes its node even where
+* the extraction has no such net.
+let full = @vfull[dc]
+set full = "$&full"
+alter vsupply dc=$full
+alter ven dc=$full
+alter vforce_n dc=$full
+alter vforce_p dc=$full
+foreach macro wide narrow
+  if $macro eq wide
+    alter rforce_ws = 1
+    alter rforce_ws_n = 1e15
+    alter rforce_n_n = 1e15
+    alter rforce_p_n = 1e15
+  else
+    alter rforce_ws = 1e15
+    alter rforce_n = 1e15
+    alter rforce_p = 1e15
+    alter rforce_ws_n = 1
+    alter rforce_n_n = 1
+    alter rforce_p_n = 1
+  end
+  alter vforce_ws dc=$full
+  op
+  let chn_open = 1e6 * abs(i(vforce_n))
+  let chp_open = 1e6 * abs(i(vforce_p))
+  set chn_open = "$&chn_open"
+  set chp_open = "$&chp_open"
+  alter vforce_ws dc=0
+  op
+  let chn_open = $chn_open
+  let chp_open = $chp_open
+  let chn_shut = 1e6 * abs(i(vforce_n))
+  let chp_shut = 1e6 * abs(i(vforce_p))
+  echo servo nets of x$macro: CHN $&chn_open uA open, $&chn_shut uA shut, CHP $&chp_open uA open, $&chp_shut uA shut
+  if chn_open < 0.1 or chp_open < 0.1 or chn_shut > 0.1 * chn_open or chp_shut > 0.1 * chp_open
+    echo "error: startup: the servo's WS, CHN or CHP is not a net of x$macro"
+    quit 1
+  end
+end
+
+* back to the start-up: supply and EN from zero, zero correction
+alter vsupply dc=0
+alter ven dc=0
+alter vforce_ws dc=0
+alter vforce_n dc=0
+alter vforce_p dc=0
+alter rforce_ws_n = 1e15
+alter rforce_n = 1
+alter rforce_p = 1
+alter rforce_n_n = 1
+alter rforce_p_n = 1
 tran 1n 33u 0 5n
 
 * power-down current of one macro, both on the one supply

@@ -23,8 +23,8 @@ decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
 flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 A start-up offset servo, hp_servo, is drawn and signed off as a leaf cell of
-its own and runs in its own benches on the bench-side chain, but it is not
-in the macro, the model or the chain's other benches yet (see Open items).
+its own and placed in the macro, whose decks hold it through its labelled
+nets; it is not in the model yet (see Open items).
 
 ## Block diagram
 
@@ -122,7 +122,7 @@ corner.
 | step of OUT as the window shuts | at most 5 mV | 0.65 mV | 0.64 mV | 0.02 mV | servo |
 | drift of OUT over 10 ms of hold | at most 2 mV | 0.0009 mV | 0.016 mV | 0.0001 mV | servo |
 | power that hp_servo adds | at most 0.2 mW at tt | 0.070 mW | | | servo |
-| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.99 mV | 2.90 mV | 0.90 mV | servo_block, in `signoff run signoff/hp_servo.toml` |
+| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.91 mV | 2.85 mV | 0.76 mV | servo_block, in `signoff run signoff/hp_servo.toml` |
 
 On the schematic of hp_servo, the same benches gave residuals of -3.3 to
 +2.6 mV and windows of 4.1 to 7.5 us over the five corners.
@@ -212,7 +212,8 @@ on each cell's configuration.
 | hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
 | hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
-| hp_frontend | 330.6 x 197.4 um | 65260 | 3228 (cells included) | the six cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
+| hp_servo | 211.9 x 205.3 um | 42973 | 3414 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge |
+| hp_frontend | 336.6 x 426.2 um | 143470 | 6841 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
 ![hp_gain](doc/img/layout_hp_gain.png)
