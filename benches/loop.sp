@@ -26,6 +26,7 @@ iprobe_n 0 FB_N dc 0 ac {iprobe}
 * both chains' servos held
 .control
 set servo_chains = ( xwide xnarrow )
+set servo_outs = ( out out_n )
 .endc
 .include servo_held.spice
 

@@ -1,19 +1,24 @@
 * Held state of the start-up offset servo, set before a deck's own analyses.
-* A deck lists its chains in servo_chains first; the default is xdut's.
+* A deck lists its chains in servo_chains first, and their OUT nets in
+* servo_outs; the default is xdut's, with OUT.
 *
 * At DC with EN high the servo's latches settle in hold, so only the window
-* switch is forced, through its labelled net WS. With the window open and
-* both hold nodes free, the two sides fight to no particular end, so the
-* first operating point only tells which side the chain needs. The second closes the loop on that side, with the other
-* at its rail, and the hold nodes are then held where it left them, the
-* window shut. They are held through 1 Ohm, since the 1 GOhm shunt of the
-* narrow-range decks would pull a softer hold; the hold capacitor is 1000
-* times the gate capacitance that couples into it, so a stiff hold changes
-* the small-signal response by under 0.1 %.
+* switch is forced, through its labelled net WS. The side comes from OUT at
+* zero correction, both hold nodes at their rails and the window shut: above
+* 0.45 VDD the chain needs the sink (CHN), below it the source (CHP). An
+* operating point with the window open and both hold nodes free has the two
+* sides fight to no particular end, and its gmin stepping can fail, so it is
+* not used. The loop then closes on the needed side, with the other at its
+* rail, and the hold nodes are held where it left them, the window shut.
+* They are held through 1 Ohm, since the 1 GOhm shunt of the narrow-range
+* decks would pull a softer hold; the hold capacitor is 1000 times the gate
+* capacitance that couples into it, so a stiff hold changes the small-signal
+* response by under 0.1 %.
 .control
 if $?servo_chains
 else
   set servo_chains = ( xdut.xchain )
+  set servo_outs = ( out )
 end
 let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
@@ -25,29 +30,39 @@ let light_dc = @isig[dc]
 set light_dc = "$&light_dc"
 alter isig dc=0
 
-* window held open: at DC the loop closes through both sides
+* The side, from OUT at zero correction: the window forced shut and both
+* hold nodes at their rails. A deck that knows the side sets servo_sink,
+* which saves this operating point.
 foreach chain $servo_chains
-  alter v.{$chain}.vforce_ws dc=$supply
+  alter v.{$chain}.vforce_ws dc=0
+  alter v.{$chain}.vforce_n dc=0
   alter v.{$chain}.vforce_p dc=0
   alter r.{$chain}.rforce_ws = 1
+  alter r.{$chain}.rforce_n = 1
+  alter r.{$chain}.rforce_p = 1
 end
-
-* The idle side to its rail: the source's if the servo takes current from
-* IIN. A deck that knows the side sets servo_sink, which saves this
-* operating point.
 if $?servo_sink
-  foreach chain $servo_chains
-    alter r.{$chain}.rforce_p = 1
-  end
 else
   op
-  foreach chain $servo_chains
-    let sink_net = i(v.{$chain}.vservo_vss) - i(v.{$chain}.vservo_vdd)
-    if sink_net > 0
-      alter r.{$chain}.rforce_p = 1
-    else
-      alter r.{$chain}.rforce_n = 1
-    end
+end
+
+* The loop closed on that side through the open window, the other side's
+* hold node at its rail. servo_outs names each chain's OUT, in the order of
+* servo_chains.
+let k = 0
+foreach chain $servo_chains
+  let k = k + 1
+  set out_node = $servo_outs[$&k]
+  if $?servo_sink
+    let out_over = 1
+  else
+    let out_over = v($out_node) - 0.45 * v(vdd)
+  end
+  alter v.{$chain}.vforce_ws dc=$supply
+  if out_over > 0
+    alter r.{$chain}.rforce_n = 1e15
+  else
+    alter r.{$chain}.rforce_p = 1e15
   end
 end
 op

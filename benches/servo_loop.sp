@@ -16,6 +16,7 @@ cload_n OUT_N VSS 2p
 
 .control
 set servo_chains = ( xwide.xchain xnarrow.xchain )
+set servo_outs = ( out out_n )
 .endc
 .include servo_held.spice
 

@@ -1,21 +1,15 @@
 * servo_narrow: the start-up offset servo with RANGE rising during its window (CODE = 4, VFINE = 0.6 V)
 .include chain.spice
 .include fixture.spice
-.param en_start=0 t_en=3u supply_start=0 range_bit=0
+.param en_start=0 t_en=3u supply_start=0 range_bit=0 range_rise=1 t_range=5u
 
 xnarrow VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN 0
-
-* the supply's final level, for RANGE's step
-vlevel level 0 {vdd}
+* RANGE rises at 5 us, 2 us after EN and inside the window, which must not
+* let it reach the bank before the hold
 
 .control
 set num_threads=1
-
-* RANGE rises 2 us after EN, inside the window, which must not reach the bank
-let range_high = @vlevel[dc]
-set range_high = "$&range_high"
-alter @vrange[pwl] = [ 0 0 5u 0 5.001u $range_high ]
 
 save v(out) v(vdd) v(xnarrow.xchain.xservo.ws)
 tran 2n 16u 0 5n

@@ -20,9 +20,13 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@R
   ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} benches/trim.sp > "$deck"
 ngspice -b "$deck" > "$log" 2>&1 || { tail -n 20 "$log"; echo "trim: ngspice failed" >&2; exit 1; }
 
-# A failed measure or any ngspice error voids the search.
-if grep -Eiq "^error|failed|out of range|singular|timestep too small" "$log"; then
-  grep -Ei "^error|failed|out of range|singular|timestep too small" "$log" | head -n 5 >&2
+# A failed measure or any ngspice error voids the search. ngspice's warning
+# that one convergence aid gave way to the next is not an error: an
+# operating point that none of them finds ends in an error line of its own
+# ("Error: Transient op failed ...").
+aid="^Warning: (Dynamic gmin|True gmin|spice3 gmin|source) stepping failed$"
+if grep -Ev "$aid" "$log" | grep -Eiq "^error|failed|out of range|singular|timestep too small"; then
+  grep -Ev "$aid" "$log" | grep -Ei "^error|failed|out of range|singular|timestep too small" | head -n 5 >&2
   echo "trim: the search did not run cleanly" >&2
   exit 1
 fi
