@@ -6,24 +6,59 @@
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1
 
-* At 1.62 V and slow, OUT sits 0.2 V or more above 0.45 VDD, well beyond the
-* mismatch, so the servo works on its sink side.
-.control
-set servo_sink
-.endc
 .include servo_held.spice
 
 .control
 set num_threads=1
+
+* The servo's own residual. benches/servo_held.spice has put OUT at
+* 0.45 VDD; the servo itself settles where its OTA's output current is zero,
+* which this sample's mismatch moves. With the window forced open and the
+* working side's hold node still forced, a secant search on that node finds
+* where the forcing source carries no current, and OUT's distance from
+* 0.45 VDD there is the residual.
+alter v.xdut.xchain.vforce_ws dc=$supply
+op
+let current_now = i($source)
+set current_a = "$&current_now"
+set x_a = $x_b
+let x_next = ($x_b) + 5m
+set x_b = "$&x_next"
+alter $source dc=$x_b
+op
+let current_now = i($source)
+set current_b = "$&current_now"
+set settled = 0
+repeat 12
+  let current_now = $current_b
+  if abs(current_now) < 1n
+    set settled = 1
+    break
+  end
+  let slope = (($current_b) - ($current_a)) / (($x_b) - ($x_a))
+  let x_new = ($x_b) - ($current_b) / slope
+  set x_a = $x_b
+  set current_a = $current_b
+  set x_b = "$&x_new"
+  alter $source dc=$x_b
+  op
+  let current_now = i($source)
+  set current_b = "$&current_now"
+end
+if $settled = 0
+  echo "error: mc: the servo's OTA current did not settle, $current_b A at x = $x_b V"
+  quit 1
+end
+let residual_mv = (v(out) - 0.45*v(vdd))*1e3
+let servo_pass = abs(residual_mv) le 10
+print residual_mv servo_pass
+
+* then held there with the window shut
+alter v.xdut.xchain.vforce_ws dc=0
 op
 let vq_v = v(out)
 print vq_v
 set quiescent = $curplot
-
-* the servo's residual, its hold nodes where the window left them
-let residual_mv = (v(out) - 0.45*v(vdd))*1e3
-let servo_pass = abs(residual_mv) le 10
-print residual_mv servo_pass
 ac dec 20 100k 1g
 let tz = db(v(out))
 meas ac tz_db find tz at=100k

@@ -44,6 +44,8 @@ alter v.xdut.xchain.vforce_n dc=$held_n
 alter v.xdut.xchain.vforce_p dc=$below_p
 alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
+alter r.xdut.xchain.rforce_ws = 1
+alter r.xdut.xchain.rforce_dt = 1
 
 * wide range: TIA at TOUT and the whole chain at OUT
 ac dec 40 10k 1g
@@ -63,6 +65,8 @@ alter v.xdut.xchain.vforce_n dc=$held_n
 alter v.xdut.xchain.vforce_p dc=$below_p
 alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
+alter r.xdut.xchain.rforce_ws = 1
+alter r.xdut.xchain.rforce_dt = 1
 
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg

@@ -2,18 +2,21 @@
 * A deck lists its chains in servo_chains first, and their OUT nets in
 * servo_outs; the default is xdut's, with OUT.
 *
-* At DC with EN high the servo's latches settle in hold, so only the window
-* switch is forced, through its labelled net WS. The side comes from OUT at
-* zero correction, both hold nodes at their rails and the window shut: above
-* 0.45 VDD the chain needs the sink (CHN), below it the source (CHP). An
-* operating point with the window open and both hold nodes free has the two
-* sides fight to no particular end, and its gmin stepping can fail, so it is
-* not used. The loop then closes on the needed side, with the other at its
-* rail, and the hold nodes are held where it left them, the window shut.
-* They are held through 1 Ohm, since the 1 GOhm shunt of the narrow-range
-* decks would pull a softer hold; the hold capacitor is 1000 times the gate
-* capacitance that couples into it, so a stiff hold changes the small-signal
-* response by under 0.1 %.
+* Every net of the servo that its layout labels is forced through 1 Ohm in
+* each operating point here: the window switch's gate WS low (the window
+* shut), the hold nodes CHN and CHP, and the supply detector's output DT low
+* (the supply has settled). An operating point with the servo's own loop
+* closed at DC leaves ngspice's gmin stepping to fail at some corners, and so
+* does DT left free, which passes through a false low-supply state along the
+* stepping and sets the power-up latch. The held state is therefore searched
+* for: OUT at zero correction gives the side (above 0.45 VDD the chain needs
+* the sink, CHN; below it the source, CHP), and a secant search then moves
+* that side's hold node until OUT is within 20 uV of 0.45 VDD. This is the
+* servo's held state less its own residual, which the servo benches read
+* (at most a few mV). The hold is through 1 Ohm, since the 1 GOhm shunt of
+* the narrow-range decks would pull a softer hold; the hold capacitor is
+* 1000 times the gate capacitance that couples into it, so a stiff hold
+* changes the small-signal response by under 0.1 %.
 .control
 if $?servo_chains
 else
@@ -24,15 +27,12 @@ let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
 
 * The servo runs with the light off, so the photocurrent's DC is set aside
-* while the held state is found. With the window open the servo holds every
-* SEL low, as in its real window.
+* while the held state is found.
 let light_dc = @isig[dc]
 set light_dc = "$&light_dc"
 alter isig dc=0
 
-* The side, from OUT at zero correction: the window forced shut and both
-* hold nodes at their rails. A deck that knows the side sets servo_sink,
-* which saves this operating point.
+* zero correction, the window shut, DT low
 foreach chain $servo_chains
   alter v.{$chain}.vforce_ws dc=0
   alter v.{$chain}.vforce_n dc=0
@@ -40,47 +40,75 @@ foreach chain $servo_chains
   alter r.{$chain}.rforce_ws = 1
   alter r.{$chain}.rforce_n = 1
   alter r.{$chain}.rforce_p = 1
+  alter r.{$chain}.rforce_dt = 1
 end
-if $?servo_sink
-else
+
+* Each chain in turn. The searched value x is CHN for the sink and VDD - CHP
+* for the source, so that x = 0 is zero correction on either side.
+set index = 0
+foreach chain $servo_chains
+  let next_index = $index + 1
+  set index = "$&next_index"
+  set out_node = $servo_outs[$index]
   op
-end
-
-* The loop closed on that side through the open window, the other side's
-* hold node at its rail. servo_outs names each chain's OUT, in the order of
-* servo_chains.
-let k = 0
-foreach chain $servo_chains
-  let k = k + 1
-  set out_node = $servo_outs[$&k]
-  if $?servo_sink
-    let out_over = 1
+  let error_now = v($out_node) - 0.45 * v(vdd)
+  set error_a = "$&error_now"
+  set x_a = 0
+  if error_now > 0
+    set source = v.{$chain}.vforce_n
+    set side = sink
   else
-    let out_over = v($out_node) - 0.45 * v(vdd)
+    set source = v.{$chain}.vforce_p
+    set side = source
   end
-  alter v.{$chain}.vforce_ws dc=$supply
-  if out_over > 0
-    alter r.{$chain}.rforce_n = 1e15
-  else
-    alter r.{$chain}.rforce_p = 1e15
-  end
-end
-op
+  echo servo side in $chain: the $side, OUT - 0.45 VDD = $error_a V at zero correction
 
-* hold where the loop settled, the window shut by its own logic
-foreach chain $servo_chains
+  * first step to 0.7 V, where either side conducts at every corner
+  set x_b = 0.7
+  alter $source dc=$x_b
+  op
+  let error_now = v($out_node) - 0.45 * v(vdd)
+  set error_b = "$&error_now"
+  set found = 0
+  repeat 16
+    let error_now = $error_b
+    if abs(error_now) < 20u
+      set found = 1
+      break
+    end
+    * secant step, or 0.2 V on while the side is still off; kept inside
+    * 0 to VDD
+    let slope = (($error_b) - ($error_a)) / (($x_b) - ($x_a))
+    if abs(slope) < 1e-4
+      let x_new = ($x_b) + 0.2
+    else
+      let x_new = ($x_b) - ($error_b) / slope
+    end
+    if x_new < 0
+      let x_new = ($x_b) / 2
+    end
+    if x_new > $supply
+      let x_new = (($x_b) + $supply) / 2
+    end
+    set x_a = $x_b
+    set error_a = $error_b
+    set x_b = "$&x_new"
+    alter $source dc=$x_b
+    op
+    let error_now = v($out_node) - 0.45 * v(vdd)
+    set error_b = "$&error_now"
+  end
+  if $found = 0
+    echo "error: servo_held: no held state found for $chain, OUT - 0.45 VDD = $error_b V at x = $x_b V"
+    quit 1
+  end
   let held_n = v({$chain}.xservo.chn)
   let held_p = v({$chain}.xservo.chp)
   let below_p = v(vdd) - held_p
   set held_n = "$&held_n"
   set held_p = "$&held_p"
   set below_p = "$&below_p"
-  alter v.{$chain}.vforce_n dc=$held_n
-  alter v.{$chain}.vforce_p dc=$below_p
-  alter r.{$chain}.rforce_n = 1
-  alter r.{$chain}.rforce_p = 1
-  alter r.{$chain}.rforce_ws = 1e15
-  echo servo held in $chain at CHN = $held_n V, CHP = $held_p V
+  echo servo held in $chain at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
 end
 alter isig dc=$light_dc
 .endc

@@ -16,16 +16,29 @@ vrange_n range_n_drive 0 {vdd}
 rrange_n range_n_drive RANGE_N 1k
 cload_n OUT_N VSS 2p
 
+* the supply's final level, for the window switch's waveform
+vlevel level 0 {vdd}
+
 .control
 set num_threads=1
 
-* inner nets: both servos stay at zero correction, their hold nodes at the
-* rails, so that these rows read the chain's own start-up. The servo's
-* start-up has its own bench (servo).
+* inner nets: both servos held off, as the design review's R40 asks: zero
+* correction, their hold nodes at the rails, and the window switch forced
+* shut, so that these rows read the chain's own start-up and RANGE reaches
+* the narrow chain's decoder at once. The servo's start-up has its own bench
+* (servo).
+* WS follows the supply while EN is low, as the servo's own logic drives
+* it then, and goes low as EN rises.
+let level = @vlevel[dc]
+set level = "$&level"
+alter @v.xwide.xchain.vforce_ws[pwl] = [ 0 0 1u $level 3u $level 3.001u 0 ]
+alter @v.xnarrow.xchain.vforce_ws[pwl] = [ 0 0 1u $level 3u $level 3.001u 0 ]
 alter r.xwide.xchain.rforce_n = 1
 alter r.xwide.xchain.rforce_p = 1
+alter r.xwide.xchain.rforce_ws = 1
 alter r.xnarrow.xchain.rforce_n = 1
 alter r.xnarrow.xchain.rforce_p = 1
+alter r.xnarrow.xchain.rforce_ws = 1
 
 tran 1n 33u 0 5n
 

@@ -8,25 +8,30 @@ log="$SIGNOFF_DIR/trim.log"
 # and the servo is held through the macro's own forcing sources.
 drop_chain=""
 held=""
+rehold=""
 case "${1-}" in
   "") ;;
   macro)
     drop_chain="/benches\/chain\.spice/d"
     held="s|benches/servo_held\.spice|benches/macro/servo_held.spice|"
+    # the macro's forcing sources are the deck's own, not the chain's
+    rehold="s/\([vr]\)\.xdut\.xchain\.\([vr]force_\)/\2/"
     ;;
   *) echo "trim: unknown argument $1" >&2; exit 1 ;;
 esac
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" \
-  ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} benches/trim.sp > "$deck"
+  ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} ${rehold:+-e "$rehold"} benches/trim.sp > "$deck"
 ngspice -b "$deck" > "$log" 2>&1 || { tail -n 20 "$log"; echo "trim: ngspice failed" >&2; exit 1; }
 
 # A failed measure or any ngspice error voids the search. ngspice's warning
 # that one convergence aid gave way to the next is not an error: an
 # operating point that none of them finds ends in an error line of its own
-# ("Error: Transient op failed ...").
-aid="^Warning: (Dynamic gmin|True gmin|spice3 gmin|source) stepping failed$"
-if grep -Ev "$aid" "$log" | grep -Eiq "^error|failed|out of range|singular|timestep too small"; then
-  grep -Ev "$aid" "$log" | grep -Ei "^error|failed|out of range|singular|timestep too small" | head -n 5 >&2
+# ("Error: Transient op failed ..."). The log is filtered into a file, since
+# grep -q on a pipe would end its writer early under pipefail.
+checked="$SIGNOFF_DIR/trim.checked.log"
+grep -Ev "^Warning: (Dynamic gmin|True gmin|spice3 gmin|source) stepping failed$" "$log" > "$checked" || true
+if grep -Eiq "^error|failed|out of range|singular|timestep too small" "$checked"; then
+  grep -Ei -m 5 "^error|failed|out of range|singular|timestep too small" "$checked" >&2
   echo "trim: the search did not run cleanly" >&2
   exit 1
 fi

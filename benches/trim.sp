@@ -49,6 +49,8 @@ while code < 8
   alter v.xdut.xchain.vforce_p dc=$below_p
   alter r.xdut.xchain.rforce_n = 1
   alter r.xdut.xchain.rforce_p = 1
+  alter r.xdut.xchain.rforce_ws = 1
+  alter r.xdut.xchain.rforce_dt = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -59,6 +61,8 @@ while code < 8
   alter v.xdut.xchain.vforce_p dc=$below_p
   alter r.xdut.xchain.rforce_n = 1
   alter r.xdut.xchain.rforce_p = 1
+  alter r.xdut.xchain.rforce_ws = 1
+  alter r.xdut.xchain.rforce_dt = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -111,6 +115,8 @@ while step < 12
   alter v.xdut.xchain.vforce_p dc=$below_p
   alter r.xdut.xchain.rforce_n = 1
   alter r.xdut.xchain.rforce_p = 1
+  alter r.xdut.xchain.rforce_ws = 1
+  alter r.xdut.xchain.rforce_dt = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -130,6 +136,8 @@ alter v.xdut.xchain.vforce_n dc=$held_n
 alter v.xdut.xchain.vforce_p dc=$below_p
 alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
+alter r.xdut.xchain.rforce_ws = 1
+alter r.xdut.xchain.rforce_dt = 1
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k
 meas ac search_hz when vdb(out)=search_tz-3 fall=1

@@ -9,8 +9,8 @@ crossings, layout, the model, the logic and the flow had a review of their
 own (R12 to R16), and the first run at the crossings added X1. The drawn
 macro's plan had a third round (R17 to R23), the start-up offset servo's
 plan a fourth (R24 to R28), and the drawn leaves, read as they landed, a
-fifth and sixth (R29 to R37 and R41). The sixth round's servo findings (R38
-to R40) are listed at the end with what is still open. Each line gives the failing case, its severity, what was done,
+fifth and sixth (R29 to R41, the sixth round's R38 to R40 on the servo).
+Each line gives the failing case, its severity, what was done,
 and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
@@ -235,17 +235,25 @@ says ``make sim``.
      - Both hold nodes are held at zero correction (CHN at VSS, CHP at VDD)
        until OUT has first come up past about one NMOS threshold, latched in
        ENT. The OTA's output range bounds each hold node. Power-up with EN
-       high is R38, not built.
+       high is R38.
      - project rows ``servo_residual`` and ``servo_residual_narrow`` at
        every corner (servo and servo_narrow benches)
    * - R25
      - The macro's decks cannot set the held state from pins alone.
      - medium
-     - hp_servo's layout labels CHN, CHP and WS. It has two hold nodes, one
-       for each side of the correction, so three nets are labelled, not
-       two. hp_servo is not in the macro yet.
-     - LVS of hp_servo (signoff/hp_servo.toml); the macro's decks are open
-       (``servo_layout`` in signoff/pending)
+     - hp_servo's layout labels CHN, CHP, WS and DT. It has two hold nodes,
+       one for each side of the correction, so more than two nets are
+       labelled; DT, the supply detector's output, is held low in the DC
+       decks because left free it passes through a false low-supply state
+       along ngspice's gmin stepping. Every DC deck forces these nets
+       through 1 Ohm (benches/servo_held.spice, and
+       benches/macro/servo_held.spice on the macro's flat extraction) and
+       searches the held state with the window shut. The macro's decks then
+       drive each forcing source with 1 V at 1 MHz and stop with an error
+       unless each draws at least 10 nA, since a forcing resistor would
+       otherwise make a node of a net that the extraction lacks.
+     - LVS of hp_servo (``signoff run signoff/hp_servo.toml``) and of the
+       macro, and every deck of ``signoff run signoff/hp_frontend.toml``
    * - R26
      - +-60 uA does not reach the correction at ff_hot.
      - high
@@ -253,8 +261,8 @@ says ``make sim``.
        source (8 kOhm) each have their own hold node and rest off when
        not in use. The side not in use carries 0.1 to 0.3 uA in the
        schematic runs.
-     - ``servo_residual`` at every corner; mismatch is open
-       (``servo_mismatch``)
+     - ``servo_residual`` at every corner, and ``servo_mc_residual`` (97 or
+       more of 100 mismatch samples within 10 mV) at ss_hot and ss_cold
    * - R27
      - The hold row would measure the solver, and a 10 ms transient does
        not fit in CI.
@@ -343,22 +351,39 @@ says ``make sim``.
      - high
      - No bypass. The replica charges CFB directly (R35).
      - as R35; the noise, power and off-current rows still hold
+   * - R38
+     - At power-up with EN tied high, a window timed from the supply's ramp
+       may close while VDD still rises.
+     - high
+     - A supply detector (a 13/10 divider of long res_high_po units into an
+       NMOS, tripping between 1.23 and 1.55 V) sets a latch, and a delay
+       of the window timer's kind (a tenth of its unit current into 4.4 pF
+       against the same reference) holds the servo's enable low until it
+       has run out. EN may be tied to VDD for ramps up to 100 us.
+     - project row ``servo_residual_ramp`` (servo_ramp bench, 100 us ramp
+       with EN high, at every corner)
+   * - R39
+     - A narrow-range SEL high during the window would load GOUT with the
+       bank while the servo settles.
+     - medium
+     - hp_servo passes RANGE on to hp_ctrl as RANGE_W, RANGE gated by the
+       inverse of the window switch's gate, so every SEL is low until the
+       window has ended, whatever RANGE does. The narrow servo bench raises RANGE 2 us after EN, inside the
+       window; the logic bench checks every SEL low through the window.
+     - project rows ``servo_residual_narrow`` and ``servo_injection_narrow``
+       (servo_narrow bench), and the logic bench of ``make model-check``
+   * - R40
+     - The start-up rows would read the servo's settling rather than the
+       chain's.
+     - medium
+     - The start-up bench (chain and macro) runs with both hold nodes at
+       zero correction, forced through their labelled nets; the servo's
+       own settling is read by the servo bench.
+     - project rows ``settle_2mv`` and ``out_min`` (startup bench) and
+       ``servo_startup`` (servo bench)
    * - R41
      - Holding GOUT low while EN is low would bring back M3's leakage.
      - medium
      - GOUT still floats up with EN low; the dip is stopped at OUT (R36).
      - project rows ``off_current`` (at most 0.41 uA, ff_hot) and
        ``out_min``
-
-Open findings of the sixth round
---------------------------------
-
-R38 (a slow supply ramp with EN tied high) has no fix yet: hp_servo has no
-supply detector, so at power-up with EN already high its window is timed
-from the supply ramp and may close while VDD still rises. R39 is fixed in
-hp_servo rather than in hp_ctrl: hp_servo passes RANGE on to hp_ctrl as
-RANGE_W only once the window has ended, so every SEL is low during the
-window. The project row ``servo_residual_narrow`` covers it with RANGE high
-from the start; the case of RANGE rising during the window has no bench.
-R40 is open: the start-up bench still runs the chain without the servo, so
-``settle_2mv`` is read on a chain whose servo is absent rather than held off.

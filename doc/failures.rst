@@ -515,3 +515,109 @@ pins held at the chain's voltages at the end of the transient, and with the
 chain's own supply at zero for that operating point, so that no varactor is
 biased in it. The gain from each hold node to OUT is
 still taken on the chain, at the default gmin.
+
+The servo's held state fought itself on the extracted cell
+-----------------------------------------------------------
+
+*Seen:* with the drawn hp_servo extracted, the tia bench stopped at tt with
+"out of range for cosh" in a bank varactor. The first operating point of
+the hold search failed dynamic gmin, true gmin and source stepping, and
+only the transient operating point converged.
+
+*Cause:* that operating point had the window forced open and both hold
+nodes free, to tell the needed side from which one carried current. The
+two sides then fight, with nothing to settle them, and Newton's steps swing
+the bank's nodes far enough for the varactor's cosh to overflow.
+
+*Fix:* the side now comes from OUT at zero correction, with both hold nodes
+at their rails and the window shut, as the macro's decks already did: above
+0.45 VDD the sink is needed, below it the source. Only the working side is
+then left free with the window open.
+
+Every reset dropped the servo's hold
+------------------------------------
+
+*Seen:* the trim and model decks set the held state once, before their
+first reset; after it, the forcing sources were back at 0 V behind 1e15 Ohm,
+so the later analyses ran with the servo's hold nodes free.
+
+*Cause:* ngspice's reset restores every instance to its netlist values, so
+the forcing sources went back to 0 V behind 1e15 Ohm.
+
+*Fix:* each deck that resets (trim and model_chain) puts the held voltages
+and the 1 Ohm forcing resistors back after each reset.
+
+The model started from the held level
+-------------------------------------
+
+*Seen:* model_chain read vq with the servo holding, so vq was 0.45 VDD
+plus the residual, and the model's approach from vq to 0.45 VDD had almost
+nothing to do.
+
+*Cause:* model_chain read vq in an operating point with the servo holding,
+but the model applies the servo's approach from vq after each EN rise.
+
+*Fix:* vq is read at zero correction, both hold nodes at their rails, and
+the held operating point gives only TOUT's level and the supply current.
+
+Plots found by their number shifted
+-----------------------------------
+
+*Seen:* after the held state's operating points were added before a deck's
+own analyses, the noise and AC decks read the wrong plots.
+
+*Cause:* the decks named plots as ac1, noise2 and so on, and every
+operating point before them takes a number.
+
+*Fix:* each deck keeps the name of the plot it made ($curplot) and returns
+to it by that name.
+
+trim's log check voided a search that had converged
+---------------------------------------------------
+
+*Seen:* the trim search at tt and 1.62 V stopped with "the search did not
+run cleanly", although every measure had a value.
+
+*Cause:* the operating point that closes the servo's loop needed true gmin
+stepping after dynamic gmin stepping gave up, and the deck's log check
+counted ngspice's warning "Dynamic gmin stepping failed" as a failure.
+
+*Fix:* the check leaves out only ngspice's warnings that one convergence
+aid gave way to the next. An operating point that none of them finds ends
+in an error line of its own, which still voids the search.
+
+The servo's target starves the gain stage at ss_cold
+----------------------------------------------------
+
+*Seen:* with hp_servo holding, tz_wide at ss_cold was 67.90 dBOhm on the
+macro's whole extraction (ac_wide of ``signoff run
+signoff/hp_frontend.toml``) and 67.94 dBOhm on the chain, against 72. The
+held operating point had OUT at 0.732 V (0.45 VDD at 1.62 V), TOUT at
+1.115 V and GOUT at 31 mV; the gain stage gave -5.9 dB, against +1.75 dB
+with its current kept (attempt 2 below).
+
+*Cause:* hp_buffer's follower MF sits 0.70 V above GOUT at ss_cold, most of
+it MF's threshold, so OUT at 0.45 VDD needs GOUT near 30 mV. GOUT is the
+gain stage's current times RD, so that current, and with it the stage's
+gain, goes almost to zero. The correction at IIN reaches GOUT through the
+stage (TOUT rises by 0.33 V and M3's source-gate voltage falls), and so
+does any correction before it. The plan's TOUT budget held (1.115 V against
+VDD - 0.45 V = 1.17 V); the plan has no budget for GOUT.
+
+*Attempts:* three, each on the chain's ac_wide deck at ss_cold, the last
+two as one-off bench-side runs with an ideal current source in place of the
+servo's correction (not kept as benches):
+
+1. The correction at IIN, as planned and built: 67.94 dBOhm.
+2. An ideal sink at GOUT: 37.4 uA puts OUT at 0.730 V and keeps the gain
+   stage's current, with tz at 75.50 dBOhm, but GOUT is then at 29 mV, so
+   a real sink there would have 29 mV across it against the 0.18 V that
+   its 4.8 kOhm degeneration drops at that current. It cannot be built.
+3. An ideal sink at IIN of 10, 20, 30 and 40 uA: OUT at 0.978, 0.922,
+   0.868 and 0.819 V, tz at 75.17, 74.78, 74.20 and 73.33 dBOhm. The row
+   holds only while OUT stays above about 0.78 V (0.48 VDD) at ss_cold.
+
+*Status:* not fixed. With VT at 0.45 VDD the row is out of reach at
+ss_cold in this chain; a target nearer 0.5 VDD, or a buffer with less
+level shift, is a change of the plan. The row stands in signoff/pending
+with its best figure.

@@ -64,7 +64,8 @@ proc item {drawn name args} {
     global schematic item drawn_devices
     if {$drawn eq "DUMMY"} {
         set length [expr {[llength $args] ? [lindex $args 0] : 20}]
-        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_0p69 l $length nets {VSS VSS}]
+        set width [expr {[llength $args] > 1 ? [lindex $args 1] : "0p69"}]
+        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_$width l $length nets {VSS VSS}]
         return $name
     }
     dict incr drawn_devices $drawn
@@ -73,7 +74,8 @@ proc item {drawn name args} {
     set nets [dict get $record nets]
     set l [dict get $record l]
     if {[string match *res_high_po* $model]} {
-        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_0p69 l $l \
+        set width [string map {. p} [format %.2f [dict get $record w]]]
+        set item($name) [dict create kind res device sky130_fd_pr__res_high_po_$width l $l \
             nets [lrange $nets 0 1]]
     } elseif {[string match *cap_mim* $model]} {
         set item($name) [dict create kind cap device $model l $l w [dict get $record w] nets $nets]
@@ -118,10 +120,10 @@ set pmos_logic [items MTC MDETR MFNL1 MFNL2 MFPL1 MFPL2 MCL1 MCL2 MDL1 MDL2 \
     MGRPA MGRPB MIGRP MGCPA MGCPB MIGCP MLP1PA MLP1PB MLP2PA MLP2PB \
     MGDRPA MGDRPB MGSPA MGSPB MIGSP]
 
-# input pair as ABBA: each device in two fingers of 8 um
+# input pair as ABBA: each device in two halves of two 8 um fingers
 set pmos_power [items MONPD MONPUSH MONPPC MDS MTS MT MBP MBCN]
-lappend pmos_power [item MIN1 MIN1A 8 1] [item MIN2 MIN2A 8 1] \
-    [item MIN2 MIN2B 8 1] [item MIN1 MIN1B 8 1]
+lappend pmos_power [item MIN1 MIN1A 8 2] [item MIN2 MIN2A 8 2] \
+    [item MIN2 MIN2B 8 2] [item MIN1 MIN1B 8 2]
 lappend pmos_power {*}[items MOPPPC MOPPUSH MOPPD MSRC MDCP MSDL MPU MPUP MPUS MTI MDETL]
 
 # VT divider, common centroid about its middle DH unit, a dummy at each end
@@ -452,7 +454,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         lassign $track index from to
         set y [dict get $track_y($r) $net]
         rect m3 $from [expr {$y - 0.22}] $to [expr {$y + 0.22}]
-        if {$net in {CHN CHP WS} && ![info exists named($net)]} {
+        if {$net in {CHN CHP WS DT} && ![info exists named($net)]} {
             label $net c m3
             set named($net) 1
         }

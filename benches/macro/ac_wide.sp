@@ -1,6 +1,7 @@
 * ac_wide on the macro: wide-range transimpedance and bandwidth at the pins
 .include ../fixture.spice
 .param range_bit=0
+.include ../varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 ac 1

@@ -15,7 +15,6 @@ meas ac tz_ohm find vm(out) at=100k
 * KLU breaks .noise, so this deck keeps the default sparse solver.
 option noisemode=1
 noise v(out) isig dec 20 1k 2meg 1
-setplot noise2
 let in_rms_na = inoise_total*1e9
 print in_rms_na
 .endc

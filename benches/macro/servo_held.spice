@@ -1,87 +1,125 @@
 * Held state of the start-up offset servo in the macro xdut, set before a
 * deck's own analyses; benches/servo_held.spice does the same for the chain.
 *
-* The flat extraction names the servo's labelled nets xservo_ws, xservo_chn
-* and xservo_chp. Each is forced behind 1e15 Ohm until the procedure below
-* lowers that to 1 Ohm. CHP is forced from VDD.
+* The flat extraction names the servo's labelled nets xservo_ws, xservo_chn,
+* xservo_chp and xservo_dt. Each is forced behind 1e15 Ohm until the
+* procedure below lowers that to 1 Ohm. CHP is forced from VDD. The supply
+* has settled in these operating points, so the supply detector's output DT
+* is held low throughout: left free, it passes through a false low-supply
+* state along ngspice's gmin stepping, which sets the power-up latch and
+* leaves the stepping to fail.
 vforce_ws force_ws 0 0
 rforce_ws force_ws xdut.xservo_ws 1e15
 vforce_n force_n 0 0
 rforce_n force_n xdut.xservo_chn 1e15
 vforce_p VDD force_p 0
 rforce_p force_p xdut.xservo_chp 1e15
+vforce_dt force_dt 0 0
+rforce_dt force_dt xdut.xservo_dt 1e15
 
-* A forcing resistor makes its node even where the extraction has no such
-* net, so the first two operating points prove each net. CHN is pulled to
-* VDD and CHP to VSS, both through 1 Ohm. With WS forced high the window is
-* open and each forcing source must carry the OTA's output current; with
-* WS forced low the window is shut and each must carry under a tenth of
-* that. The deck stops with an error otherwise.
+* Every forced net is held through 1 Ohm in each operating point here, the
+* window shut (WS low) and DT low; an operating point with the servo's own
+* loop closed at DC leaves ngspice's gmin stepping to fail at some corners.
+* The held state is searched for as in benches/servo_held.spice: OUT at zero
+* correction gives the side (above 0.45 VDD the sink, CHN; below it the
+* source, CHP), and a secant search moves that side's hold node until OUT is
+* within 20 uV of 0.45 VDD, the servo's held state less its own residual.
 *
-* The macro has no supply probes for the servo, so the side comes from OUT
-* at zero correction: above 0.45 VDD the chain needs the sink (CHN), below
-* it the source (CHP). The loop then closes through that side with the
-* other at its rail, and the hold nodes are held where it left them, the
-* window shut by its own logic.
+* A forcing resistor makes its node even where the extraction has no such
+* net, so the held state proves each net: a 1 V, 1 MHz drive on each forcing
+* source must draw at least 10 nA, the charging current of 1.6 fF, where a
+* node of the resistor alone would draw none. The deck stops with an error
+* otherwise.
 .control
 let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
 
-* net check: hold nodes at the opposite rails, the window forced open
-alter vforce_ws dc=$supply
-alter vforce_n dc=$supply
-alter vforce_p dc=$supply
+* zero correction, the window shut, DT low
+alter vforce_ws dc=0
+alter vforce_n dc=0
+alter vforce_p dc=0
 alter rforce_ws = 1
 alter rforce_n = 1
 alter rforce_p = 1
+alter rforce_dt = 1
 op
-let chn_open = 1e6 * abs(i(vforce_n))
-let chp_open = 1e6 * abs(i(vforce_p))
-set chn_open = "$&chn_open"
-set chp_open = "$&chp_open"
+let error_now = v(out) - 0.45 * v(vdd)
+set error_a = "$&error_now"
+set x_a = 0
+if error_now > 0
+  set source = vforce_n
+  set side = sink
+else
+  set source = vforce_p
+  set side = source
+end
+echo servo side: the $side, OUT - 0.45 VDD = $error_a V at zero correction
 
-* then forced shut
-alter vforce_ws dc=0
+* The searched value x is CHN for the sink and VDD - CHP for the source;
+* the first step is to 0.7 V, where either side conducts at every corner.
+set x_b = 0.7
+alter $source dc=$x_b
 op
-let chn_open = $chn_open
-let chp_open = $chp_open
-let chn_shut = 1e6 * abs(i(vforce_n))
-let chp_shut = 1e6 * abs(i(vforce_p))
-echo servo nets: CHN $&chn_open uA open, $&chn_shut uA shut, CHP $&chp_open uA open, $&chp_shut uA shut
-if chn_open < 0.1 or chp_open < 0.1 or chn_shut > 0.1 * chn_open or chp_shut > 0.1 * chp_open
-  echo "error: servo_held: xdut.xservo_ws, xdut.xservo_chn or xdut.xservo_chp is not a net of the macro"
+let error_now = v(out) - 0.45 * v(vdd)
+set error_b = "$&error_now"
+set found = 0
+repeat 16
+  let error_now = $error_b
+  if abs(error_now) < 20u
+    set found = 1
+    break
+  end
+  * secant step, or 0.2 V on while the side is still off; kept inside 0 to
+  * VDD
+  let slope = (($error_b) - ($error_a)) / (($x_b) - ($x_a))
+  if abs(slope) < 1e-4
+    let x_new = ($x_b) + 0.2
+  else
+    let x_new = ($x_b) - ($error_b) / slope
+  end
+  if x_new < 0
+    let x_new = ($x_b) / 2
+  end
+  if x_new > $supply
+    let x_new = (($x_b) + $supply) / 2
+  end
+  set x_a = $x_b
+  set error_a = $error_b
+  set x_b = "$&x_new"
+  alter $source dc=$x_b
+  op
+  let error_now = v(out) - 0.45 * v(vdd)
+  set error_b = "$&error_now"
+end
+if $found = 0
+  echo "error: servo_held: no held state found, OUT - 0.45 VDD = $error_b V at x = $x_b V"
   quit 1
 end
-
-* side: zero correction, the window still forced shut
-alter vforce_n dc=0
-alter vforce_p dc=0
-op
-let out_over = v(out) - 0.45 * v(vdd)
-set out_over = "$&out_over"
-echo servo side: OUT - 0.45 VDD = $out_over V at zero correction
-
-* loop closed on one side, the other at its rail
-alter vforce_ws dc=$supply
-alter rforce_ws = 1
-if out_over > 0
-  alter rforce_n = 1e15
-else
-  alter rforce_p = 1e15
-end
-op
-
-* hold where the loop settled
 let held_n = v(xdut.xservo_chn)
 let held_p = v(xdut.xservo_chp)
 let below_p = v(vdd) - held_p
 set held_n = "$&held_n"
 set held_p = "$&held_p"
 set below_p = "$&below_p"
-alter vforce_n dc=$held_n
-alter vforce_p dc=$below_p
-alter rforce_n = 1
-alter rforce_p = 1
-alter rforce_ws = 1e15
-echo servo held in xdut at CHN = $held_n V, CHP = $held_p V
+echo servo held in xdut at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
+
+* net check in the held state
+alter @vforce_ws[acmag] = 1
+alter @vforce_n[acmag] = 1
+alter @vforce_p[acmag] = 1
+alter @vforce_dt[acmag] = 1
+ac lin 1 1meg 1meg
+let ws_na = 1e9 * abs(i(vforce_ws))
+let chn_na = 1e9 * abs(i(vforce_n))
+let chp_na = 1e9 * abs(i(vforce_p))
+let dt_na = 1e9 * abs(i(vforce_dt))
+echo servo nets at 1 MHz: WS $&ws_na nA, CHN $&chn_na nA, CHP $&chp_na nA, DT $&dt_na nA
+if ws_na < 10 or chn_na < 10 or chp_na < 10 or dt_na < 10
+  echo "error: servo_held: xdut.xservo_ws, xdut.xservo_chn, xdut.xservo_chp or xdut.xservo_dt is not a net of the macro"
+  quit 1
+end
+alter @vforce_ws[acmag] = 0
+alter @vforce_n[acmag] = 0
+alter @vforce_p[acmag] = 0
+alter @vforce_dt[acmag] = 0
 .endc

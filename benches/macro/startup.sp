@@ -15,10 +15,12 @@ vrange_n range_n_drive 0 {vdd}
 rrange_n range_n_drive RANGE_N 1k
 cload_n OUT_N VSS 2p
 
-* Both servos at zero correction, CHN at VSS and CHP at VDD through 1 Ohm,
-* so that these rows read the chain's own start-up. WS is forced only
-* during the net check below.
-vforce_ws force_ws 0 0
+* Both servos held off, as the design review's R40 asks: zero correction,
+* CHN at VSS and CHP at VDD through 1 Ohm, and the window switch forced
+* shut (WS low) once EN has risen; while EN is low WS follows the supply,
+* as the servo's own logic drives it then. These rows then read the chain's
+* own start-up.
+vforce_ws force_ws 0 dc 0 pwl(0 0 1u {vdd} {t_en} {vdd} {t_en+1n} 0)
 rforce_ws force_ws xwide.xservo_ws 1e15
 rforce_ws_n force_ws xnarrow.xservo_ws 1e15
 vforce_n force_n 0 0
@@ -28,26 +30,23 @@ vforce_p VDD force_p 0
 rforce_p force_p xwide.xservo_chp 1
 rforce_p_n force_p xnarrow.xservo_chp 1
 
-* the full supply, for the net check
-vfull full 0 {vdd}
-rfull full 0 1meg
-
 .control
 set num_threads=1
 
-* Net check at full supply with EN high, one macro at a time, as in
-* servo_held.spice: the hold nodes pulled to the opposite rails, the window
-* forced open and then shut. A forcing resistor makes its node even where
-* the extraction has no such net.
-let full = @vfull[dc]
-set full = "$&full"
-alter vsupply dc=$full
-alter ven dc=$full
-alter vforce_n dc=$full
-alter vforce_p dc=$full
+* Net check, one macro at a time, before the supply comes up: as in
+* servo_held.spice, a 1 V, 1 MHz drive on each forcing source must draw at
+* least 10 nA, the charging current of 1.6 fF, since a forcing resistor
+* makes its node even where the extraction has no such net. The
+* capacitances are there with the supply at zero, so no operating point
+* with the servo running is needed for it.
+alter rforce_ws = 1
+alter @vforce_ws[acmag] = 1
+alter @vforce_n[acmag] = 1
+alter @vforce_p[acmag] = 1
+let which = 0
 foreach macro wide narrow
-  if $macro eq wide
-    alter rforce_ws = 1
+  let which = which + 1
+  if which = 1
     alter rforce_ws_n = 1e15
     alter rforce_n_n = 1e15
     alter rforce_p_n = 1e15
@@ -59,32 +58,24 @@ foreach macro wide narrow
     alter rforce_n_n = 1
     alter rforce_p_n = 1
   end
-  alter vforce_ws dc=$full
-  op
-  let chn_open = 1e6 * abs(i(vforce_n))
-  let chp_open = 1e6 * abs(i(vforce_p))
-  set chn_open = "$&chn_open"
-  set chp_open = "$&chp_open"
-  alter vforce_ws dc=0
-  op
-  let chn_open = $chn_open
-  let chp_open = $chp_open
-  let chn_shut = 1e6 * abs(i(vforce_n))
-  let chp_shut = 1e6 * abs(i(vforce_p))
-  echo servo nets of x$macro: CHN $&chn_open uA open, $&chn_shut uA shut, CHP $&chp_open uA open, $&chp_shut uA shut
-  if chn_open < 0.1 or chp_open < 0.1 or chn_shut > 0.1 * chn_open or chp_shut > 0.1 * chp_open
+  ac lin 1 1meg 1meg
+  let ws_na = 1e9 * abs(i(vforce_ws))
+  let chn_na = 1e9 * abs(i(vforce_n))
+  let chp_na = 1e9 * abs(i(vforce_p))
+  echo servo nets of x$macro at 1 MHz: WS $&ws_na nA, CHN $&chn_na nA, CHP $&chp_na nA
+  if ws_na < 10 or chn_na < 10 or chp_na < 10
     echo "error: startup: the servo's WS, CHN or CHP is not a net of x$macro"
     quit 1
   end
 end
 
-* back to the start-up: supply and EN from zero, zero correction
-alter vsupply dc=0
-alter ven dc=0
-alter vforce_ws dc=0
-alter vforce_n dc=0
-alter vforce_p dc=0
-alter rforce_ws_n = 1e15
+* back to the start-up, both servos held off: zero correction and the
+* window shut, so that RANGE reaches the narrow macro's decoder at once
+alter @vforce_ws[acmag] = 0
+alter @vforce_n[acmag] = 0
+alter @vforce_p[acmag] = 0
+alter rforce_ws = 1
+alter rforce_ws_n = 1
 alter rforce_n = 1
 alter rforce_p = 1
 alter rforce_n_n = 1
