@@ -27,6 +27,7 @@ iprobe_n 0 FB_N dc 0 ac {iprobe}
 .control
 set servo_chains = ( xwide xnarrow )
 set servo_outs = ( out out_n )
+set servo_ranges = ( vrange vrange_n )
 .endc
 .include servo_held.spice
 

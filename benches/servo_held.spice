@@ -23,6 +23,10 @@ else
   set servo_chains = ( xdut.xchain )
   set servo_outs = ( out )
 end
+if $?servo_ranges
+else
+  set servo_ranges = ( vrange )
+end
 let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
 
@@ -31,6 +35,17 @@ set supply = "$&supply_now"
 let light_dc = @isig[dc]
 set light_dc = "$&light_dc"
 alter isig dc=0
+
+* The search runs in the wide range, RANGE low, and RANGE is then put back:
+* the bank carries no DC current, so the held state is the same in both
+* ranges, and the narrow range's bank nodes fail ngspice's operating points
+* now and then at the kit varactor's cosh.
+set range_levels = ( )
+foreach range $servo_ranges
+  let level = @{$range}[dc]
+  set range_levels = ( $range_levels "$&level" )
+  alter $range dc=0
+end
 
 * zero correction, the window shut, DT low
 foreach chain $servo_chains
@@ -63,40 +78,62 @@ foreach chain $servo_chains
   end
   echo servo side in $chain: the $side, OUT - 0.45 VDD = $error_a V at zero correction
 
-  * first step to 0.7 V, where either side conducts at every corner
-  set x_b = 0.7
+  * Regula falsi in its Illinois form, on a bracket: x = 0 on one side of
+  * 0.45 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
+  set x_b = 0.6
   alter $source dc=$x_b
   op
   let error_now = v($out_node) - 0.45 * v(vdd)
   set error_b = "$&error_now"
+  repeat 8
+    let crossed = ($error_a) * ($error_b)
+    if crossed < 0
+      break
+    end
+    set x_a = $x_b
+    set error_a = $error_b
+    let x_next = ($x_b) + 0.2
+    if x_next > $supply
+      let x_next = $supply
+    end
+    set x_b = "$&x_next"
+    alter $source dc=$x_b
+    op
+    let error_now = v($out_node) - 0.45 * v(vdd)
+    set error_b = "$&error_now"
+  end
   set found = 0
-  repeat 16
+  repeat 20
     let error_now = $error_b
     if abs(error_now) < 20u
       set found = 1
       break
     end
-    * secant step, or 0.2 V on while the side is still off; kept inside
-    * 0 to VDD
-    let slope = (($error_b) - ($error_a)) / (($x_b) - ($x_a))
-    if abs(slope) < 1e-4
-      let x_new = ($x_b) + 0.2
-    else
-      let x_new = ($x_b) - ($error_b) / slope
+    let crossed = ($error_a) * ($error_b)
+    if crossed >= 0
+      break
     end
-    if x_new < 0
-      let x_new = ($x_b) / 2
-    end
-    if x_new > $supply
-      let x_new = (($x_b) + $supply) / 2
-    end
-    set x_a = $x_b
-    set error_a = $error_b
-    set x_b = "$&x_new"
-    alter $source dc=$x_b
+    let x_new = ($x_b) - ($error_b) * (($x_b) - ($x_a)) / (($error_b) - ($error_a))
+    set x_c = "$&x_new"
+    alter $source dc=$x_c
     op
     let error_now = v($out_node) - 0.45 * v(vdd)
-    set error_b = "$&error_now"
+    set error_c = "$&error_now"
+    echo servo search in $chain: x = $x_c V, OUT - 0.45 VDD = $error_c V
+    let same = ($error_c) * ($error_b)
+    if same < 0
+      set x_a = $x_b
+      set error_a = $error_b
+    else
+      let halved = ($error_a) / 2
+      set error_a = "$&halved"
+    end
+    set x_b = $x_c
+    set error_b = $error_c
+  end
+  let error_now = $error_b
+  if abs(error_now) < 20u
+    set found = 1
   end
   if $found = 0
     echo "error: servo_held: no held state found for $chain, OUT - 0.45 VDD = $error_b V at x = $x_b V"
@@ -109,6 +146,12 @@ foreach chain $servo_chains
   set held_p = "$&held_p"
   set below_p = "$&below_p"
   echo servo held in $chain at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
+end
+set index = 0
+foreach range $servo_ranges
+  let next_index = $index + 1
+  set index = "$&next_index"
+  alter $range dc=$range_levels[$index]
 end
 alter isig dc=$light_dc
 .endc

@@ -17,6 +17,7 @@ cload_n OUT_N VSS 2p
 .control
 set servo_chains = ( xwide.xchain xnarrow.xchain )
 set servo_outs = ( out out_n )
+set servo_ranges = ( vrange vrange_n )
 .endc
 .include servo_held.spice
 

@@ -530,9 +530,10 @@ two sides then fight, with nothing to settle them, and Newton's steps swing
 the bank's nodes far enough for the varactor's cosh to overflow.
 
 *Fix:* the side now comes from OUT at zero correction, with both hold nodes
-at their rails and the window shut, as the macro's decks already did: above
-0.45 VDD the sink is needed, below it the source. Only the working side is
-then left free with the window open.
+at their rails and the window shut: above 0.45 VDD the sink is needed, below
+it the source. The operating point that then closed the servo's loop on the
+working side still failed its stepping at some corners, so it was replaced
+as well (the next notes but three).
 
 Every reset dropped the servo's hold
 ------------------------------------
@@ -621,3 +622,85 @@ servo's correction (not kept as benches):
 ss_cold in this chain; a target nearer 0.5 VDD, or a buffer with less
 level shift, is a change of the plan. The row stands in signoff/pending
 with its best figure.
+
+The macro's start-up deck compared strings that ngspice does not compare
+------------------------------------------------------------------------
+
+*Seen:* the macro's start-up deck stopped at every corner with "vector wide
+is not available".
+
+*Cause:* its net check chose the macro by ``if $macro eq wide``; ngspice
+reads both sides of such a test as vectors, and a quoted form is never true
+either.
+
+*Fix:* the loop keeps a numeric counter and tests it.
+
+The supply detector took ngspice's gmin stepping through a false low supply
+---------------------------------------------------------------------------
+
+*Seen:* with hp_servo in the macro, the AC, noise, trim and tran decks
+printed "out of range for cosh" from a bank varactor at one or two corners
+each, and gmin stepping failed in the same operating points. Which corners
+failed moved with every small change of the decks or the cell.
+
+*Cause:* one-off runs that forced single servo nets through 1 Ohm showed
+the culprit: with the supply detector's output DT forced low, every
+operating point converged by dynamic gmin stepping at the first try, on the
+chain and on the macro; forcing the power-up latch alone did the same on
+the chain but not on the macro, and a four times lower divider resistance
+did neither. Along the stepping, DT passes through a high state, a false
+low supply that sets the power-up latch and through it resets the rest of
+the servo's logic, and the stepping fails on the jumps that follow.
+
+*Fix:* DT is labelled in hp_servo's layout, and every DC deck holds it low
+through 1 Ohm, as the supply has settled in its operating points. The
+transient decks leave it free.
+
+The servo's own loop at DC was an ill-conditioned operating point
+-----------------------------------------------------------------
+
+*Seen:* with DT held, the operating point that closed the servo's loop
+through the forced-open window (the working side's hold node left free)
+still failed gmin stepping at tt and ss_hot on the macro, and once fell
+through to ngspice's transient operating point, which left the hold node
+at zero correction.
+
+*Cause:* the hold node's only DC path is the OTA's output, so that
+operating point solves an integrator's loop at DC.
+
+*Fix:* no deck closes the servo's loop at DC any more. With every servo net
+forced, a secant search moves the working side's hold node until OUT is
+within 20 uV of 0.45 VDD, each step an operating point with the window
+shut; it took four to six steps in the runs read. The mismatch bench then
+opens the window with the hold node still forced and searches the node
+where the forcing source carries no current, the servo's own null with
+that sample's mismatch.
+
+The mismatch residual missed its yield
+--------------------------------------
+
+*Seen:* with the servo's own null found in each sample, 89 of 100
+mismatch samples at ss_hot had OUT within 10 mV of 0.45 VDD (mean 3.2 mV,
+sigma 5.8 mV, ``signoff sim ... mc --corner ss_hot`` on the extracted
+hp_servo), against 97.
+
+*Cause:* the OTA's input pair (16 um by 0.5 um each) dominated. Lowering
+the pair's degeneration from 20 to 7 kOhm, which halves the weight of the
+output mirrors' mismatch, left sigma at 5.7 mV (same run on the schematic).
+
+*Fix:* each device of the pair is 32 um by 1 um, drawn as two halves in the
+same ABBA row; sigma fell to 3.6 mV, with no sample outside 10 mV (same run
+on the schematic, 97 of 100 samples gave a value, three stopped at the
+varactor's cosh). The degeneration stays at 20 kOhm.
+
+Holding the window shut in the start-up decks shorted WS's driver
+-----------------------------------------------------------------
+
+*Seen:* the macro's off current read 170 to 455 uA.
+
+*Cause:* WS was forced low through 1 Ohm for the whole transient, but the
+servo's logic drives WS high while EN is low.
+
+*Fix:* WS's forcing source follows the supply until EN rises and then goes
+low, so that it only holds what the logic itself holds until the window
+opens.

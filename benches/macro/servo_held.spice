@@ -34,6 +34,14 @@ rforce_dt force_dt xdut.xservo_dt 1e15
 let supply_now = @vsupply[dc]
 set supply = "$&supply_now"
 
+* The search runs in the wide range, RANGE low, and RANGE is then put back:
+* the bank carries no DC current, so the held state is the same in both
+* ranges, and the narrow range's bank nodes fail ngspice's operating points
+* now and then at the kit varactor's cosh.
+let range_level = @vrange[dc]
+set range_level = "$&range_level"
+alter vrange dc=0
+
 * zero correction, the window shut, DT low
 alter vforce_ws dc=0
 alter vforce_n dc=0
@@ -55,41 +63,63 @@ else
 end
 echo servo side: the $side, OUT - 0.45 VDD = $error_a V at zero correction
 
-* The searched value x is CHN for the sink and VDD - CHP for the source;
-* the first step is to 0.7 V, where either side conducts at every corner.
-set x_b = 0.7
+* The searched value x is CHN for the sink and VDD - CHP for the source.
+* Regula falsi in its Illinois form, on a bracket: x = 0 on one side of
+* 0.45 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
+set x_b = 0.6
 alter $source dc=$x_b
 op
 let error_now = v(out) - 0.45 * v(vdd)
 set error_b = "$&error_now"
+repeat 8
+  let crossed = ($error_a) * ($error_b)
+  if crossed < 0
+    break
+  end
+  set x_a = $x_b
+  set error_a = $error_b
+  let x_next = ($x_b) + 0.2
+  if x_next > $supply
+    let x_next = $supply
+  end
+  set x_b = "$&x_next"
+  alter $source dc=$x_b
+  op
+  let error_now = v(out) - 0.45 * v(vdd)
+  set error_b = "$&error_now"
+end
 set found = 0
-repeat 16
+repeat 20
   let error_now = $error_b
   if abs(error_now) < 20u
     set found = 1
     break
   end
-  * secant step, or 0.2 V on while the side is still off; kept inside 0 to
-  * VDD
-  let slope = (($error_b) - ($error_a)) / (($x_b) - ($x_a))
-  if abs(slope) < 1e-4
-    let x_new = ($x_b) + 0.2
-  else
-    let x_new = ($x_b) - ($error_b) / slope
+  let crossed = ($error_a) * ($error_b)
+  if crossed >= 0
+    break
   end
-  if x_new < 0
-    let x_new = ($x_b) / 2
-  end
-  if x_new > $supply
-    let x_new = (($x_b) + $supply) / 2
-  end
-  set x_a = $x_b
-  set error_a = $error_b
-  set x_b = "$&x_new"
-  alter $source dc=$x_b
+  let x_new = ($x_b) - ($error_b) * (($x_b) - ($x_a)) / (($error_b) - ($error_a))
+  set x_c = "$&x_new"
+  alter $source dc=$x_c
   op
   let error_now = v(out) - 0.45 * v(vdd)
-  set error_b = "$&error_now"
+  set error_c = "$&error_now"
+  echo servo search: x = $x_c V, OUT - 0.45 VDD = $error_c V
+  let same = ($error_c) * ($error_b)
+  if same < 0
+    set x_a = $x_b
+    set error_a = $error_b
+  else
+    let halved = ($error_a) / 2
+    set error_a = "$&halved"
+  end
+  set x_b = $x_c
+  set error_b = $error_c
+end
+let error_now = $error_b
+if abs(error_now) < 20u
+  set found = 1
 end
 if $found = 0
   echo "error: servo_held: no held state found, OUT - 0.45 VDD = $error_b V at x = $x_b V"
@@ -102,6 +132,7 @@ set held_n = "$&held_n"
 set held_p = "$&held_p"
 set below_p = "$&below_p"
 echo servo held in xdut at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
+alter vrange dc=$range_level
 
 * net check in the held state
 alter @vforce_ws[acmag] = 1
