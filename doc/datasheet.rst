@@ -255,6 +255,14 @@ Note that the sign-off tool's own table marks these rows "met on the
 schematic", as three of the six blocks are schematic. The extraction adds
 wiring capacitance but no wiring resistance.
 
+**With hp_servo holding** (the start-up offset servo, below), the
+operating point moves to OUT = 0.45 VDD at every corner and the figures
+move with it; they are in the README's results table, from one ``signoff
+run signoff/humanpulse.toml`` of commit 1f2d507, and the table below
+predates the servo. Most rows still hold; the transimpedance at ss_cold
+does not (67.4 dBOhm in both ranges), and several runs of that sign-off are
+void (see the README's open items).
+
 This table was not rerun for this release, in which all six leaf cells are
 drawn and hp_gain has its enable. The README's results table holds this
 release's sign-off run; against it the table below is within 0.06 dB on
@@ -764,7 +772,8 @@ hp_servo sets the baseline that the ADC sees. After each EN rising it
 drives OUT to 0.45 VDD, ratiometric to the ADC's reference, and then holds
 its correction at IIN until EN falls. The light source must stay off for
 the first 8 us after EN rises (4 us is the earliest end of the window at
-any corner, 8 us the latest). Ambient light during the window is taken as
+any corner, 8 us the latest), and for the power-up delay when EN is tied
+high. Ambient light during the window is taken as
 offset: a steady ambient current I shifts the held baseline by about
 Z I, so light that is still on after the window reads as a change of
 baseline of the same size. The sequence is:
@@ -779,51 +788,103 @@ baseline of the same size. The sequence is:
    their followers, the OTA and the divider switch off, and RANGE reaches
    hp_ctrl.
 
-Figures from `signoff sim signoff/humanpulse.toml servo` on the extracted
-hp_servo in the bench-side chain (runs of this tree at the three corners
-named; the schematic gave -3.3 to +2.6 mV and 4.1 to 7.5 us at all five):
+The sequence at power-up with EN already high adds a supply detector: it
+trips between 1.23 and 1.55 V of VDD over the corners, and the window
+starts only after a delay of 45 to 100 us from then, so EN may be tied to
+VDD for supply ramps up to 100 us.
+
+Figures from one `signoff run signoff/humanpulse.toml` of commit 1f2d507,
+on the extracted hp_servo in the bench-side chain. The starred figure comes
+from a run that the sign-off tool voids, since it printed the kit
+varactor's cosh overflow in an operating point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 12 24
+   :widths: 36 9 9 9 9 9 19
 
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
+     - ff_hot
      - Limit
-   * - OUT against 0.45 VDD after the window (mV)
-     - 1.95
-     - 3.06
-     - -3.12
+   * - OUT against 0.45 VDD 13 us after EN (mV)
+     - 1.74
+     - 2.71
+     - 2.69
+     - -3.11
+     - 0.30
+     - within 10
+   * - The same with RANGE rising 2 us after EN (mV)
+     - 1.74
+     - 2.71
+     - 2.69
+     - -3.11
+     - 0.30
+     - within 10
+   * - The same after a 100 us supply ramp, EN high (mV)
+     - 1.68
+     - 2.48
+     - 2.56
+     - -2.75
+     - 0.58
      - within 10
    * - End of the window after EN (us)
-     - 5.98
+     - 5.99
      - 7.59
-     - 4.58
+     - 7.17
+     - 4.59
+     - 4.87
      - 4 to 8
+   * - OUT within 10 mV of its held value after EN (us)
+     - 2.74
+     - 3.01
+     - 3.16
+     - 1.04
+     - 2.46
+     - at most 10
    * - Step of OUT as the window shuts (mV)
-     - 0.65
-     - 0.64
-     - 0.02
+     - 0.40
+     - 0.45
+     - 0.24
+     - 0.001
+     - 0.04
      - at most 5
    * - Drift of OUT over 10 ms of hold (mV)
-     - 0.0009
+     - 0.0008
      - 0.016
-     - 0.0001
+     - 0.0004
+     - 0.0003
+     - 0.014
      - at most 2
+   * - Servo's share of the input noise (nA rms)
+     - 3.24*
+     - 3.46
+     - 4.60
+     - 0.99
+     - 2.18
+     - at most 3.5
    * - Power added by hp_servo (mW)
-     - 0.070
+     - 0.133
+     -
+     -
      -
      -
      - at most 0.2 at tt
 
 The hold drift is computed, not simulated over 10 ms: the current into each
 hold node in an operating point with gmin and abstol at 1e-15, over its
-capacitor and times its gain to OUT. The servo is not yet part of the drawn
-macro, and power-up with EN already high is not covered: with no supply
-detector the window may end while VDD is still rising, so EN should rise
-after the supply has settled.
+capacitor and times its gain to OUT. The servo loop's phase margin is 84 to
+91 deg where its run has a value. In mismatch, 98 of 100 samples at ss_hot
+and 97 of 100 at ss_cold hold OUT within 10 mV of 0.45 VDD.
+
+**Not met:** at ss_cold, OUT at 0.45 VDD (0.729 V) leaves GOUT near 30 mV,
+since hp_buffer's follower sits 0.70 V above GOUT there, and the gain stage
+runs almost without current: the transimpedance is 67.4 dBOhm in both
+ranges against 72, and the servo's noise share is 4.60 nA rms against 3.5.
+A part at the slow corner and 1.62 V therefore does not meet the
+transimpedance window with the servo's baseline; the other four corners do.
 
 Real-number model
 -----------------

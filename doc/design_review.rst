@@ -10,8 +10,8 @@ own (R12 to R16), and the first run at the crossings added X1. The drawn
 macro's plan had a third round (R17 to R23), the start-up offset servo's
 plan a fourth (R24 to R28), and the drawn leaves, read as they landed, a
 fifth and sixth (R29 to R41, the sixth round's R38 to R40 on the servo).
-Each line gives the failing case, its severity, what was done,
-and the run or test that covers it. A run named as ``signoff ... BENCH`` is
+S1 was found in the servo's own runs. Each line gives the failing case, its
+severity, what was done, and the run or test that covers it. A run named as ``signoff ... BENCH`` is
 part of every ``signoff run signoff/humanpulse.toml`` (and so of CI) unless it
 says ``make sim``.
 
@@ -387,3 +387,17 @@ says ``make sim``.
      - GOUT still floats up with EN low; the dip is stopped at OUT (R36).
      - project rows ``off_current`` (at most 0.41 uA, ff_hot) and
        ``out_min``
+   * - S1
+     - Found in the chain's runs with hp_servo holding, not in the review:
+       OUT at 0.45 VDD needs GOUT near 30 mV at ss_cold, since hp_buffer's
+       follower sits 0.70 V above GOUT there, and the gain stage's current
+       goes with GOUT; tz_wide fell to about 67.9 dBOhm. The plan budgets
+       TOUT but not GOUT.
+     - high
+     - Not fixed; three attempts are in doc/failures.rst ("The servo's
+       target starves the gain stage at ss_cold"). An ideal sink at IIN
+       keeps tz at or above 72 dBOhm only while OUT stays above about
+       0.78 V (0.48 VDD) at ss_cold, so the target or the buffer's level
+       shift needs a change of the plan.
+     - the rows ``tz_wide`` and ``tz_narrow`` at ss_cold, listed in
+       signoff/pending

@@ -23,8 +23,10 @@ decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
 flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 A start-up offset servo, hp_servo, is drawn and signed off as a leaf cell of
-its own and placed in the macro, whose decks hold it through its labelled
-nets; it is not in the model yet (see Open items).
+its own, placed in the macro, whose decks hold it through its labelled nets,
+and in the model. With it holding OUT at 0.45 VDD the chain misses its
+transimpedance at ss_cold, and several decks' runs are voided by the kit
+varactor's cosh overflow; see Open items.
 
 ## Block diagram
 
@@ -56,104 +58,123 @@ for microseconds after it enters its window.
 ## Results
 
 Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
-of this tree. That run simulates all six leaf cells from their extraction
-(capacitance only, so the resistors keep their drawn values), joined by the
-macro's wire loads in benches/chain.spice; the source column reads
-"extracted" for such a row. The run column names the
-bench. "Worst" is the corner value nearest its limit, as the sign-off tool
-reports it, and the range spans the five corners.
+of commit 1f2d507. That run simulates all seven leaf cells from their
+extraction (capacitance only, so the resistors keep their drawn values),
+joined by the macro's wire loads in benches/chain.spice, with hp_servo in
+the chain and holding its correction (the AC, loop, noise, trim, tran and
+mismatch decks first search the held state, benches/servo_held.spice); the
+source column reads "extracted" for such a row. The run column names the
+bench. "Worst" is the corner value nearest its limit, and the range spans
+the five corners. A run that printed the kit varactor's "out of range for
+cosh" in one of its operating points is void for the sign-off tool, whatever
+it measured; such rows are marked "voided at" the corner, with the figures
+that the other corners gave, and they stand in signoff/pending. Rows marked
+MISSED miss their limit; the cause at ss_cold is the servo's target (see
+Open items).
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 74.22 | 75.58 (ss_hot) | 72.68 to 75.58 | extracted | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 74.20 | 75.55 (ss_hot) | 72.66 to 75.55 | extracted | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 90.4 | 79.5 (ss_hot) | 79.5 to 106.9 | extracted | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted | trim |
-| phase margin, wide range | at least 50 deg | 63.2 | 62.0 (ss_cold) | 62.0 to 68.2 | extracted | loop |
-| phase margin, narrow range | at least 50 deg | 62.9 | 59.6 (ss_cold) | 59.6 to 68.8 | extracted | loop |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.45 | 8.25 (ff_hot) | 4.82 to 8.25 | extracted | noise |
-| quiescent OUT | 0.5 to 1.3 V | 0.913 | 0.779 (ff_hot) | 0.779 to 1.036 | extracted | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.180 | 1.340 (ss_cold) | 1.003 to 1.340 | extracted | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.53 | 74.53 | tt only | extracted | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.53 | 75.74 (ss_hot) | 73.01 to 75.74 | extracted | tran |
-| start-up from EN, both ranges | at most 10 us | 1.20 | 1.43 (ss_hot) | 1.02 to 1.43 | extracted | startup |
-| power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted | tran |
-| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 | extracted | mc |
-| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.8 | -41.7 (ff_hot) | -49.7 to -41.7 | extracted | thd |
-| supply current with EN low, one front end (project row) | at most 1 uA | 0.18 | 0.41 (ff_hot) | 0.16 to 0.41 | extracted | startup |
-| OUT within 2 mV of its final value after EN, both ranges (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.49 (ss_hot) | 1.05 to 2.49 | extracted | startup |
-| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -14 mV | -25 mV (ff_hot) | -25 to -0.4 mV | extracted | startup |
-| overlap of adjacent codes (project row) | at least 0 % | 8.5 | 4.1 (ss_hot) | 4.1 to 14.1 | extracted | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 36.7 | 6.5 (ss_hot) | 6.5 to 80.1 | extracted | trim |
-| room below 2 MHz at code 7 (project row) | at least 3 % | 38.8 | 22.0 (ff_cold) | 22.0 to 50.9 | extracted | trim |
+| transimpedance, wide range | 72 to 76 dBOhm | 73.76 | 67.42 (ss_cold), MISSED | 67.42 to 74.28 | extracted | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 73.74 | 67.39 (ss_cold), MISSED | 67.39 to 74.25; voided at tt | extracted | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 85.0 | 66.8 (ss_hot) | 66.8 to 104.8 | extracted | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | voided | 2.000 | 2.000 at the other four corners | extracted | trim |
+| phase margin, wide range | at least 50 deg | 64.7 | 64.3 (ff_hot) | 64.3 to 69.5 | extracted | loop |
+| phase margin, narrow range | at least 50 deg | 64.7 | 64.4 (ff_cold) | 64.4 to 69.7 | extracted | loop |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 7.41 | 9.60 (ss_cold) | 6.61 to 9.60; voided at tt | extracted | noise |
+| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.810 | 0.729 (ss_hot, ss_cold) | 0.729 to 0.891; voided at ss_cold | extracted | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.068 | 1.120 (ff_hot) | 0.950 to 1.120; voided at ss_cold | extracted | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.25 | 74.25 | tt only | extracted | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.25 | 72.91 (ss_cold) | 72.91 to 75.24; voided at ss_cold | extracted | tran |
+| start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted | startup |
+| power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted | tran |
+| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00; 6 ss_cold samples voided | extracted | mc |
+| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -38.7 | -21.1 (ss_cold) | -47.3 to -21.1 | extracted | thd |
+| supply current with EN low, one front end (project row) | at most 1 uA | 0.21 | 0.97 (ff_hot) | 0.17 to 0.97 | extracted | startup |
+| OUT within 2 mV of its final value after EN, both ranges, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.47 (ss_hot) | 1.05 to 2.47 | extracted | startup |
+| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -7 mV | -17 mV | -17 to -0.5 mV | extracted | startup |
+| overlap of adjacent codes (project row) | at least 0 % | voided | 3.98 (ss_cold) | 3.98 to 14.09 at the other four corners | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | voided | 5.48 (ss_hot) | 5.48 to 80.09 | extracted | trim |
+| room below 2 MHz at code 7 (project row) | at least 3 % | voided | 21.94 (ff_cold) | 21.94 to 51.41 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
-| model against transistors, wide-range bandwidth | at most 10 % | 1.00 | 4.76 (ff_hot) | 0.22 to 4.76 | model and extracted | model |
-| model transimpedance (project row) | 72 to 76 dBOhm | 74.22 | 75.58 (ss_hot) | 72.68 to 75.58 | model | model |
-| model wide-range bandwidth (project row) | at least 40 MHz | 89.4 | 77.0 (ff_hot) | 77.0 to 106.8 | model | model |
-| model narrow-range bandwidth at its own trim (project row) | 1.9 to 2.1 MHz | 1.996 | 1.996 (ff_hot) | 1.996 to 1.996 | model | model |
-| model against transistors at that setting (project row) | at most 10 % | 1.45 | 1.45 (tt) | 0.22 to 1.45 | model and extracted | model |
-| model input noise, 1 kHz to 2 MHz (project row) | at most 10 nA rms | 6.54 | 8.42 (ff_hot) | 4.83 to 8.42 | model | model |
-| model power (project row) | at most 3.0 mW | 1.400 | 1.400 | tt only | model | model |
-| delivered model parameters against this run (project row) | at most 1 % | 0 | 0 | 0 at every corner | model | model |
+| model rows (eight, against the transistors and of the model's own) | as in signoff/humanpulse.toml | voided | | the model bench stopped at tt and ss_cold (Open items) | model | model |
 | control logic bench and reset test | 0 failures | 0 | 0 | no corners | RTL | logic |
 | flow setup slack, slow and fast, 5 % derate | at least 0 ns | 4.03 | 4.03 | flow's own two corners | routed | flow |
 | flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
 | flow routing violations | 0 | 0 | 0 | once | routed | flow |
 
 The mismatch run kept all 100 samples in the quiescent window and above
-34 MHz at ss_hot and at ss_cold.
+34 MHz at ss_hot and at ss_cold; six of the ss_cold samples printed the
+varactor's cosh overflow, which voids the row. The THD stretch goal, met at
+-42.8 dBc at tt before the servo, is missed with the servo holding, worst at
+ss_cold where the gain stage is starved.
 
 ### Start-up offset servo
 
-hp_servo drives OUT to 0.45 VDD after each EN rising and then holds its
-correction. Its rows run on hp_frontend_servo in benches/chain.spice, the
-chain above with the drawn hp_servo added, simulated from its extraction.
-The figures below come from `signoff sim signoff/humanpulse.toml servo`
-(and `servo_narrow`) at the corners named, each run on its own while the
-cell was being finished; the CI run of this tree repeats them at every
-corner.
+hp_servo drives OUT to 0.45 VDD after each EN rising, and at power-up with
+EN already high once its supply detector and power-up delay have run out,
+then holds its correction until EN falls. Its rows run on the chain above
+with the drawn hp_servo in it (benches/chain.spice), from the same `signoff
+run signoff/humanpulse.toml` of commit 1f2d507; the transient benches run
+the window itself.
 
-| figure | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| OUT against 0.45 VDD after the window, wide range | within 10 mV | 1.95 mV | 3.06 mV | -3.12 mV | servo |
-| the same, narrow range | within 10 mV | | 3.07 mV | | servo_narrow |
-| end of the window after EN | 4 to 8 us | 5.98 | 7.59 | 4.58 | servo |
-| OUT within 10 mV of its held value after EN | at most 10 us | 2.74 | 2.99 | 1.04 | servo |
-| step of OUT as the window shuts | at most 5 mV | 0.65 mV | 0.64 mV | 0.02 mV | servo |
-| drift of OUT over 10 ms of hold | at most 2 mV | 0.0009 mV | 0.016 mV | 0.0001 mV | servo |
-| power that hp_servo adds | at most 0.2 mW at tt | 0.070 mW | | | servo |
-| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.91 mV | 2.85 mV | 0.76 mV | servo_block, in `signoff run signoff/hp_servo.toml` |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| OUT against 0.45 VDD 13 us after EN, wide range | within 10 mV | 1.74 mV | 2.71 | 2.69 | -3.11 | 0.30 | servo |
+| the same, RANGE rising 2 us after EN | within 10 mV | 1.74 mV | 2.71 | 2.69 | -3.11 | 0.30 | servo_narrow |
+| the same after a 100 us supply ramp with EN high | within 10 mV | 1.68 mV | 2.48 | 2.56 | -2.75 | 0.58 | servo_ramp |
+| OUT against 0.45 VDD at the window's earliest end | within 5 mV | 1.53 mV | 2.58 | 4.19 | -3.23 | 0.23 | servo |
+| end of the window after EN | 4 to 8 us | 5.99 | 7.59 | 7.17 | 4.59 | 4.87 | servo |
+| OUT within 10 mV of its held value after EN | at most 10 us | 2.74 | 3.01 | 3.16 | 1.04 | 2.46 | servo |
+| step of OUT as the window shuts, wide range | at most 5 mV | 0.40 mV | 0.45 | 0.24 | 0.001 | 0.04 | servo |
+| the same, narrow range | at most 5 mV | 0.41 mV | 0.45 | 0.24 | 0.001 | 0.05 | servo_narrow |
+| drift of OUT over 10 ms of hold | at most 2 mV | 0.0008 mV | 0.016 | 0.0004 | 0.0003 | 0.014 | servo |
+| servo loop phase margin, both ranges | at least 60 deg | voided (84.3) | 84.2 | 87.7 | 90.6 | 87.7 | servo_loop |
+| the servo's share of the input noise | at most 3.5 nA rms | voided (3.24) | 3.46 | 4.60, MISSED | 0.99 | 2.18 | noise |
+| mismatch samples within 10 mV of 0.45 VDD | at least 97 of 100 | | 98 | 97, 6 voided | | | mc |
+| power that hp_servo adds | at most 0.2 mW at tt | 0.133 mW | | | | | servo |
+| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.91 mV | 2.72 | | | 0.71 | servo_block, in `signoff run signoff/hp_servo.toml` |
 
-On the schematic of hp_servo, the same benches gave residuals of -3.3 to
-+2.6 mV and windows of 4.1 to 7.5 us over the five corners.
+"Voided" runs printed the kit varactor's cosh overflow in an operating
+point; the figure they printed is in brackets. The servo's own rows are met
+wherever they have a value, except its noise share at ss_cold. With the
+servo holding, the chain misses its transimpedance at ss_cold (67.42 dBOhm
+wide, 67.39 narrow, against 72): hp_buffer's follower sits 0.70 V above GOUT
+there, so OUT at 0.45 VDD leaves GOUT near 30 mV and the gain stage almost
+without current. doc/failures.rst ("The servo's target starves the gain
+stage at ss_cold") gives the three attempts; the fix needs a change of the
+plan, a higher target or a buffer with less level shift.
 
 The drawn macro's own configuration, signoff/hp_frontend.toml, holds the
 specification's rows (locked in signoff/hp_frontend.limits.toml) and three
 project rows of the start-up bench. Its decks (benches/macro) read only the
-macro's pins, on the flat extraction of the whole macro with the straps
-between the cells. These figures come from one `signoff run
-signoff/hp_frontend.toml` of this tree, source "extracted macro".
+macro's pins and hp_servo's four labelled nets (WS, CHN, CHP and DT, which
+each deck proves by its charging current before it uses them), on the flat
+extraction of the whole macro with the straps between the cells. These
+figures come from one `signoff run signoff/hp_frontend.toml` of commit
+1f2d507, source "extracted macro", with hp_servo holding as in the chain.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 74.22 | 72.68 (ff_hot) | 72.68 to 75.58 | extracted macro | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 74.20 | 72.66 (ff_hot) | 72.66 to 75.55 | extracted macro | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 90.5 | 79.6 (ss_hot) | 79.6 to 107.0 | extracted macro | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 to 2.000 | extracted macro | trim |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.45 | 8.25 (ff_hot) | 4.82 to 8.25 | extracted macro | noise |
-| quiescent OUT | 0.5 to 1.3 V | 0.913 | 0.779 (ff_hot) | 0.779 to 1.036 | extracted macro | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.180 | 1.340 (ss_cold) | 1.003 to 1.340 | extracted macro | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.53 | 74.53 | tt only | extracted macro | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.53 | 75.74 (ss_hot) | 73.01 to 75.74 | extracted macro | tran |
-| start-up from EN, both ranges | at most 10 us | 1.20 | 1.43 (ss_hot) | 1.02 to 1.43 | extracted macro | startup |
-| power, 1.8 V, 27 C | at most 3.0 mW | 1.40 | 1.40 | tt only | extracted macro | tran |
-| supply current with EN low (project row) | at most 1 uA | 0.18 | 0.41 (ff_hot) | 0.16 to 0.41 | extracted macro | startup |
-| OUT within 2 mV of its final value after EN (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.50 (ss_hot) | 1.05 to 2.50 | extracted macro | startup |
-| lowest OUT after EN rises (project row) | at least -50 mV | -13 mV | -24 mV (ff_hot) | -24 to -0.5 mV | extracted macro | startup |
+| transimpedance, wide range | 72 to 76 dBOhm | 73.76 | 67.42 (ss_cold), MISSED | 67.42 to 74.28 | extracted macro | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 73.74 | 67.39 (ss_cold), MISSED | 67.39 to 74.25 | extracted macro | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 85.8 | 67.4 (ss_hot) | 67.4 to 106.0 | extracted macro | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | voided | 2.000 | 2.000 at ss_hot, ss_cold and ff_hot; voided at tt and ff_cold | extracted macro | trim |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 7.41 | 9.60 (ss_cold) | 6.61 to 9.60 | extracted macro | noise |
+| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.810 | 0.729 (ss_hot, ss_cold) | 0.729 to 0.891 | extracted macro | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.068 | 1.120 (ff_hot) | 0.950 to 1.120 | extracted macro | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.25 | 74.25 | tt only | extracted macro | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.25 | 75.24 (ss_hot) | 72.91 to 75.24 | extracted macro | tran |
+| start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted macro | startup |
+| power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted macro | tran |
+| supply current with EN low (project row) | at most 1 uA | 0.21 | 0.97 (ff_hot) | 0.17 to 0.97 | extracted macro | startup |
+| OUT within 2 mV of its final value after EN, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.49 (ss_hot) | 1.05 to 2.49 | extracted macro | startup |
+| lowest OUT after EN rises (project row) | at least -50 mV | -6 mV | -16 mV | -16 to -0.6 mV | extracted macro | startup |
 
 The macro's DRC ends open on the licon.16 item of the kit's varactors in
-hp_bank, as hp_bank's own does (see Layout), so this run ends SIGNOFF OPEN;
-LVS, the LEF check, every row and the planted fault pass.
+hp_bank, as hp_bank's own does (see Layout). LVS, the LEF check and the
+planted fault pass; the two transimpedance rows at ss_cold and the voided
+trim runs stand in signoff/pending, so the run ends SIGNOFF OPEN. The supply
+current with EN low rose from 0.41 to 0.97 uA at ff_hot with hp_servo in.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
 signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
@@ -212,8 +233,8 @@ on each cell's configuration.
 | hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
 | hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
-| hp_servo | 211.9 x 205.3 um | 42973 | 3414 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge |
-| hp_frontend | 336.6 x 426.2 um | 143470 | 6841 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
+| hp_servo | 217.9 x 206.1 um | 44375 | 3508 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge |
+| hp_frontend | 336.6 x 427.0 um | 143738 | 6935 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
 ![hp_gain](doc/img/layout_hp_gain.png)
@@ -451,7 +472,7 @@ and each must turn a passing check into a failing one.
 | gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 | macro_sel_crossed | the SEL2 and SEL1 straps crossed in layout/hp_frontend.tcl | lvs of hp_frontend (the bank's 4-unit and 2-unit branches swapped) |
-| servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_residual (477 mV at tt on the schematic) |
+| servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_block_residual, in `signoff run signoff/hp_servo.toml` |
 
 ## Open items
 
@@ -459,10 +480,16 @@ signoff/pending lists what is not met or not built, and CI prints it:
 
 - the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
   and in the macro that holds it (two 'tool:' items), so `signoff run
-  signoff/hp_bank.toml` and `signoff run signoff/hp_frontend.toml` end
-  SIGNOFF OPEN on DRC alone;
-- the crossings of the three cells drawn last, which have not been run;
-- the start-up offset servo's missing parts: the chain's other benches with
-  the servo in and holding, its loop margin, noise and mismatch rows, the
-  supply detector for power-up with EN high, its place in the macro, and
-  the model.
+  signoff/hp_bank.toml` ends SIGNOFF OPEN on DRC alone;
+- the transimpedance rows at ss_cold with hp_servo holding (67.42 and
+  67.39 dBOhm against 72, chain and macro), a fault of the plan's target
+  that needs the lead's decision (design review S1), and the servo's noise
+  share at ss_cold (4.60 against 3.5 nA rms);
+- runs voided by the kit varactor's "out of range for cosh" in an operating
+  point with the servo held: ac_narrow, noise and trim at tt, tran at
+  ss_cold, servo_loop at three corners, six mismatch samples at ss_cold,
+  the macro's trim at tt and ff_cold, and the model bench at tt; the model
+  bench also stops at ss_cold, and model/params still describe the previous
+  hp_servo. Two planted faults of the chain cannot be judged while their
+  rows are voided;
+- the crossings of the four cells drawn last, which have not been run.
