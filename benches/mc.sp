@@ -11,7 +11,7 @@ isig VDD IIN dc 0 ac 1
 .control
 set num_threads=1
 
-* The servo's own residual. benches/servo_held.spice has put OUT at
+* inner nets: the servo's own residual. benches/servo_held.spice has put OUT at
 * 0.45 VDD; the servo itself settles where its OTA's output current is zero,
 * which this sample's mismatch moves. With the window forced open and the
 * working side's hold node still forced, a secant search on that node finds
@@ -45,6 +45,10 @@ repeat 12
   let current_now = i($source)
   set current_b = "$&current_now"
 end
+let current_now = $current_b
+if abs(current_now) < 1n
+  set settled = 1
+end
 if $settled = 0
   echo "error: mc: the servo's OTA current did not settle, $current_b A at x = $x_b V"
   quit 1
@@ -52,9 +56,9 @@ end
 let residual_mv = (v(out) - 0.45*v(vdd))*1e3
 let servo_pass = abs(residual_mv) le 10
 print residual_mv servo_pass
+alter v.xdut.xchain.vforce_ws dc=0
 
 * then held there with the window shut
-alter v.xdut.xchain.vforce_ws dc=0
 op
 let vq_v = v(out)
 print vq_v
