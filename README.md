@@ -410,13 +410,14 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit 4e5101f,
-with an empty HOME, took 1534 s on 8 cores (limit 30 minutes): 464 s for the
-chain's rows of signoff/humanpulse.toml, 519 s for its four planted faults,
-237 s for the macro's rows on its whole extraction, and the rest for the
-netlists, the layouts, the tests, the wire-load and model checks and the six
-drawn cells' configurations. The servo's rows will have to fit in the 266 s
-left under the limit.
+signoff/pending. The last whole CI run on a clean clone of commit 7256752,
+with an empty HOME, took 1636 s on 8 cores (limit 30 minutes): 862 s for the
+chain's rows of signoff/humanpulse.toml, 293 s for its four planted faults
+(two of which cannot be judged while their rows are voided), 244 s for the
+macro's rows on its whole extraction, and the rest for the netlists, the
+layouts, the tests, the wire-load and model checks and the seven drawn
+cells' configurations. It ended with every configuration SIGNOFF PASS or
+SIGNOFF OPEN, OPEN on the items of signoff/pending only.
 
 ## Layout of the tree
 
@@ -473,6 +474,10 @@ and each must turn a passing check into a failing one.
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 | macro_sel_crossed | the SEL2 and SEL1 straps crossed in layout/hp_frontend.tcl | lvs of hp_frontend (the bank's 4-unit and 2-unit branches swapped) |
 | servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_block_residual, in `signoff run signoff/hp_servo.toml` |
+
+In the last CI run, bank_vfine_to_vss and gain_source_unit_shorted could not
+be judged: their rows (trim_overlap, model_tz) are voided without the fault
+too (see Open items), and both stand in signoff/pending until they are clean.
 
 ## Open items
 
