@@ -648,9 +648,12 @@ the culprit: with the supply detector's output DT forced low, every
 operating point converged by dynamic gmin stepping at the first try, on the
 chain and on the macro; forcing the power-up latch alone did the same on
 the chain but not on the macro, and a four times lower divider resistance
-did neither. Along the stepping, DT passes through a high state, a false
-low supply that sets the power-up latch and through it resets the rest of
-the servo's logic, and the stepping fails on the jumps that follow.
+did neither. DT is a plain function of VDD and EN at DC, so forcing it
+changes no solution; what it changes is the path of the stepping. The
+likely path, not traced node by node: along the stepping DT passes through
+a high state, a false low supply that sets the power-up latch and through
+it resets the rest of the servo's logic, and the stepping fails on the
+jumps that follow.
 
 *Fix:* DT is labelled in hp_servo's layout, and every DC deck holds it low
 through 1 Ohm, as the supply has settled in its operating points. The
