@@ -103,22 +103,41 @@ proc nudge {dx dy} {
     }
 }
 
+# the selection's bounding box in um
+proc bbox_um {} {
+    return [lmap v [select bbox] {expr {$v * 0.005}}]
+}
+
+# Bring a leaf into the macro and select it.
+proc pick {cell} {
+    getcell $cell child 0um 0um parent 0um 0um
+    identify x$cell
+    select cell x$cell
+}
+
+# Move the selected leaf so that the lower left corner of its bounding box
+# is at (x, y), check that it landed there, and return that box.
+proc land {cell x y} {
+    lassign [bbox_um] x1 y1
+    nudge [expr {$x - $x1}] [expr {$y - $y1}]
+    set box [bbox_um]
+    select clear
+    lassign $box x1 y1
+    if {abs($x1 - $x) > 0.001 || abs($y1 - $y) > 0.001} {
+        error "$cell landed at ($x1, $y1), not ($x, $y)"
+    }
+    return $box
+}
+
 # Place a leaf with the lower left corner of its bounding box at (x, y) and
 # keep that box in the macro's um, its offset and its ports.
 proc place {cell x y} {
     global origin frame
-    getcell $cell child 0um 0um parent 0um 0um
-    identify x$cell
-    select cell x$cell
-    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
-    nudge [expr {$x - $x1}] [expr {$y - $y1}]
+    pick $cell
+    lassign [bbox_um] x1 y1 x2 y2
     set origin($cell) [list [expr {$x - $x1}] [expr {$y - $y1}]]
     set frame($cell) [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
-    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1
-    select clear
-    if {abs($x1 - $x) > 0.001 || abs($y1 - $y) > 0.001} {
-        error "$cell landed at ($x1, $y1), not ($x, $y)"
-    }
+    land $cell $x $y
     read_ports $cell
 }
 
@@ -126,20 +145,11 @@ proc place {cell x y} {
 # at (x, y), so that ports on its own north edge face south.
 proc place_flipped {cell x y} {
     global flipped frame
-    getcell $cell child 0um 0um parent 0um 0um
-    identify x$cell
-    select cell x$cell
-    lassign [lmap v [select bbox] {expr {$v * 0.005}}] own_x1 own_y1 own_x2 own_y2
+    pick $cell
+    lassign [bbox_um] own_x1 own_y1 own_x2 own_y2
     upsidedown
-    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
-    nudge [expr {$x - $x1}] [expr {$y - $y1}]
-    lassign [lmap v [select bbox] {expr {$v * 0.005}}] x1 y1 x2 y2
-    select clear
-    if {abs($x1 - $x) > 0.001 || abs($y1 - $y) > 0.001} {
-        error "$cell landed at ($x1, $y1), not ($x, $y)"
-    }
+    set frame($cell) [land $cell $x $y]
     set flipped($cell) [list [expr {$x - $own_x1}] [expr {$y + $own_y2}]]
-    set frame($cell) [list $x1 $y1 $x2 $y2]
     read_ports $cell
 }
 
