@@ -7,14 +7,15 @@
 * shut), the hold nodes CHN and CHP, and the supply detector's output DT low
 * (the supply has settled). An operating point with the servo's own loop
 * closed at DC leaves ngspice's gmin stepping to fail at some corners, and so
-* does DT left free, which passes through a false low-supply state along the
-* stepping and sets the power-up latch. The held state is therefore searched
+* does DT left free (doc/failures.rst gives the forcing runs that show it).
+* The held state is therefore searched
 * for: OUT at zero correction gives the side (above 0.45 VDD the chain needs
-* the sink, CHN; below it the source, CHP), and a secant search then moves
-* that side's hold node until OUT is within 20 uV of 0.45 VDD. This is the
+* the sink, CHN; below it the source, CHP), and regula falsi on a bracket
+* then moves that side's hold node until OUT is within 20 uV of 0.45 VDD,
+* in the wide range (RANGE is put back after it). This is the
 * servo's held state less its own residual, which the servo benches read
 * (at most a few mV). The hold is through 1 Ohm, since the 1 GOhm shunt of
-* the narrow-range decks would pull a softer hold; the hold capacitor is
+* the AC, loop and noise decks would pull a softer hold; the hold capacitor is
 * 1000 times the gate capacitance that couples into it, so a stiff hold
 * changes the small-signal response by under 0.1 %.
 .control

@@ -672,9 +672,11 @@ at zero correction.
 operating point solves an integrator's loop at DC.
 
 *Fix:* no deck closes the servo's loop at DC any more. With every servo net
-forced, a secant search moves the working side's hold node until OUT is
-within 20 uV of 0.45 VDD, each step an operating point with the window
-shut; it took four to six steps in the runs read. The mismatch bench then
+forced, a search moves the working side's hold node until OUT is within
+20 uV of 0.45 VDD, each step an operating point with the window shut. A
+plain secant search took four to six steps in the runs read but wandered
+for 16 at ff_cold, where the source side is nearly off, so the search is
+regula falsi (Illinois) on a bracket, run in the wide range. The mismatch bench then
 opens the window with the hold node still forced and searches the node
 where the forcing source carries no current, the servo's own null with
 that sample's mismatch.

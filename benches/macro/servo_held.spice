@@ -5,9 +5,8 @@
 * xservo_chp and xservo_dt. Each is forced behind 1e15 Ohm until the
 * procedure below lowers that to 1 Ohm. CHP is forced from VDD. The supply
 * has settled in these operating points, so the supply detector's output DT
-* is held low throughout: left free, it passes through a false low-supply
-* state along ngspice's gmin stepping, which sets the power-up latch and
-* leaves the stepping to fail.
+* is held low throughout: left free, it leaves ngspice's gmin stepping to
+* fail (doc/failures.rst gives the forcing runs that show it).
 vforce_ws force_ws 0 0
 rforce_ws force_ws xdut.xservo_ws 1e15
 vforce_n force_n 0 0
@@ -22,8 +21,9 @@ rforce_dt force_dt xdut.xservo_dt 1e15
 * loop closed at DC leaves ngspice's gmin stepping to fail at some corners.
 * The held state is searched for as in benches/servo_held.spice: OUT at zero
 * correction gives the side (above 0.45 VDD the sink, CHN; below it the
-* source, CHP), and a secant search moves that side's hold node until OUT is
-* within 20 uV of 0.45 VDD, the servo's held state less its own residual.
+* source, CHP), and regula falsi on a bracket moves that side's hold node
+* until OUT is within 20 uV of 0.45 VDD, the servo's held state less its own
+* residual.
 *
 * A forcing resistor makes its node even where the extraction has no such
 * net, so the held state proves each net: a 1 V, 1 MHz drive on each forcing
