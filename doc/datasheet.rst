@@ -788,10 +788,11 @@ baseline of the same size. The sequence is:
    their followers, the OTA and the divider switch off, and RANGE reaches
    hp_ctrl.
 
-The sequence at power-up with EN already high adds a supply detector: it
-trips between 1.23 and 1.55 V of VDD over the corners, and the window
-starts only after a delay of 45 to 100 us from then, so EN may be tied to
-VDD for supply ramps up to 100 us.
+The sequence at power-up with EN already high adds a supply detector: by
+its sizing (cells/hp_servo.table) it trips between about 1.2 and 1.55 V of
+VDD over the corners, and the window starts only after a delay of about 45
+to 100 us from then, so EN may be tied to VDD for supply ramps up to 100 us
+(the servo_ramp row below).
 
 Figures from one `signoff run signoff/humanpulse.toml` of commit 1f2d507,
 on the extracted hp_servo in the bench-side chain. The starred figure comes

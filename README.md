@@ -132,7 +132,7 @@ the window itself.
 | the servo's share of the input noise | at most 3.5 nA rms | voided (3.24) | 3.46 | 4.60, MISSED | 0.99 | 2.18 | noise |
 | mismatch samples within 10 mV of 0.45 VDD | at least 97 of 100 | | 98 | 97, 6 voided | | | mc |
 | power that hp_servo adds | at most 0.2 mW at tt | 0.133 mW | | | | | servo |
-| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.91 mV | 2.72 | | | 0.71 | servo_block, in `signoff run signoff/hp_servo.toml` |
+| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.78 mV | 2.72 | 2.70 | 0.71 | 1.27 | servo_block, in `signoff run signoff/hp_servo.toml` on the cell of commit 7256752 |
 
 "Voided" runs printed the kit varactor's cosh overflow in an operating
 point; the figure they printed is in brackets. The servo's own rows are met
