@@ -410,10 +410,10 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit 7256752,
-with an empty HOME, took 1636 s on 8 cores (limit 30 minutes): 862 s for the
-chain's rows of signoff/humanpulse.toml, 293 s for its four planted faults
-(two of which cannot be judged while their rows are voided), 244 s for the
+signoff/pending. The last whole CI run on a clean clone of commit bec36bd,
+with an empty HOME, took 1580 s on 8 cores (limit 30 minutes): 781 s for the
+chain's rows of signoff/humanpulse.toml, 242 s for its four planted faults
+(two of which cannot be judged while their rows are voided), 292 s for the
 macro's rows on its whole extraction, and the rest for the netlists, the
 layouts, the tests, the wire-load and model checks and the seven drawn
 cells' configurations. It ended with every configuration SIGNOFF PASS or
