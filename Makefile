@@ -81,7 +81,7 @@ probes: netlists layout
 # temperature and passives beyond the sign-off corners (crossings/corners.toml);
 # outside CI, results in doc/crossings.rst
 CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
-CROSSING_BENCHES = humanpulse:ac_wide,ac_narrow,loop,noise,tran,startup,trim hp_tia:tia_block hp_gain:gain_block hp_bank:bank_block
+CROSSING_BENCHES = humanpulse:ac_wide,ac_narrow,loop,noise,tran,startup,trim hp_frontend:ac_wide,ac_narrow hp_tia:tia_block hp_gain:gain_block hp_bank:bank_block
 
 crossings: netlists layout
 	@rm -rf build/crossings && mkdir -p build/crossings

@@ -76,7 +76,7 @@ module logic_tb;
   // OUT with no input once the servo's window has ended
   function automatic real out_held();
     real target;
-    target = 0.45 * vdd_v;
+    target = 0.5 * vdd_v;
     return target + (vq_v - target) * $exp(-(servo_window_us - servo_entry_us) / servo_tau_us);
   endfunction
 

@@ -12,11 +12,11 @@ isig VDD IIN dc 0 ac 1
 set num_threads=1
 
 * inner nets: the servo's own residual. benches/servo_held.spice has put OUT at
-* 0.45 VDD; the servo itself settles where its OTA's output current is zero,
+* 0.5 VDD; the servo itself settles where its OTA's output current is zero,
 * which this sample's mismatch moves. With the window forced open and the
 * working side's hold node still forced, a secant search on that node finds
 * where the forcing source carries no current, and OUT's distance from
-* 0.45 VDD there is the residual.
+* 0.5 VDD there is the residual.
 alter v.xdut.xchain.vforce_ws dc=$supply
 op
 let current_now = i($source)
@@ -53,7 +53,7 @@ if $settled = 0
   echo "error: mc: the servo's OTA current did not settle, $current_b A at x = $x_b V"
   quit 1
 end
-let residual_mv = (v(out) - 0.45*v(vdd))*1e3
+let residual_mv = (v(out) - 0.5*v(vdd))*1e3
 let servo_pass = abs(residual_mv) le 10
 print residual_mv servo_pass
 alter v.xdut.xchain.vforce_ws dc=0

@@ -122,18 +122,18 @@ def main():
     bank = fit_bank(poles, r_d, c_out)
 
     # Start-up with the servo, wide range, from OUT set SERVO_STEP above
-    # 0.45 VDD by a DC input current. OUT is read again at the run's end to
+    # 0.5 VDD by a DC input current. OUT is read again at the run's end to
     # see how well the correction holds.
     z_total = z_tia * gain_stage * gain_buffer
-    target = 0.45 * VDD
-    spice("model_servo.sp", ISTEP=f"{(target + SERVO_STEP - vq) / z_total:.6e}")
+    target = 0.5 * VDD
+    spice("model_servo.sp", ISTEP=f"{(target + SERVO_STEP - vq) / z_total:.6e}", SUPPLY=f"{VDD}")
     wave = np.array(read_table(FOLDER / "servo_wave.txt", 4, positive_start=False))
     try:
         servo = fit_servo(*wave.T, VDD, SERVO_EN)
     except ValueError as error:
         fail(f"servo fit: {error}")
     if abs(servo["start_v"] - target - SERVO_STEP) > 0.02:
-        fail(f"OUT starts {1e3 * (servo['start_v'] - target):.1f} mV from 0.45 VDD in the servo run, "
+        fail(f"OUT starts {1e3 * (servo['start_v'] - target):.1f} mV from 0.5 VDD in the servo run, "
              f"not {1e3 * SERVO_STEP:.0f} mV")
     servo_hold = wave[-1, 1] - servo["held_v"]
 

@@ -38,16 +38,16 @@ meas tran hold_at when v(xwide.xchain.xservo.ws)=0.9 fall=1
 let window_us = (hold_at - 3u)*1e6
 print window_us
 
-* residual 13 us after EN, against 0.45 VDD
+* residual 13 us after EN, against 0.5 VDD
 meas tran vdd_end find v(vdd) at=16u
 meas tran out_end find v(out) at=16u
-let residual_mv = (out_end - 0.45*vdd_end)*1e3
+let residual_mv = (out_end - 0.5*vdd_end)*1e3
 print residual_mv
 
 * OUT at the window's earliest end, 4 us after EN
 meas tran out_early find v(out) at=7u
 meas tran vdd_early find v(vdd) at=7u
-let early_mv = (out_early - 0.45*vdd_early)*1e3
+let early_mv = (out_early - 0.5*vdd_early)*1e3
 print early_mv
 
 * start-up: EN rising until OUT stays within 10 mV of its final value

@@ -1,4 +1,4 @@
-* servo_block: hp_servo alone, OUT against 0.45 VDD once the window has closed
+* servo_block: hp_servo alone, OUT against 0.5 VDD once the window has closed
 
 * supply, EN rising at 1 us and RANGE low, both through 1 kOhm
 vsupply VDD 0 {vdd}
@@ -21,7 +21,7 @@ ibf VBF VSS dc 60u
 * that OUT is low while EN is.
 vhold held 0 1.0
 vprobe held IIN 0
-vquiescent quiescent 0 pwl 0 0 1.5u 0 1.6u {0.45*vdd + 0.1}
+vquiescent quiescent 0 pwl 0 0 1.5u 0 1.6u {0.5*vdd + 0.1}
 bout OUT 0 v = v(quiescent) - 5000 * i(vprobe)
 
 xservo EN OUT IIN VBF RANGE RANGE_W VDD VSS hp_servo
@@ -41,7 +41,7 @@ meas tran window_end when v(xservo.WS)=0.9 fall=1 from=1.1u
 if out_v < -100 or vdd_v < -100
   echo "servo_block: OUT or VDD was not measured"
 else
-  let residual_mv = 1000 * (out_v - 0.45 * vdd_v)
+  let residual_mv = 1000 * (out_v - 0.5 * vdd_v)
   let iin_ua = 1e6 * iin_a
   let window_us = 1e6 * (window_end - 1u)
   print residual_mv iin_ua window_us

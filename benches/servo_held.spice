@@ -9,9 +9,9 @@
 * closed at DC leaves ngspice's gmin stepping to fail at some corners, and so
 * does DT left free (doc/failures.rst gives the forcing runs that show it).
 * The held state is therefore searched
-* for: OUT at zero correction gives the side (above 0.45 VDD the chain needs
+* for: OUT at zero correction gives the side (above 0.5 VDD the chain needs
 * the sink, CHN; below it the source, CHP), and regula falsi on a bracket
-* then moves that side's hold node until OUT is within 20 uV of 0.45 VDD,
+* then moves that side's hold node until OUT is within 20 uV of 0.5 VDD,
 * in the wide range (RANGE is put back after it). This is the
 * servo's held state less its own residual, which the servo benches read
 * (at most a few mV). The hold is through 1 Ohm, since the 1 GOhm shunt of
@@ -67,7 +67,7 @@ foreach chain $servo_chains
   set index = "$&next_index"
   set out_node = $servo_outs[$index]
   op
-  let error_now = v($out_node) - 0.45 * v(vdd)
+  let error_now = v($out_node) - 0.5 * v(vdd)
   set error_a = "$&error_now"
   set x_a = 0
   if error_now > 0
@@ -77,14 +77,14 @@ foreach chain $servo_chains
     set source = v.{$chain}.vforce_p
     set side = source
   end
-  echo servo side in $chain: the $side, OUT - 0.45 VDD = $error_a V at zero correction
+  echo servo side in $chain: the $side, OUT - 0.5 VDD = $error_a V at zero correction
 
   * Regula falsi in its Illinois form, on a bracket: x = 0 on one side of
-  * 0.45 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
+  * 0.5 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
   set x_b = 0.6
   alter $source dc=$x_b
   op
-  let error_now = v($out_node) - 0.45 * v(vdd)
+  let error_now = v($out_node) - 0.5 * v(vdd)
   set error_b = "$&error_now"
   repeat 8
     let crossed = ($error_a) * ($error_b)
@@ -100,7 +100,7 @@ foreach chain $servo_chains
     set x_b = "$&x_next"
     alter $source dc=$x_b
     op
-    let error_now = v($out_node) - 0.45 * v(vdd)
+    let error_now = v($out_node) - 0.5 * v(vdd)
     set error_b = "$&error_now"
   end
   set found = 0
@@ -118,9 +118,9 @@ foreach chain $servo_chains
     set x_c = "$&x_new"
     alter $source dc=$x_c
     op
-    let error_now = v($out_node) - 0.45 * v(vdd)
+    let error_now = v($out_node) - 0.5 * v(vdd)
     set error_c = "$&error_now"
-    echo servo search in $chain: x = $x_c V, OUT - 0.45 VDD = $error_c V
+    echo servo search in $chain: x = $x_c V, OUT - 0.5 VDD = $error_c V
     let same = ($error_c) * ($error_b)
     if same < 0
       set x_a = $x_b
@@ -137,7 +137,7 @@ foreach chain $servo_chains
     set found = 1
   end
   if $found = 0
-    echo "error: servo_held: no held state found for $chain, OUT - 0.45 VDD = $error_b V at x = $x_b V"
+    echo "error: servo_held: no held state found for $chain, OUT - 0.5 VDD = $error_b V at x = $x_b V"
     quit 1
   end
   let held_n = v({$chain}.xservo.chn)
@@ -146,7 +146,7 @@ foreach chain $servo_chains
   set held_n = "$&held_n"
   set held_p = "$&held_p"
   set below_p = "$&below_p"
-  echo servo held in $chain at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
+  echo servo held in $chain at CHN = $held_n V, CHP = $held_p V, OUT - 0.5 VDD = $error_b V
 end
 set index = 0
 foreach range $servo_ranges

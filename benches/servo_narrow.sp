@@ -19,10 +19,10 @@ meas tran hold_at when v(xnarrow.xchain.xservo.ws)=0.9 fall=1
 let window_us = (hold_at - 3u)*1e6
 print window_us
 
-* residual 13 us after EN, against 0.45 VDD
+* residual 13 us after EN, against 0.5 VDD
 meas tran vdd_end find v(vdd) at=16u
 meas tran out_end find v(out) at=16u
-let residual_mv = (out_end - 0.45*vdd_end)*1e3
+let residual_mv = (out_end - 0.5*vdd_end)*1e3
 print residual_mv
 
 * charge injection, as in the wide range

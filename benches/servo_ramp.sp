@@ -34,7 +34,7 @@ print hold_after_ramp_us
 
 meas tran vdd_end find v(vdd) at=240u
 meas tran out_end find v(out) at=240u
-let residual_mv = (out_end - 0.45*vdd_end)*1e3
+let residual_mv = (out_end - 0.5*vdd_end)*1e3
 print residual_mv
 .endc
 .end

@@ -2,6 +2,7 @@
 .include chain.spice
 .include fixture.spice
 .param range_bit=0
+.include varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 25u sin(25u 25u 1meg)

@@ -530,8 +530,8 @@ two sides then fight, with nothing to settle them, and Newton's steps swing
 the bank's nodes far enough for the varactor's cosh to overflow.
 
 *Fix:* the side now comes from OUT at zero correction, with both hold nodes
-at their rails and the window shut: above 0.45 VDD the sink is needed, below
-it the source. The operating point that then closed the servo's loop on the
+at their rails and the window shut: above the target the sink is needed,
+below it the source. The operating point that then closed the servo's loop on the
 working side still failed its stepping at some corners, so it was replaced
 as well (the next notes but three).
 
@@ -587,27 +587,31 @@ counted ngspice's warning "Dynamic gmin stepping failed" as a failure.
 aid gave way to the next. An operating point that none of them finds ends
 in an error line of its own, which still voids the search.
 
-The servo's target starves the gain stage at ss_cold
-----------------------------------------------------
+The servo's target starved the gain stage at 1.62 V and -40 C
+------------------------------------------------------------
 
-*Seen:* with hp_servo holding, tz_wide at ss_cold was 67.90 dBOhm on the
-macro's whole extraction (ac_wide of ``signoff run
+*Seen:* with hp_servo holding OUT at 0.45 VDD, tz_wide at ss_cold was
+67.90 dBOhm on the macro's whole extraction (ac_wide of ``signoff run
 signoff/hp_frontend.toml``) and 67.94 dBOhm on the chain, against 72. The
-held operating point had OUT at 0.732 V (0.45 VDD at 1.62 V), TOUT at
-1.115 V and GOUT at 31 mV; the gain stage gave -5.9 dB, against +1.75 dB
-with its current kept (attempt 2 below).
+held operating point had OUT at 0.732 V, TOUT at 1.115 V and GOUT at 31 mV;
+the gain stage gave -5.9 dB, against +1.75 dB with its current kept
+(attempt 2 below). The same held state missed at two crossings of the
+macro, typical transistors at -40 C and 1.62 V (71.87 dBOhm, GOUT 0.13 V)
+and fast transistors with low R and C at -40 C and 1.62 V (71.64 dBOhm,
+GOUT 0.23 V), in ``signoff sim crossings/hp_frontend.toml ac_wide`` at
+tt_cold_1v62 and ff_cold_1v62.
 
 *Cause:* hp_buffer's follower MF sits 0.70 V above GOUT at ss_cold, most of
 it MF's threshold, so OUT at 0.45 VDD needs GOUT near 30 mV. GOUT is the
 gain stage's current times RD, so that current, and with it the stage's
 gain, goes almost to zero. The correction at IIN reaches GOUT through the
 stage (TOUT rises by 0.33 V and M3's source-gate voltage falls), and so
-does any correction before it. The plan's TOUT budget held (1.115 V against
-VDD - 0.45 V = 1.17 V); the plan has no budget for GOUT.
+does any correction before it. At 1.62 V the target is lowest while MF's
+shift is largest in the cold.
 
-*Attempts:* three, each on the chain's ac_wide deck at ss_cold, the last
-two as one-off bench-side runs with an ideal current source in place of the
-servo's correction (not kept as benches):
+*Attempts:* the first three on the chain's ac_wide deck at ss_cold, the
+second and third as one-off bench-side runs with an ideal current source in
+place of the servo's correction (not kept as benches):
 
 1. The correction at IIN, as planned and built: 67.94 dBOhm.
 2. An ideal sink at GOUT: 37.4 uA puts OUT at 0.730 V and keeps the gain
@@ -617,11 +621,77 @@ servo's correction (not kept as benches):
 3. An ideal sink at IIN of 10, 20, 30 and 40 uA: OUT at 0.978, 0.922,
    0.868 and 0.819 V, tz at 75.17, 74.78, 74.20 and 73.33 dBOhm. The row
    holds only while OUT stays above about 0.78 V (0.48 VDD) at ss_cold.
+4. The held state searched at k VDD for k = 0.45, 0.48, 0.50 and 0.52, on
+   the chain's ac_wide deck (one-off copies of the deck, not kept), wide
+   range, dBOhm:
 
-*Status:* not fixed. With VT at 0.45 VDD the row is out of reach at
-ss_cold in this chain; a target nearer 0.5 VDD, or a buffer with less
-level shift, is a change of the plan. The row stands in signoff/pending
-with its best figure.
+   ====================  =====  =====  =====  =====
+   case                  0.45   0.48   0.50   0.52
+   ====================  =====  =====  =====  =====
+   ss_cold               67.42  71.94  73.09  73.80
+   tt, -40 C, 1.62 V     71.87  72.78  73.17  73.48
+   ff, -40 C, 1.62 V     71.64  72.06  72.27  72.45
+   ss_hot                74.28  74.77  75.01  75.20
+   ff_hot                73.04  73.05  72.97  72.84
+   ====================  =====  =====  =====  =====
+
+*Fix:* the target is VDD/2, a divider of ten units over ten with a short
+trim unit below VT for the units' body effect (VT within 0.7 mV of VDD/2 at
+the five corners). The source side then carries about 48 uA at ff_hot, and
+a part whose untrimmed OUT lands near VDD/2, as tt does, needs almost no
+correction; both came out as failures of their own (the next two notes).
+Above 0.50 the source would need more headroom at ff_hot than IIN leaves it.
+The crossing of fast transistors with high R and C at 85 C and 1.98 V then
+reads 76.06 dBOhm on the macro, over the 76 dBOhm ceiling: with the present
+design, 2.1 dB of gain stage there, it needs k at most 0.481 while ss_cold
+needs at least 0.481 (the same one-off sweep on the final circuit gave
+75.96, 75.99, 76.03 and 76.06 dBOhm at k = 0.47, 0.48, 0.49 and 0.50, and
+71.05, 71.94, 72.59 and 73.09 dBOhm at ss_cold), so no ratio of VDD holds
+both. That crossing stands in signoff/pending.
+
+The source ran in triode at ff_hot
+----------------------------------
+
+*Seen:* with the target at VDD/2 alone, the servo's noise share at ff_hot
+was 3.94 nA rms against 3.5, and tz_wide there fell to 72.97 dBOhm
+(``signoff run signoff/humanpulse.toml`` before the fix).
+
+*Cause:* the source needs about 48 uA at ff_hot, where IIN sits 0.49 V below
+VDD. SP (16 um, about 7 kOhm at low R) dropped 0.33 V of that, which left
+SRC (20 um) 0.15 V against an overdrive near 0.39 V, in triode. Its
+degeneration then no longer held down its channel and flicker noise, and
+its low output resistance loaded IIN.
+
+*Fix:* SRC is 40 um wide and SP 8 um long (about 4 kOhm), which leaves SRC
+about 0.31 V against an overdrive near 0.2 V. The noise share at ff_hot is
+2.90 nA rms and tz_wide 73.20 dBOhm.
+
+Small offsets sat in the hold nodes' dead band
+----------------------------------------------
+
+*Seen:* with the target at VDD/2, tt needs only +10 mV of correction, and
+OUT was still 13.2 mV off its target 4 us after EN, against 5 mV, and
+7.1 mV off 13 us after EN (servo bench, ``signoff run
+signoff/humanpulse.toml`` before the fix). A waveform of the hold node
+showed CHN still climbing towards the sink's threshold when the window
+shut.
+
+*Cause:* both hold nodes started at zero correction, CHN at VSS and CHP at
+VDD. The OTA charges the working one with a current in proportion to the
+error, 0.37 uA at 10 mV, and about 0.5 V on 5 pF takes 7 us before the sink
+conducts at all. Any part whose untrimmed OUT lay within about 30 mV of the
+target was therefore left partly uncorrected, whatever the target.
+
+*Fix:* until OUT comes up, RN and RP hold the nodes at copies of SINK and
+SRC biased at 4 uA (PRN and PRP), so the window starts with a few uA in
+each side and the correction begins at once. The copies charge the nodes
+in about 0.7 us, before OUT enters its window, and EN low still pulls both
+to their rails. At tt OUT is 0.80 mV off its target 4 us after EN. When the
+correction is small, both sides keep a few uA in hold: at tt the sink
+carries about 4.4 uA and the source 2.0 uA (one-off operating points at the
+hold nodes' held voltages), where the held-state decks put the net 2.4 uA in
+the sink alone, so the noise share that they give at tt leaves the source's
+2.0 uA out.
 
 The macro's start-up deck compared strings that ngspice does not compare
 ------------------------------------------------------------------------
@@ -673,7 +743,7 @@ operating point solves an integrator's loop at DC.
 
 *Fix:* no deck closes the servo's loop at DC any more. With every servo net
 forced, a search moves the working side's hold node until OUT is within
-20 uV of 0.45 VDD, each step an operating point with the window shut. A
+20 uV of the target, each step an operating point with the window shut. A
 plain secant search took four to six steps in the runs read but wandered
 for 16 at ff_cold, where the source side is nearly off, so the search is
 regula falsi (Illinois) on a bracket, run in the wide range. The mismatch bench then

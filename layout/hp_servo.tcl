@@ -103,18 +103,18 @@ proc items {args} {
 
 set cap_row [items CHN CHP CT CD CSD]
 
-set nmos_power [items MONPULL MONPC MONCOPY MOPCOPY MOPPC MOPPULL MLD1 MLD2 MSINK \
+set nmos_power [items MONPULL MONPC MONCOPY MOPCOPY MOPPC MOPPULL MLD1 MLD2 MSINK MPRN MPRPF \
     MBN MBCP MDCN MFNT MFN1 MFN2 MFPT MFP1 MFP2 MPUD MPUO MDT2 MD1 MD2 MSD]
 
 set nmos_logic [items MCT MC1 MC2 MCR MTR MDET MWNN MRN MPNN MWPN MPPN \
-    MCGNN MCGNOFF MCGPN MSDR MPUR MDR \
+    MCGNN MCGNOFF MCGPN MSDR MPUR MDR MPRNOFF \
     MI1N MI2N MI3N MI4N MIENN MIDETN MIDT1N MIDT2N MLE1NA MLE1NB MLE2NA MLE2NB MIRSTN \
     MGDNA MGDNB MIGDN MLD1NA MLD1NB MLD2NA MLD2NB MGWNA MGWNB MIGWN MGONA MGONB \
     MGRNA MGRNB MIGRN MGCNA MGCNB MIGCN MLP1NA MLP1NB MLP2NA MLP2NB \
     MGDRNA MGDRNB MGSNA MGSNB MIGSN]
 
 set pmos_logic [items MTC MDETR MFNL1 MFNL2 MFPL1 MFPL2 MCL1 MCL2 MDL1 MDL2 \
-    MWNP MPNP MWPP MRP MPPP MCGNP MCGPP MCGPOFF MSDS \
+    MWNP MPNP MWPP MRP MPPP MCGNP MCGPP MCGPOFF MSDS MPRPOFF MPRNF \
     MI1P MI2P MI3P MI4P MIENP MIDETP MIDT1P MIDT2P MLE1PA MLE1PB MLE2PA MLE2PB MIRSTP \
     MGDPA MGDPB MIGDP MLD1PA MLD1PB MLD2PA MLD2PB MGWPA MGWPB MIGWP MGOPA MGOPB \
     MGRPA MGRPB MIGRP MGCPA MGCPB MIGCP MLP1PA MLP1PB MLP2PA MLP2PB \
@@ -124,13 +124,13 @@ set pmos_logic [items MTC MDETR MFNL1 MFNL2 MFPL1 MFPL2 MCL1 MCL2 MDL1 MDL2 \
 set pmos_power [items MONPD MONPUSH MONPPC MDS MTS MT MBP MBCN]
 lappend pmos_power [item MIN1 MIN1A 8 2] [item MIN2 MIN2A 8 2] \
     [item MIN2 MIN2B 8 2] [item MIN1 MIN1B 8 2]
-lappend pmos_power {*}[items MOPPPC MOPPUSH MOPPD MSRC MDCP MSDL MPU MPUP MPUS MTI MDETL]
+lappend pmos_power {*}[items MOPPPC MOPPUSH MOPPD MSRC MPRP MDCP MSDL MPU MPUP MPUS MTI MDETL]
 
-# VT divider, common centroid about its middle DH unit, a dummy at each end
+# VT divider, common centroid about the trim unit, a dummy at each end
 set high 0
 set low 0
 set names {}
-foreach slot {H T H L H L H L H L H L H L H L H L H L H} {
+foreach slot {H L H L H L H L H L T L H L H L H L H L H} {
     switch $slot {
         H {lappend names [item RDH$high RDH$high]; incr high}
         L {lappend names [item RDL$low RDL$low]; incr low}
@@ -263,10 +263,19 @@ foreach r [array names pins] {
         dict lappend net_xs $net $x
     }
 }
+# Port trunks keep these x, where the macro's straps meet them, and are
+# laid first; the other nets take the trunk nearest their pins' median.
+set port_slots {VBF 37 OUT 41 IIN 82 VDD 97 VSS 99 RANGE 145 RANGE_W 152 EN 168}
+set nets [dict keys $port_slots]
+foreach net [dict keys $net_channels] {
+    if {$net ni $nets} {
+        lappend nets $net
+    }
+}
 set trunks {}
 set taken {}
-dict for {net channels} $net_channels {
-    set channels [lsort -integer -unique $channels]
+foreach net $nets {
+    set channels [lsort -integer -unique [dict get $net_channels $net]]
     set low [lindex $channels 0]
     set high [lindex $channels end]
     if {$net in $ports} {
@@ -277,6 +286,9 @@ dict for {net channels} $net_channels {
     }
     set xs [lsort -real [dict get $net_xs $net]]
     set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]])}]
+    if {[dict exists $port_slots $net]} {
+        set want [dict get $port_slots $net]
+    }
     for {set step 0} {1} {incr step} {
         set slot [expr {$want + ($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
         if {$slot < 1 || $slot > $cell_right - 1} {

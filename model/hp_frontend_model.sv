@@ -3,7 +3,7 @@
 // GOUT pole with the buffer (one real pole whose capacitance follows the bank),
 // and OUT = vq + z_tia gain_stage gain_buffer times the filtered current. Each
 // update is exact for an input held over the step, so neither pole moves with DT.
-// The start-up servo moves OUT's DC level from vq toward 0.45 vdd_v between its
+// The start-up servo moves OUT's DC level from vq toward 0.5 vdd_v between its
 // entry and the end of its window after each EN rise, holds it until EN falls,
 // and keeps every SEL low through the window.
 // steps of #(DT * 1e9) ns are rounded to 1 fs
@@ -352,7 +352,7 @@ module hp_frontend_model #(
     hold_steps   = start_steps;
     entry_steps  = $rtoi(servo_entry / DT + 0.5);
     window_steps = $rtoi(servo_window / DT + 0.5);
-    servo_target = 0.45 * vdd_corner - vq;
+    servo_target = 0.5 * vdd_corner - vq;
 
     sigma_white   = $sqrt(in_white / (2.0 * DT));
     sigma_flicker = $sqrt(in_white * f_corner * $ln(10.0));

@@ -124,7 +124,7 @@ module hp_frontend_model_sweep #(
     if (model.window_done !== 1'b1) $fatal(1, "the servo's window has not ended");
     $display("units = %0d", model.units);
     $display("servo_window_s = %g", model.window_steps * DT);
-    $display("servo_residual_v = %.9g", out - 0.45 * model.vdd_corner);
+    $display("servo_residual_v = %.9g", out - 0.5 * model.vdd_corner);
     tau_pair     = model.q_tia >= 0.5 ? 1.0 / model.alpha : 1.0 / (model.alpha - model.omega_d);
     tau_slowest  = model.tau_out > tau_pair ? model.tau_out : tau_pair;
     settle_steps = $rtoi($ceil(SETTLE_TAUS * tau_slowest / DT));

@@ -53,7 +53,7 @@ module hp_frontend_model_tb;
   localparam real TOL_NOISE_VARIANCE   = 0.03;
   localparam real TOL_NOISE_LAG_ABS    = 0.02;
   localparam real TOL_DENSITY          = 1e-9;
-  localparam real TOL_SERVO_ABS        = 2e-3;  // V, OUT against 0.45 VDD
+  localparam real TOL_SERVO_ABS        = 2e-3;  // V, OUT against 0.5 VDD
   localparam real TOL_SERVO_HOLD_ABS   = 1e-3;  // V
   localparam real SERVO_HOLD           = 40e-6;
 
@@ -164,7 +164,7 @@ module hp_frontend_model_tb;
     window_steps = $rtoi(SERVO_WINDOW / dt + 0.5);
     counted      = steps < window_steps ? steps : window_steps;
     if (counted <= entry_steps) return 0.0;
-    return (0.45 * VDD_CORNER - VQ) * (1.0 - $exp(-(counted - entry_steps) * dt / SERVO_TAU));
+    return (0.5 * VDD_CORNER - VQ) * (1.0 - $exp(-(counted - entry_steps) * dt / SERVO_TAU));
   endfunction
 
   function automatic real tau_expected(input integer units, input real v, input real supply);
@@ -427,7 +427,7 @@ module hp_frontend_model_tb;
     hold = now_seconds() - DT_FINE / 2.0 - rise_time;
   endtask
 
-  // Servo on its own model at 1 ns: OUT at 0.45 VDD by the window's end,
+  // Servo on its own model at 1 ns: OUT at 0.5 VDD by the window's end,
   // held with no light, and no correction once EN falls
   initial begin
     real rise, held;
@@ -445,8 +445,8 @@ module hp_frontend_model_tb;
     end
     #(2.0 * DT_SERVO * 1e9);
     check("servo 1 ns: steps with a SEL high in the window", selected, 0, 0);
-    check("servo 1 ns: OUT at the window end vs 0.45 VDD (V)", out_servo,
-          0.45 * VDD_CORNER, TOL_SERVO_ABS);
+    check("servo 1 ns: OUT at the window end vs 0.5 VDD (V)", out_servo,
+          0.5 * VDD_CORNER, TOL_SERVO_ABS);
     check("servo 1 ns: units after the window, code 4", servo_hold.units, 12, 0);
 
     held = out_servo;
@@ -536,7 +536,7 @@ module hp_frontend_model_tb;
     end
     check("servo: steps with a SEL high in the window", selected, 0, 0);
     wait_time(SERVO_WINDOW + 2.0 * DT_COARSE - (now_seconds() - en_rise));
-    check("servo: OUT at the window's end vs 0.45 VDD (V)", out_fine, 0.45 * VDD_CORNER,
+    check("servo: OUT at the window's end vs 0.5 VDD (V)", out_fine, 0.5 * VDD_CORNER,
           TOL_SERVO_ABS);
     check("servo: OUT held from the window's end (V)", out_fine, offset_expected(), 1e-12);
     check("servo: OUT, 20 ps against 200 ps (V)", out_coarse, out_fine, 1e-12);

@@ -10,10 +10,12 @@ CASES = crossings.Path(__file__).parent / "cases" / "crossings"
 def test_figures_and_misses_in_both_orders():
     for names in (["ss_cold_low_rc", "ff_hot_1v62"], ["ff_hot_1v62", "ss_cold_low_rc"]):
         lines, misses = crossings.table(CASES, names)
-        assert sorted(misses) == [("bw_narrow_trim", "ss_cold_low_rc"), ("pm_wide", "ss_cold_low_rc")]
+        assert sorted(misses) == [("bw_narrow_trim", "ss_cold_low_rc"), ("pm_wide", "ss_cold_low_rc"),
+                                  ("tz_wide (hp_frontend)", "ff_hot_1v62")]
         text = "\n".join(lines)
         assert "48.5 (missed on the schematic)" in text
-        assert "72.42\n" in text and "75.01\n" in text
+        assert "72.42\n" in text and "75.01\n" in text and "71.8 (missed)\n" in text
+        assert "   * - tz_wide (humanpulse)\n" in text and "   * - tz_wide\n" not in text
         assert "no value (not measured)" in text
         assert "not run" in text
         assert "- 71.7" in text
@@ -30,7 +32,15 @@ def test_missing_log_fails():
 
 
 def test_netlists_named_per_configuration():
-    assert crossings.netlists(CASES) == ["hp_tia: Extracted netlists", "humanpulse: Schematic of hp_ctrl"]
+    assert crossings.netlists(CASES) == ["hp_frontend: Extracted netlists", "hp_tia: Extracted netlists",
+                                         "humanpulse: Schematic of hp_ctrl"]
+
+
+def test_row_of_chain_and_macro_kept_apart():
+    found = crossings.gather(CASES, "ff_hot_1v62")
+    assert found["humanpulse", "tz_wide"] == ("75.01", "met on the schematic")
+    assert found["hp_frontend", "tz_wide"] == ("71.8", "missed")
+    assert found["hp_frontend", "bw_wide"] == ("81", "met")
 
 
 def test_unknown_crossing_fails():

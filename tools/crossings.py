@@ -19,7 +19,8 @@ def crossings(corners=CORNERS):
     """Each crossing's name and what it is, in the order of crossings/corners.toml."""
     with open(corners, "rb") as file:
         entries = tomllib.load(file)["corner"]
-    return {entry["name"]: f"{entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C, {entry['res']} R and C"
+    return {entry["name"]: f"{entry['process']}, {entry['vdd']:.2f} V, {entry['temp']} C, "
+                           f"{entry.get('res', 'typical')} R and C"
             for entry in entries}
 
 
@@ -55,18 +56,28 @@ def netlists(folder):
 
 
 def gather(folder, name):
-    """Every row printed at one crossing, over the configurations' logs."""
+    """Every row printed at one crossing, keyed by configuration and row."""
     logs = sorted(Path(folder).glob(f"*.{name}.log"))
     if not logs:
         raise SystemExit(f"crossings: no log of {name} in {folder}")
     found = {}
     for log in logs:
-        found.update(read(log))
+        config = log.name.split(".")[0]
+        found.update({(config, row): result for row, result in read(log).items()})
     return found
 
 
 def table(folder, names):
-    results = {name: gather(folder, name) for name in names}
+    gathered = {name: gather(folder, name) for name in names}
+
+    # the chain and the macro print rows of the same name
+    configs = {}
+    for found in gathered.values():
+        for config, row in found:
+            configs.setdefault(row, set()).add(config)
+    results = {name: {(row if len(configs[row]) == 1 else f"{row} ({config})"): result
+                      for (config, row), result in found.items()}
+               for name, found in gathered.items()}
     rows = []
     for found in results.values():
         rows += [row for row in found if row not in rows]
@@ -94,9 +105,11 @@ def main(folder, names):
         "=========",
         "",
         "This file is written by tools/crossings.py from the logs of ``make crossings``,",
-        "which runs the chain's benches (crossings/humanpulse.toml) and each drawn",
+        "which runs the chain's benches (crossings/humanpulse.toml), the macro's two",
+        "AC benches on its whole extraction (crossings/hp_frontend.toml) and each drawn",
         "cell's own bench (crossings/hp_tia.toml and so on) at the crossings below,",
-        "beyond the five sign-off corners. Each figure and verdict is the sign-off",
+        "beyond the five sign-off corners. A row that the chain and the macro both",
+        "print carries the configuration's name. Each figure and verdict is the sign-off",
         "tool's own, against the same limits as at the corners, on the netlists that",
         "its runs name:",
         "",

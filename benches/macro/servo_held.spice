@@ -20,9 +20,9 @@ rforce_dt force_dt xdut.xservo_dt 1e15
 * window shut (WS low) and DT low; an operating point with the servo's own
 * loop closed at DC leaves ngspice's gmin stepping to fail at some corners.
 * The held state is searched for as in benches/servo_held.spice: OUT at zero
-* correction gives the side (above 0.45 VDD the sink, CHN; below it the
+* correction gives the side (above 0.5 VDD the sink, CHN; below it the
 * source, CHP), and regula falsi on a bracket moves that side's hold node
-* until OUT is within 20 uV of 0.45 VDD, the servo's held state less its own
+* until OUT is within 20 uV of 0.5 VDD, the servo's held state less its own
 * residual.
 *
 * A forcing resistor makes its node even where the extraction has no such
@@ -51,7 +51,7 @@ alter rforce_n = 1
 alter rforce_p = 1
 alter rforce_dt = 1
 op
-let error_now = v(out) - 0.45 * v(vdd)
+let error_now = v(out) - 0.5 * v(vdd)
 set error_a = "$&error_now"
 set x_a = 0
 if error_now > 0
@@ -61,15 +61,15 @@ else
   set source = vforce_p
   set side = source
 end
-echo servo side: the $side, OUT - 0.45 VDD = $error_a V at zero correction
+echo servo side: the $side, OUT - 0.5 VDD = $error_a V at zero correction
 
 * The searched value x is CHN for the sink and VDD - CHP for the source.
 * Regula falsi in its Illinois form, on a bracket: x = 0 on one side of
-* 0.45 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
+* 0.5 VDD, and x stepped up from 0.6 V by 0.2 V until OUT has crossed it.
 set x_b = 0.6
 alter $source dc=$x_b
 op
-let error_now = v(out) - 0.45 * v(vdd)
+let error_now = v(out) - 0.5 * v(vdd)
 set error_b = "$&error_now"
 repeat 8
   let crossed = ($error_a) * ($error_b)
@@ -85,7 +85,7 @@ repeat 8
   set x_b = "$&x_next"
   alter $source dc=$x_b
   op
-  let error_now = v(out) - 0.45 * v(vdd)
+  let error_now = v(out) - 0.5 * v(vdd)
   set error_b = "$&error_now"
 end
 set found = 0
@@ -103,9 +103,9 @@ repeat 20
   set x_c = "$&x_new"
   alter $source dc=$x_c
   op
-  let error_now = v(out) - 0.45 * v(vdd)
+  let error_now = v(out) - 0.5 * v(vdd)
   set error_c = "$&error_now"
-  echo servo search: x = $x_c V, OUT - 0.45 VDD = $error_c V
+  echo servo search: x = $x_c V, OUT - 0.5 VDD = $error_c V
   let same = ($error_c) * ($error_b)
   if same < 0
     set x_a = $x_b
@@ -122,7 +122,7 @@ if abs(error_now) < 20u
   set found = 1
 end
 if $found = 0
-  echo "error: servo_held: no held state found, OUT - 0.45 VDD = $error_b V at x = $x_b V"
+  echo "error: servo_held: no held state found, OUT - 0.5 VDD = $error_b V at x = $x_b V"
   quit 1
 end
 let held_n = v(xdut.xservo_chn)
@@ -131,7 +131,7 @@ let below_p = v(vdd) - held_p
 set held_n = "$&held_n"
 set held_p = "$&held_p"
 set below_p = "$&below_p"
-echo servo held in xdut at CHN = $held_n V, CHP = $held_p V, OUT - 0.45 VDD = $error_b V
+echo servo held in xdut at CHN = $held_n V, CHP = $held_p V, OUT - 0.5 VDD = $error_b V
 alter vrange dc=$range_level
 
 * net check in the held state

@@ -1,6 +1,7 @@
 * tran on the macro: 50 uA photocurrent pulse, wide range, quiescent and settled output
 .include ../fixture.spice
 .param range_bit=0
+.include ../varactor_shunt.spice
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN dc 0 pwl(0 0 2u 0 2.002u 50u 4u 50u 4.002u 0)
