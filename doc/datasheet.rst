@@ -239,8 +239,15 @@ corners pair fast transistors with low resistance and capacitance.
 
 Beyond these, ``make crossings`` runs the chain's benches at seven crossings
 of process, supply, temperature and passives that the specification's ranges
-allow (slow transistors with fast passives, for example). Every row was met
-there, as the Crossings document records.
+allow (slow transistors with fast passives, for example), and the macro's two
+AC benches at those and at two more, typical and fast transistors at -40 C and
+1.62 V. The Crossings document's table was taken before hp_servo. With the
+servo holding, the macro's transimpedance misses at two crossings of passives
+against transistors: 70.34 dBOhm at slow transistors with low R and C, -40 C
+and 1.62 V, and 76.06 dBOhm at fast transistors with high R and C, 85 C and
+1.98 V. At typical transistors, -40 C and 1.62 V it is 73.17 dBOhm, and at
+fast transistors with low R and C there the chain gives 72.27 dBOhm (the
+macro's runs are void). The README gives every figure.
 
 Electrical characteristics
 --------------------------
@@ -256,12 +263,13 @@ schematic", as three of the six blocks are schematic. The extraction adds
 wiring capacitance but no wiring resistance.
 
 **With hp_servo holding** (the start-up offset servo, below), the
-operating point moves to OUT = 0.45 VDD at every corner and the figures
-move with it; they are in the README's results table, from one ``signoff
-run signoff/humanpulse.toml`` of commit 1f2d507, and the table below
-predates the servo. Most rows still hold; the transimpedance at ss_cold
-does not (67.4 dBOhm in both ranges), and several runs of that sign-off are
-void (see the README's open items).
+operating point moves to OUT = VDD/2 at every corner and the figures move
+with it; they are in the README's results table, from one ``signoff run
+signoff/humanpulse.toml`` of commit 8c50dbb, and the table below predates
+the servo. Every row holds there at each of the five corners where its run
+has a value (73.00 to 75.01 dBOhm in both ranges, on the chain and on the
+macro); a few mismatch and servo-loop runs are void (see the README's open
+items).
 
 This table was not rerun for this release, in which all six leaf cells are
 drawn and hp_gain has its enable. The README's results table holds this
@@ -769,7 +777,7 @@ Start-up offset servo
 ~~~~~~~~~~~~~~~~~~~~~
 
 hp_servo sets the baseline that the ADC sees. After each EN rising it
-drives OUT to 0.45 VDD, ratiometric to the ADC's reference, and then holds
+drives OUT to VDD/2, ratiometric to the ADC's reference, and then holds
 its correction at IIN until EN falls. The light source must stay off for
 the first 8 us after EN rises (4 us is the earliest end of the window at
 any corner, 8 us the latest), and for the power-up delay when EN is tied
@@ -778,10 +786,11 @@ offset: a steady ambient current I shifts the held baseline by about
 Z I, so light that is still on after the window reads as a change of
 baseline of the same size. The sequence is:
 
-1. EN rises. Both hold nodes are held at zero correction, and every SEL is
-   held low, so the chain starts in the wide range.
+1. EN rises. Both hold nodes are held at the threshold of the device they
+   drive, where the sink and the source each pass a few uA, and every SEL
+   is held low, so the chain starts in the wide range.
 2. OUT comes up past about one NMOS threshold (1.0 to 1.5 us after EN).
-   The servo's OTA then compares OUT with 0.45 VDD and integrates the
+   The servo's OTA then compares OUT with VDD/2 and integrates the
    error on one of its two hold capacitors, the sink side (OUT too high)
    or the source side (OUT too low).
 3. An 8 R C timer ends the window. The hold nodes are then parked behind
@@ -794,9 +803,9 @@ VDD over the corners, and the window starts only after a delay of about 45
 to 100 us from then, so EN may be tied to VDD for supply ramps up to 100 us
 (the servo_ramp row below).
 
-Figures from one `signoff run signoff/humanpulse.toml` of commit 1f2d507,
-on the extracted hp_servo in the bench-side chain. The starred figure comes
-from a run that the sign-off tool voids, since it printed the kit
+Figures from one `signoff run signoff/humanpulse.toml` of commit 8c50dbb,
+on the extracted hp_servo in the bench-side chain. The starred figures come
+from runs that the sign-off tool voids, since they printed the kit
 varactor's cosh overflow in an operating point.
 
 .. list-table::
@@ -810,64 +819,78 @@ varactor's cosh overflow in an operating point.
      - ff_cold
      - ff_hot
      - Limit
-   * - OUT against 0.45 VDD 13 us after EN (mV)
-     - 1.74
-     - 2.71
-     - 2.69
-     - -3.11
-     - 0.30
+   * - OUT against VDD/2 13 us after EN (mV)
+     - 1.00
+     - 1.84
+     - 1.57
+     - -0.09
+     - -0.29
      - within 10
    * - The same with RANGE rising 2 us after EN (mV)
-     - 1.74
-     - 2.71
-     - 2.69
-     - -3.11
-     - 0.30
+     - 1.00
+     - 1.84
+     - 1.57
+     - -0.02
+     - -0.28
      - within 10
    * - The same after a 100 us supply ramp, EN high (mV)
-     - 1.68
-     - 2.48
-     - 2.56
-     - -2.75
-     - 0.58
+     - 0.90
+     - 1.59
+     - 1.40
+     - -0.11
+     - 0.18
      - within 10
+   * - OUT against VDD/2 4 us after EN (mV)
+     - 0.80
+     - 1.58
+     - 1.37
+     - -0.37
+     - -0.37
+     - within 5
    * - End of the window after EN (us)
-     - 5.99
+     - 5.97
      - 7.59
      - 7.17
-     - 4.59
-     - 4.87
+     - 4.58
+     - 4.85
      - 4 to 8
    * - OUT within 10 mV of its held value after EN (us)
-     - 2.74
-     - 3.01
-     - 3.16
-     - 1.04
-     - 2.46
+     - 1.93
+     - 2.49
+     - 2.40
+     - 1.49
+     - 1.56
      - at most 10
    * - Step of OUT as the window shuts (mV)
-     - 0.40
-     - 0.45
-     - 0.24
-     - 0.001
-     - 0.04
+     - 0.35
+     - 0.49
+     - 0.42
+     - 0.39
+     - 0.25
      - at most 5
    * - Drift of OUT over 10 ms of hold (mV)
-     - 0.0008
+     - 0.004
      - 0.016
      - 0.0004
-     - 0.0003
-     - 0.014
+     - 0.0008
+     - 0.025
      - at most 2
+   * - Servo loop phase margin, both ranges (deg)
+     - 88.6
+     - 84.8
+     - 83.7*
+     - 84.9*
+     - 84.7
+     - at least 60
    * - Servo's share of the input noise (nA rms)
-     - 3.24*
-     - 3.46
-     - 4.60
-     - 0.99
-     - 2.18
+     - 1.56
+     - 3.18
+     - 3.25
+     - 2.10
+     - 2.90
      - at most 3.5
    * - Power added by hp_servo (mW)
-     - 0.133
+     - 0.117
      -
      -
      -
@@ -876,16 +899,17 @@ varactor's cosh overflow in an operating point.
 
 The hold drift is computed, not simulated over 10 ms: the current into each
 hold node in an operating point with gmin and abstol at 1e-15, over its
-capacitor and times its gain to OUT. The servo loop's phase margin is 84 to
-91 deg where its run has a value. In mismatch, 98 of 100 samples at ss_hot
-and 97 of 100 at ss_cold hold OUT within 10 mV of 0.45 VDD.
+capacitor and times its gain to OUT. In mismatch, every sample with a value
+holds OUT within 10 mV of VDD/2 (100 at ss_hot, 99 at ss_cold, sigma
+3.2 mV).
 
-**Not met:** at ss_cold, OUT at 0.45 VDD (0.729 V) leaves GOUT near 30 mV,
-since hp_buffer's follower sits 0.70 V above GOUT there, and the gain stage
-runs almost without current: the transimpedance is 67.4 dBOhm in both
-ranges against 72, and the servo's noise share is 4.60 nA rms against 3.5.
-A part at the slow corner and 1.62 V therefore does not meet the
-transimpedance window with the servo's baseline; the other four corners do.
+The target is VDD/2 so that the gain stage keeps its current at 1.62 V and
+-40 C. hp_buffer's follower sits 0.70 V above GOUT at ss_cold, so OUT at
+VDD/2 holds GOUT at 0.11 V there. The correction is then largest at ff_hot
+(about 48 uA from the source) and at ss_cold (about 41 uA into the sink).
+A part whose untrimmed OUT lies near VDD/2 holds a few uA in both the sink
+and the source (4.4 and 2.0 uA at tt), since both hold nodes start at their
+devices' thresholds.
 
 Real-number model
 -----------------
@@ -1000,15 +1024,14 @@ model is linear between its clamps, so distortion and the gain change near
 full scale are in the transistor figures only.
 
 After each EN rise the start-up servo corrects OUT's DC level. From
-servo_entry_us after EN the level moves from vq toward 0.45 vdd_v, a
+servo_entry_us after EN the level moves from vq toward 0.5 vdd_v, a
 first-order approach with the time constant servo_tau_us. At
 servo_window_us the correction freezes and holds until EN falls, which
 clears it. Through the window the decoder sees RANGE low, so every SEL is
 low and the narrow range applies only once the window has ended, as with
-hp_servo. The transistors wait 0.7 to 1.2 us after entry before the
-correction takes hold, while their hold capacitor reaches the sink's or
-the source's threshold; the model leaves that wait out and reaches
-0.45 VDD earlier, and both have settled when the window ends. The model
+hp_servo. The transistors' hold nodes start at the sink's and the
+source's thresholds, so their correction also begins at entry, and both
+have settled when the window ends. The model
 holds what its approach leaves at the window's end, without the servo's own
 offset of a few mV.
 
@@ -1045,7 +1068,7 @@ from transistor block runs at that corner.
    * - t_start_s
      - Start-up hold after EN rises in s
    * - vdd_v
-     - Supply of the corner in V; the servo's target is 0.45 vdd_v
+     - Supply of the corner in V; the servo's target is 0.5 vdd_v
    * - servo_entry_us, servo_window_us
      - Servo's entry and the end of its window after EN rises in us
    * - servo_tau_us

@@ -388,16 +388,8 @@ says ``make sim``.
      - project rows ``off_current`` (at most 0.41 uA, ff_hot) and
        ``out_min``
    * - S1
-     - Found in the chain's runs with hp_servo holding, not in the review:
-       OUT at 0.45 VDD needs GOUT near 30 mV at ss_cold, since hp_buffer's
-       follower sits 0.70 V above GOUT there, and the gain stage's current
-       goes with GOUT; tz_wide fell to about 67.9 dBOhm. The plan budgets
-       TOUT but not GOUT.
+     - OUT at 0.45 VDD left GOUT near ground at 1.62 V, -40 C, starving
+       the gain stage (67.4 dBOhm, ss_cold).
      - high
-     - Not fixed; three attempts are in doc/failures.rst ("The servo's
-       target starves the gain stage at ss_cold"). An ideal sink at IIN
-       keeps tz at or above 72 dBOhm only while OUT stays above about
-       0.78 V (0.48 VDD) at ss_cold, so the target or the buffer's level
-       shift needs a change of the plan.
-     - the rows ``tz_wide`` and ``tz_narrow`` at ss_cold, listed in
-       signoff/pending
+     - VT = VDD/2 after review; SRC widened; hold nodes start at threshold.
+     - tz rows; crossings tt_cold_1v62, ff_cold_1v62

@@ -640,7 +640,7 @@ trim unit below VT for the units' body effect (VT within 0.7 mV of VDD/2 at
 the five corners). The source side then carries about 48 uA at ff_hot, and
 a part whose untrimmed OUT lands near VDD/2, as tt does, needs almost no
 correction; both came out as failures of their own (the next two notes).
-Above 0.50 the source would need more headroom at ff_hot than IIN leaves it.
+A higher ratio gains margin at the low end but loses it at the high end.
 The crossing of fast transistors with high R and C at 85 C and 1.98 V then
 reads 76.06 dBOhm on the macro, over the 76 dBOhm ceiling: with the present
 design, 2.1 dB of gain stage there, it needs k at most 0.481 while ss_cold

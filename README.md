@@ -22,11 +22,12 @@ simulations (model/), which runs in Icarus Verilog and Verilator, the
 decoder in SystemVerilog taken through the kit's stock OpenROAD flow (rtl/,
 flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
-A start-up offset servo, hp_servo, is drawn and signed off as a leaf cell of
-its own, placed in the macro, whose decks hold it through its labelled nets,
-and in the model. With it holding OUT at 0.45 VDD the chain misses its
-transimpedance at ss_cold, and several decks' runs are voided by the kit
-varactor's cosh overflow; see Open items.
+A start-up offset servo, hp_servo, holds OUT at VDD/2. It is drawn and
+signed off as a leaf cell of its own, placed in the macro, whose decks hold
+it through its labelled nets, and it is in the model. A few mismatch and
+servo-loop runs are still voided by the kit varactor's cosh overflow, and
+two crossings of passives against transistors miss the transimpedance
+window; see Open items.
 
 ## Block diagram
 
@@ -58,7 +59,7 @@ for microseconds after it enters its window.
 ## Results
 
 Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
-of commit 1f2d507. That run simulates all seven leaf cells from their
+of commit 8c50dbb, in CI on a clean clone. That run simulates all seven leaf cells from their
 extraction (capacitance only, so the resistors keep their drawn values),
 joined by the macro's wire loads in benches/chain.spice, with hp_servo in
 the chain and holding its correction (the AC, loop, noise, trim, tran and
@@ -68,81 +69,87 @@ bench. "Worst" is the corner value nearest its limit, and the range spans
 the five corners. A run that printed the kit varactor's "out of range for
 cosh" in one of its operating points is void for the sign-off tool, whatever
 it measured; such rows are marked "voided at" the corner, with the figures
-that the other corners gave, and they stand in signoff/pending. Rows marked
-MISSED miss their limit; the cause at ss_cold is the servo's target (see
-Open items).
+that the other corners gave, and they stand in signoff/pending.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 73.76 | 67.42 (ss_cold), MISSED | 67.42 to 74.28 | extracted | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 73.74 | 67.39 (ss_cold), MISSED | 67.39 to 74.25; voided at tt | extracted | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 85.0 | 66.8 (ss_hot) | 66.8 to 104.8 | extracted | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | voided | 2.000 | 2.000 at the other four corners | extracted | trim |
-| phase margin, wide range | at least 50 deg | 64.7 | 64.3 (ff_hot) | 64.3 to 69.5 | extracted | loop |
-| phase margin, narrow range | at least 50 deg | 64.7 | 64.4 (ff_cold) | 64.4 to 69.7 | extracted | loop |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 7.41 | 9.60 (ss_cold) | 6.61 to 9.60; voided at tt | extracted | noise |
-| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.810 | 0.729 (ss_hot, ss_cold) | 0.729 to 0.891; voided at ss_cold | extracted | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.068 | 1.120 (ff_hot) | 0.950 to 1.120; voided at ss_cold | extracted | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.25 | 74.25 | tt only | extracted | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.25 | 72.91 (ss_cold) | 72.91 to 75.24; voided at ss_cold | extracted | tran |
+| transimpedance, wide range | 72 to 76 dBOhm | 74.17 | 75.01 (ss_hot) | 73.01 to 75.01 | extracted | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.16 | 73.00 (ff_cold) | 73.00 to 74.99 | extracted | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 87.9 | 73.5 (ss_hot) | 73.5 to 106.8 | extracted | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 at every corner | extracted | trim |
+| phase margin, wide range | at least 50 deg | 63.4 | 63.2 (ff_hot) | 63.2 to 64.9 | extracted | loop |
+| phase margin, narrow range | at least 50 deg | 63.2 | 61.5 (ss_cold) | 61.5 to 64.6 | extracted | loop |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.63 | 8.40 (ff_hot) | 6.40 to 8.40 | extracted | noise |
+| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.900 | 0.990 (ff_hot, ff_cold) | 0.810 to 0.990 | extracted | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.166 | 1.221 (ff_hot) | 1.083 to 1.221 | extracted | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.50 | 74.50 | tt only | extracted | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.50 | 75.58 (ss_hot) | 73.20 to 75.58 | extracted | tran |
 | start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted | tran |
-| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00; 6 ss_cold samples voided | extracted | mc |
-| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -38.7 | -21.1 (ss_cold) | -47.3 to -21.1 | extracted | thd |
-| supply current with EN low, one front end (project row) | at most 1 uA | 0.21 | 0.97 (ff_hot) | 0.17 to 0.97 | extracted | startup |
-| OUT within 2 mV of its final value after EN, both ranges, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.47 (ss_hot) | 1.05 to 2.47 | extracted | startup |
-| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -7 mV | -17 mV | -17 to -0.5 mV | extracted | startup |
-| overlap of adjacent codes (project row) | at least 0 % | voided | 3.98 (ss_cold) | 3.98 to 14.09 at the other four corners | extracted | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | voided | 5.48 (ss_hot) | 5.48 to 80.09 | extracted | trim |
-| room below 2 MHz at code 7 (project row) | at least 3 % | voided | 21.94 (ff_cold) | 21.94 to 51.41 | extracted | trim |
+| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00; 5 ss_hot and 2 ss_cold samples voided | extracted | mc |
+| THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.3 | -29.7 (ss_cold) | -56.7 to -29.7 | extracted | thd |
+| supply current with EN low, one front end (project row) | at most 1 uA | 0.22 | 0.99 (ff_hot) | 0.18 to 0.99 | extracted | startup |
+| OUT within 2 mV of its final value after EN, both ranges, servo held off (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.48 (ss_hot) | 1.05 to 2.48 | extracted | startup |
+| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -7 mV | -16 mV | -16 to -0.5 mV | extracted | startup |
+| overlap of adjacent codes (project row) | at least 0 % | 8.49 | 4.05 (ss_hot) | 4.05 to 14.18 | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 36.63 | 5.97 (ss_hot) | 5.97 to 80.79 | extracted | trim |
+| room below 2 MHz at code 7 (project row) | at least 3 % | 38.83 | 21.66 (ff_cold) | 21.66 to 51.18 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
-| model rows (eight, against the transistors and of the model's own) | as in signoff/humanpulse.toml | voided | | the model bench stopped at tt and ss_cold (Open items) | model | model |
+| model against the transistors, wide-range bandwidth | at most 10 % | 0.001 | 6.27 (ss_cold) | 0.001 to 6.27 | model | model |
+| model rows of its own (transimpedance, bandwidths, noise, power, narrow-range error, parameter files current) | as in signoff/humanpulse.toml | met | met | met at every corner | model | model |
 | control logic bench and reset test | 0 failures | 0 | 0 | no corners | RTL | logic |
 | flow setup slack, slow and fast, 5 % derate | at least 0 ns | 4.03 | 4.03 | flow's own two corners | routed | flow |
 | flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
 | flow routing violations | 0 | 0 | 0 | once | routed | flow |
 
-The mismatch run kept all 100 samples in the quiescent window and above
-34 MHz at ss_hot and at ss_cold; six of the ss_cold samples printed the
-varactor's cosh overflow, which voids the row. The THD stretch goal, met at
--42.8 dBc at tt before the servo, is missed with the servo holding, worst at
-ss_cold where the gain stage is starved.
+Every mismatch sample with a value kept the quiescent window and 34 MHz
+(100 at ss_hot, 99 at ss_cold); five ss_hot samples and one ss_cold sample
+printed the varactor's cosh overflow, and one ss_cold sample gave no value,
+which voids the row. The THD stretch goal is met at tt, ff_cold and ff_hot
+and missed at the slow corners, worst at ss_cold (-29.7 dBc), where GOUT is
+held lowest (0.11 V).
 
 ### Start-up offset servo
 
-hp_servo drives OUT to 0.45 VDD after each EN rising, and at power-up with
+hp_servo drives OUT to VDD/2 after each EN rising, and at power-up with
 EN already high once its supply detector and power-up delay have run out,
 then holds its correction until EN falls. Its rows run on the chain above
 with the drawn hp_servo in it (benches/chain.spice), from the same `signoff
-run signoff/humanpulse.toml` of commit 1f2d507; the transient benches run
+run signoff/humanpulse.toml` of commit 8c50dbb; the transient benches run
 the window itself.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| OUT against 0.45 VDD 13 us after EN, wide range | within 10 mV | 1.74 mV | 2.71 | 2.69 | -3.11 | 0.30 | servo |
-| the same, RANGE rising 2 us after EN | within 10 mV | 1.74 mV | 2.71 | 2.69 | -3.11 | 0.30 | servo_narrow |
-| the same after a 100 us supply ramp with EN high | within 10 mV | 1.68 mV | 2.48 | 2.56 | -2.75 | 0.58 | servo_ramp |
-| OUT against 0.45 VDD at the window's earliest end | within 5 mV | 1.53 mV | 2.58 | 4.19 | -3.23 | 0.23 | servo |
-| end of the window after EN | 4 to 8 us | 5.99 | 7.59 | 7.17 | 4.59 | 4.87 | servo |
-| OUT within 10 mV of its held value after EN | at most 10 us | 2.74 | 3.01 | 3.16 | 1.04 | 2.46 | servo |
-| step of OUT as the window shuts, wide range | at most 5 mV | 0.40 mV | 0.45 | 0.24 | 0.001 | 0.04 | servo |
-| the same, narrow range | at most 5 mV | 0.41 mV | 0.45 | 0.24 | 0.001 | 0.05 | servo_narrow |
-| drift of OUT over 10 ms of hold | at most 2 mV | 0.0008 mV | 0.016 | 0.0004 | 0.0003 | 0.014 | servo |
-| servo loop phase margin, both ranges | at least 60 deg | voided (84.3) | 84.2 | 87.7 | 90.6 | 87.7 | servo_loop |
-| the servo's share of the input noise | at most 3.5 nA rms | voided (3.24) | 3.46 | 4.60, MISSED | 0.99 | 2.18 | noise |
-| mismatch samples within 10 mV of 0.45 VDD | at least 97 of 100 | | 98 | 97, 6 voided | | | mc |
-| power that hp_servo adds | at most 0.2 mW at tt | 0.133 mW | | | | | servo |
-| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 1.78 mV | 2.72 | 2.70 | 0.71 | 1.27 | servo_block, in `signoff run signoff/hp_servo.toml` on the cell of commit 7256752 |
+| OUT against VDD/2 13 us after EN, wide range | within 10 mV | 1.00 mV | 1.84 | 1.57 | -0.09 | -0.29 | servo |
+| the same, RANGE rising 2 us after EN | within 10 mV | 1.00 mV | 1.84 | 1.57 | -0.02 | -0.28 | servo_narrow |
+| the same after a 100 us supply ramp with EN high | within 10 mV | 0.90 mV | 1.59 | 1.40 | -0.11 | 0.18 | servo_ramp |
+| OUT against VDD/2 at the window's earliest end | within 5 mV | 0.80 mV | 1.58 | 1.37 | -0.37 | -0.37 | servo |
+| end of the window after EN | 4 to 8 us | 5.97 | 7.59 | 7.17 | 4.58 | 4.85 | servo |
+| OUT within 10 mV of its held value after EN | at most 10 us | 1.93 | 2.49 | 2.40 | 1.49 | 1.56 | servo |
+| step of OUT as the window shuts, wide range | at most 5 mV | 0.35 mV | 0.49 | 0.42 | 0.39 | 0.25 | servo |
+| the same, narrow range | at most 5 mV | 0.35 mV | 0.49 | 0.43 | 0.45 | 0.26 | servo_narrow |
+| drift of OUT over 10 ms of hold | at most 2 mV | 0.004 mV | 0.016 | 0.0004 | 0.0008 | 0.025 | servo |
+| servo loop phase margin, both ranges | at least 60 deg | 88.6 | 84.8 | voided (83.7) | voided (84.9) | 84.7 | servo_loop |
+| the servo's share of the input noise | at most 3.5 nA rms | 1.56 | 3.18 | 3.25 | 2.10 | 2.90 | noise |
+| mismatch samples within 10 mV of VDD/2 | at least 97 of 100 | | 100, 5 voided | 99, 2 voided | | | mc |
+| power that hp_servo adds | at most 0.2 mW at tt | 0.117 mW | | | | | servo |
+| block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 0.94 mV | 1.69 | 1.62 | -0.09 | 0.88 | servo_block, in `signoff run signoff/hp_servo.toml` |
 
 "Voided" runs printed the kit varactor's cosh overflow in an operating
 point; the figure they printed is in brackets. The servo's own rows are met
-wherever they have a value, except its noise share at ss_cold. With the
-servo holding, the chain misses its transimpedance at ss_cold (67.42 dBOhm
-wide, 67.39 narrow, against 72): hp_buffer's follower sits 0.70 V above GOUT
-there, so OUT at 0.45 VDD leaves GOUT near 30 mV and the gain stage almost
-without current. doc/failures.rst ("The servo's target starves the gain
-stage at ss_cold") gives the three attempts; the fix needs a change of the
-plan, a higher target or a buffer with less level shift.
+wherever they have a value.
+
+The target is VDD/2 because hp_buffer's follower sits 0.70 V above GOUT at
+ss_cold. There OUT at VDD/2 holds GOUT at 0.11 V, which leaves the gain
+stage its current, where 0.45 VDD left GOUT near 30 mV and the transimpedance
+at 67.4 dBOhm (doc/failures.rst, "The servo's target starved the gain stage
+at 1.62 V and -40 C"). The largest corrections are then about 48 uA from the
+source at ff_hot and 41 uA into the sink at ss_cold. Until OUT comes up,
+both hold nodes sit at copies of SINK and SRC biased at 4 uA, so that a part
+that needs little correction starts correcting at once. At tt, whose
+untrimmed OUT is 10 mV above VDD/2, the sink then holds about 4.4 uA and the
+source 2.0 uA; the noise deck's held state puts the net 2.4 uA in the sink
+alone.
 
 The drawn macro's own configuration, signoff/hp_frontend.toml, holds the
 specification's rows (locked in signoff/hp_frontend.limits.toml) and three
@@ -151,30 +158,32 @@ macro's pins and hp_servo's four labelled nets (WS, CHN, CHP and DT, which
 each deck proves by its charging current before it uses them), on the flat
 extraction of the whole macro with the straps between the cells. These
 figures come from one `signoff run signoff/hp_frontend.toml` of commit
-1f2d507, source "extracted macro", with hp_servo holding as in the chain.
+8c50dbb, in the same CI run, source "extracted macro", with hp_servo holding
+as in the chain.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
-| transimpedance, wide range | 72 to 76 dBOhm | 73.76 | 67.42 (ss_cold), MISSED | 67.42 to 74.28 | extracted macro | ac_wide |
-| transimpedance, narrow range | 72 to 76 dBOhm | 73.74 | 67.39 (ss_cold), MISSED | 67.39 to 74.25 | extracted macro | ac_narrow |
-| wide-range bandwidth | at least 40 MHz | 85.8 | 67.4 (ss_hot) | 67.4 to 106.0 | extracted macro | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | voided | 2.000 | 2.000 at ss_hot, ss_cold and ff_hot; voided at tt and ff_cold | extracted macro | trim |
-| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 7.41 | 9.60 (ss_cold) | 6.61 to 9.60 | extracted macro | noise |
-| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.810 | 0.729 (ss_hot, ss_cold) | 0.729 to 0.891 | extracted macro | tran |
-| OUT at 50 uA | 0.3 to 1.5 V | 1.068 | 1.120 (ff_hot) | 0.950 to 1.120 | extracted macro | tran |
-| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.25 | 74.25 | tt only | extracted macro | tran |
-| the same at every corner | 72 to 76 dBOhm | 74.25 | 75.24 (ss_hot) | 72.91 to 75.24 | extracted macro | tran |
+| transimpedance, wide range | 72 to 76 dBOhm | 74.17 | 75.01 (ss_hot) | 73.01 to 75.01 | extracted macro | ac_wide |
+| transimpedance, narrow range | 72 to 76 dBOhm | 74.16 | 73.00 (ff_cold) | 73.00 to 74.99 | extracted macro | ac_narrow |
+| wide-range bandwidth | at least 40 MHz | 88.7 | 74.2 (ss_hot) | 74.2 to 107.8 | extracted macro | ac_wide |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 at every corner | extracted macro | trim |
+| input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.63 | 8.40 (ff_hot) | 6.40 to 8.40 | extracted macro | noise |
+| quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.900 | 0.990 (ff_hot, ff_cold) | 0.810 to 0.990 | extracted macro | tran |
+| OUT at 50 uA | 0.3 to 1.5 V | 1.166 | 1.221 (ff_hot) | 1.083 to 1.221 | extracted macro | tran |
+| transimpedance from the 50 uA step | 72 to 76 dBOhm, tt | 74.50 | 74.50 | tt only | extracted macro | tran |
+| the same at every corner | 72 to 76 dBOhm | 74.50 | 75.58 (ss_hot) | 73.20 to 75.58 | extracted macro | tran |
 | start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted macro | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted macro | tran |
-| supply current with EN low (project row) | at most 1 uA | 0.21 | 0.97 (ff_hot) | 0.17 to 0.97 | extracted macro | startup |
+| supply current with EN low (project row) | at most 1 uA | 0.22 | 0.99 (ff_hot) | 0.18 to 0.99 | extracted macro | startup |
 | OUT within 2 mV of its final value after EN, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.49 (ss_hot) | 1.05 to 2.49 | extracted macro | startup |
-| lowest OUT after EN rises (project row) | at least -50 mV | -6 mV | -16 mV | -16 to -0.6 mV | extracted macro | startup |
+| lowest OUT after EN rises (project row) | at least -50 mV | -6 mV | -19 mV | -19 to -0.6 mV | extracted macro | startup |
 
-The macro's DRC ends open on the licon.16 item of the kit's varactors in
-hp_bank, as hp_bank's own does (see Layout). LVS, the LEF check and the
-planted fault pass; the two transimpedance rows at ss_cold and the voided
-trim runs stand in signoff/pending, so the run ends SIGNOFF OPEN. The supply
-current with EN low rose from 0.41 to 0.97 uA at ff_hot with hp_servo in.
+Every row of the macro is met at every corner. Its DRC ends open on the
+licon.16 item of the kit's varactors in hp_bank, as hp_bank's own does (see
+Layout), so the run ends SIGNOFF OPEN; LVS, the LEF check and the planted
+fault pass. The supply current with EN low is 0.99 uA at ff_hot, within
+1 % of its row; in a one-off operating point of the chain with EN low at
+ff_hot, hp_servo drew 0.54 of 0.77 uA.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
 signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
@@ -233,8 +242,8 @@ on each cell's configuration.
 | hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
 | hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
-| hp_servo | 217.9 x 206.1 um | 44375 | 3508 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge |
-| hp_frontend | 336.6 x 427.0 um | 143738 | 6935 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
+| hp_servo | 218.9 x 207.7 um | 45176 | 3749 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row with SINK beside its copy PRN, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA and SRC beside its copy PRP, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge at a fixed x, where the macro's straps meet it |
+| hp_frontend | 336.6 x 428.6 um | 144280 | 7176 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
 ![hp_gain](doc/img/layout_hp_gain.png)
@@ -290,7 +299,33 @@ both temperatures. It runs outside CI and writes doc/crossings.rst, failures
 included. One case failed on the first cut: the trim search at fast, 85 C and
 1.62 V was voided by an overflow in the kit varactor during the operating
 point search. It was mended in the simulator settings (doc/failures.rst) and
-is kept as the project row trim_fast_low_supply.
+is kept as the project row trim_fast_low_supply. That table was taken
+before hp_servo.
+
+The macro's two AC benches on its whole extraction (crossings/hp_frontend.toml)
+run at the same crossings and at two more, typical and fast transistors at
+-40 C and 1.62 V, with hp_servo holding. Their transimpedance, wide and
+narrow, from `signoff sim crossings/hp_frontend.toml ac_wide ac_narrow` at
+each crossing on commit 8c50dbb:
+
+| crossing | wide | narrow |
+|---|---|---|
+| tt, -40 C, 1.62 V | 73.17 | 73.15 |
+| ff, -40 C, 1.62 V, low R and C | voided | voided |
+| ss, -40 C, 1.62 V, low R and C | 70.34, missed | 70.32, missed |
+| ss, 85 C, 1.62 V, low R and C | 72.23 | 72.22 |
+| ff, 85 C, 1.62 V, low R and C | 72.76 | 72.75 |
+| ff, -40 C, 1.98 V, high R and C | 75.76 | 75.73 |
+| ff, 85 C, 1.98 V, high R and C | 76.06, missed | 76.03, missed |
+| ss, -40 C, 1.98 V, high R and C | 75.17 | 75.14 |
+| ss, 85 C, 1.98 V, high R and C | 75.81 | 75.79 |
+
+At fast transistors, -40 C and 1.62 V both runs print the varactor's cosh
+overflow in the held-state search and are void; the chain's decks
+(crossings/humanpulse.toml) give 72.27 and 72.26 dBOhm there. The two misses
+are crossings of passives against transistors, and no ratio of VDD for the
+servo's target meets both (doc/failures.rst). All three stand in
+signoff/pending.
 
 ## Real-number model
 
@@ -302,7 +337,7 @@ whose capacitance follows the bank's units and a tanh law of the varactor,
 and the input noise is white plus flicker. Both poles are updated exactly
 for an input held over a step, so they do not move with the time step DT.
 After each EN rise the start-up servo moves OUT's DC level from vq toward
-0.45 VDD, a first-order approach from the servo's entry to the end of its
+VDD/2, a first-order approach from the servo's entry to the end of its
 window, and holds it until EN falls; through the window every SEL is low,
 as hp_servo makes them through the decoder's RANGE.
 The datasheet gives its ports, equations and use.
@@ -316,8 +351,9 @@ command bench of signoff/humanpulse.toml) runs at each corner:
    source at the TIA's operating point, at every code and seven VFINE
    values, and the resistance at GOUT;
 3. the chain with hp_servo from EN rising (benches/model_servo.sp), with a
-   DC input current that puts OUT 100 mV above 0.45 VDD before the servo
-   acts, for the servo's entry, window end and time constant;
+   DC input current that puts OUT 100 mV above VDD/2 before the servo
+   acts (a secant search in operating points with the servo held at zero
+   correction), for the servo's entry, window end and time constant;
 4. the fits (tools/modelfit.py, tools/noise.py), which write the parameter
    file;
 5. the model in Icarus with tones (model/hp_frontend_model_sweep.sv), and the
@@ -410,14 +446,20 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit bec36bd,
-with an empty HOME, took 1580 s on 8 cores (limit 30 minutes): 781 s for the
-chain's rows of signoff/humanpulse.toml, 242 s for its four planted faults
-(two of which cannot be judged while their rows are voided), 292 s for the
-macro's rows on its whole extraction, and the rest for the netlists, the
-layouts, the tests, the wire-load and model checks and the seven drawn
-cells' configurations. It ended with every configuration SIGNOFF PASS or
-SIGNOFF OPEN, OPEN on the items of signoff/pending only.
+signoff/pending. The last whole CI run on a clean clone of commit 8c50dbb,
+with an empty HOME, took 4108 s on 8 cores, over the 30 minutes that CI aims
+at: 2377 s for the chain's rows of signoff/humanpulse.toml (the 200
+mismatch samples alone took about 7100 s of CPU time, about 35 s each), 768 s
+for its four planted faults (two of which cannot be judged while their
+faulted runs are voided), 560 s for the macro's rows on its whole
+extraction, and the rest for the netlists, the layouts, the tests, the
+wire-load and model checks and the seven drawn cells' configurations. It
+ended with every configuration SIGNOFF PASS or SIGNOFF OPEN, OPEN on the
+items of signoff/pending only. The previous commit's benches run at about
+the same pace here (four mismatch samples at ss_hot took 174 s, against
+187 s for this commit), so this machine is slower today than in that
+commit's CI run (1580 s); the model bench and the trim search, which now
+run to their end at every corner, add to the time.
 
 ## Layout of the tree
 
@@ -476,8 +518,10 @@ and each must turn a passing check into a failing one.
 | servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_block_residual, in `signoff run signoff/hp_servo.toml` |
 
 In the last CI run, bank_vfine_to_vss and gain_source_unit_shorted could not
-be judged: their rows (trim_overlap, model_tz) are voided without the fault
-too (see Open items), and both stand in signoff/pending until they are clean.
+be judged: their rows (trim_overlap, model_tz) are met without the fault, but
+with it in, the trim run at ff_hot and the model bench at ff_cold print the
+varactor's cosh overflow, so the rows error rather than fail. Both stand in
+signoff/pending.
 
 ## Open items
 
@@ -486,15 +530,13 @@ signoff/pending lists what is not met or not built, and CI prints it:
 - the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
   and in the macro that holds it (two 'tool:' items), so `signoff run
   signoff/hp_bank.toml` ends SIGNOFF OPEN on DRC alone;
-- the transimpedance rows at ss_cold with hp_servo holding (67.42 and
-  67.39 dBOhm against 72, chain and macro), a fault of the plan's target
-  that needs the lead's decision (design review S1), and the servo's noise
-  share at ss_cold (4.60 against 3.5 nA rms);
 - runs voided by the kit varactor's "out of range for cosh" in an operating
-  point with the servo held: ac_narrow, noise and trim at tt, tran at
-  ss_cold, servo_loop at three corners, six mismatch samples at ss_cold,
-  the macro's trim at tt and ff_cold, and the model bench at tt; the model
-  bench also stops at ss_cold, and model/params still describe the previous
-  hp_servo. Two planted faults of the chain cannot be judged while their
-  rows are voided;
+  point with the servo held: five mismatch samples at ss_hot and one at
+  ss_cold (one more ss_cold sample gave no value), and servo_loop at ss_cold
+  and ff_cold. Two planted faults of the chain cannot be judged, since their
+  faulted runs are voided the same way;
+- two crossings of passives against transistors that miss the
+  transimpedance window on the macro (76.06 dBOhm at fast, 85 C, 1.98 V
+  with high R and C, 70.34 dBOhm at slow, -40 C, 1.62 V with low R and C),
+  and the macro's voided AC runs at fast, -40 C, 1.62 V;
 - the crossings of the four cells drawn last, which have not been run.
