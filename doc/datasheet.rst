@@ -266,10 +266,10 @@ wiring capacitance but no wiring resistance.
 operating point moves to OUT = VDD/2 at every corner and the figures move
 with it; they are in the README's results table, from one ``signoff run
 signoff/humanpulse.toml`` of commit 8c50dbb, and the table below predates
-the servo. Every row holds there at each of the five corners where its run
-has a value (73.00 to 75.01 dBOhm in both ranges, on the chain and on the
-macro); a few mismatch and servo-loop runs are void (see the README's open
-items).
+the servo. Every binding row holds there at each of the five corners
+where its run has a value (73.00 to 75.01 dBOhm in both ranges, on the
+chain and on the macro); a few mismatch and servo-loop runs are void (see
+the README's open items).
 
 This table was not rerun for this release, in which all six leaf cells are
 drawn and hp_gain has its enable. The README's results table holds this
