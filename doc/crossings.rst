@@ -2,16 +2,30 @@ Crossings
 =========
 
 This file is written by tools/crossings.py from the logs of ``make crossings``,
-which runs the chain's benches (crossings/humanpulse.toml) and each drawn
+which runs the chain's benches (crossings/humanpulse.toml), the macro's two
+AC benches on its whole extraction (crossings/hp_frontend.toml) and each drawn
 cell's own bench (crossings/hp_tia.toml and so on) at the crossings below,
-beyond the five sign-off corners. Each figure and verdict is the sign-off
+beyond the five sign-off corners. A row that the chain and the macro both
+print carries the configuration's name. Each figure and verdict is the sign-off
 tool's own, against the same limits as at the corners, on the netlists that
 its runs name:
 
 - hp_bank: Extracted netlists
+- hp_frontend: Extracted netlists
 - hp_gain: Extracted netlists
 - hp_tia: Extracted netlists
-- humanpulse: Schematic of hp_ctrl, hp_bias, hp_buffer
+- humanpulse: Configured netlists
+
+Not every row holds at the crossings, and the table's parentheses give each
+verdict other than met.
+
+- At ss_cold_low_rc, tz_wide (hp_frontend), tz_narrow (hp_frontend), tz_wide (humanpulse), tz_narrow (humanpulse), tran_tz, tran_tz_all, servo_noise missed.
+- At ss_hot_low_rc, servo_noise missed.
+- At ff_cold_high_rc, tran_tz, tran_tz_all missed and bw_narrow_trim, pm_wide, pm_narrow, trim_overlap, trim_span_high, trim_span_low gave no value.
+- At ff_hot_high_rc, tz_wide (hp_frontend), tz_narrow (hp_frontend), tz_wide (humanpulse), tran_tz, tran_tz_all missed and tz_narrow (humanpulse), bw_narrow_trim, noise_narrow, trim_overlap, trim_span_high, trim_span_low, servo_noise gave no value.
+- At ss_cold_1v98, bw_narrow_trim, pm_wide, pm_narrow, trim_overlap, trim_span_high, trim_span_low gave no value.
+- At ss_hot_1v98, tran_tz, tran_tz_all missed.
+- At ff_cold_1v62, tz_wide (hp_frontend), tz_narrow (hp_frontend), bw_wide (hp_frontend) gave no value.
 
 
 .. list-table::
@@ -33,6 +47,10 @@ its runs name:
      - ss, 1.98 V, -40 C, high R and C
    * - ss_hot_1v98
      - ss, 1.98 V, 85 C, high R and C
+   * - tt_cold_1v62
+     - tt, 1.62 V, -40 C, typical R and C
+   * - ff_cold_1v62
+     - ff, 1.62 V, -40 C, low R and C
 
 Figures, with any verdict other than met in parentheses:
 
@@ -47,6 +65,8 @@ Figures, with any verdict other than met in parentheses:
      - ff_hot_high_rc
      - ss_cold_1v98
      - ss_hot_1v98
+     - tt_cold_1v62
+     - ff_cold_1v62
    * - bank_span
      - 2.26
      - 2.259
@@ -55,14 +75,48 @@ Figures, with any verdict other than met in parentheses:
      - 2.224
      - 2.184
      - 2.184
+     - 2.243
+     - 2.31
+   * - tz_wide (hp_frontend)
+     - 70.34 (missed)
+     - 72.23
+     - 72.76
+     - 75.76
+     - 76.06 (missed)
+     - 75.17
+     - 75.81
+     - 73.17
+     - no value (not measured)
+   * - tz_narrow (hp_frontend)
+     - 70.32 (missed)
+     - 72.22
+     - 72.75
+     - 75.73
+     - 76.03 (missed)
+     - 75.14
+     - 75.79
+     - 73.15
+     - no value (not measured)
+   * - bw_wide (hp_frontend)
+     - 122.7
+     - 90.66
+     - 83.32
+     - 87.7
+     - 73.94
+     - 92.01
+     - 78.8
+     - 95.76
+     - no value (not measured)
    * - gain
-     - 1.422
-     - 1.357
-     - 1.385
-     - 1.723
-     - 1.636
-     - 1.679
-     - 1.613
+     - 1.468
+     - 1.419
+     - 1.444
+     - 1.745
+     - 1.675
+     - 1.708
+     - 1.652
+     - 1.552
+     - 1.513
    * - ztia
      - 71.62
      - 71.77
@@ -71,134 +125,198 @@ Figures, with any verdict other than met in parentheses:
      - 74.42
      - 74.15
      - 74.5
-   * - tz_wide
-     - 72.56
-     - 72.6
-     - 72.43
-     - 75.46
-     - 75.47
-     - 75.46
-     - 75.63
-   * - tz_narrow
-     - 72.56
-     - 72.6
-     - 72.42
-     - 75.43
-     - 75.44
-     - 75.45
-     - 75.61
-   * - bw_wide
-     - 133.4
-     - 98.64
-     - 82.77
-     - 89.41
-     - 67.97
-     - 97.71
-     - 81.55
+     - 72.99
+     - 71.49
+   * - tz_wide (humanpulse)
+     - 70.34 (missed)
+     - 72.23
+     - 72.76
+     - 75.76
+     - 76.06 (missed)
+     - 75.17
+     - 75.81
+     - 73.17
+     - 72.27
+   * - tz_narrow (humanpulse)
+     - 70.32 (missed)
+     - 72.22
+     - 72.75
+     - 75.73
+     - no value (not measured)
+     - 75.14
+     - 75.79
+     - 73.15
+     - 72.26
+   * - bw_wide (humanpulse)
+     - 121.7
+     - 90.01
+     - 82.64
+     - 86.7
+     - 73.25
+     - 91.03
+     - 78.09
+     - 94.89
+     - 102.2
    * - bw_narrow_trim
      - 2
      - 2
      - 2
-     - 2
+     - no value (not measured)
+     - no value (not measured)
+     - no value (not measured)
      - 2
      - 2
      - 2
    * - pm_wide
-     - 56.22
-     - 58.97
-     - 67.06
-     - 66.1
-     - 69.95
-     - 63
-     - 62.04
+     - 58.68
+     - 61.74
+     - 65.49
+     - no value (not measured)
+     - 65.38
+     - no value (not measured)
+     - 62.91
+     - 64.28
+     - 64.45
    * - pm_narrow
-     - 54.91
-     - 58.97
-     - 67.76
-     - 66
-     - 70.61
-     - 62.33
-     - 61.8
+     - 56.5
+     - 61.74
+     - 65.95
+     - no value (not measured)
+     - 65.2
+     - no value (not measured)
+     - 62.38
+     - 63.78
+     - 64.53
    * - noise_narrow
-     - 5.978
-     - 7.971
-     - 8.305
-     - 5.21
-     - 6.475
-     - 5.116
-     - 6.299
+     - 7.807
+     - 8.967
+     - 8.345
+     - 5.35
+     - no value (not measured)
+     - 5.868
+     - 6.411
+     - 6.841
+     - 7.367
    * - quiescent
-     - 0.9857
-     - 0.8827
-     - 0.7323
-     - 0.8789
-     - 0.7747
-     - 1.042
-     - 0.9279
+     - 0.81
+     - 0.81
+     - 0.81
+     - 0.99
+     - 0.99
+     - 0.99
+     - 0.99
+     - 0.81
+     - 0.81
    * - full_scale
-     - 1.206
-     - 1.102
-     - 0.9503
-     - 1.188
-     - 1.086
-     - 1.352
-     - 1.242
+     - 1.004
+     - 1.026
+     - 1.033
+     - 1.306
+     - 1.311
+     - 1.295
+     - 1.309
+     - 1.059
+     - 1.026
    * - tran_tz
-     - 72.88
-     - 72.86
-     - 72.79
-     - 75.83
-     - 75.89
-     - 75.83
-     - 75.96
+     - 71.76 (missed)
+     - 72.69
+     - 72.99
+     - 76.02 (missed)
+     - 76.15 (missed)
+     - 75.69
+     - 76.09 (missed)
+     - 73.96
+     - 72.7
    * - tran_tz_all
-     - 72.88
-     - 72.86
-     - 72.79
-     - 75.83
-     - 75.89
-     - 75.83
-     - 75.96
+     - 71.76 (missed)
+     - 72.69
+     - 72.99
+     - 76.02 (missed)
+     - 76.15 (missed)
+     - 75.69
+     - 76.09 (missed)
+     - 73.96
+     - 72.7
    * - startup
-     - 0.8024
-     - 1.251
-     - 1.769
-     - 1.694
-     - 2.188
-     - 0.7201
-     - 1.546
+     - 1.105
+     - 1.215
+     - 1.036
+     - 1.212
+     - 1.359
+     - 1.433
+     - 1.621
+     - 1.068
+     - 0.9248
    * - power
-     - 1.118
-     - 1.236
-     - 1.297
-     - 1.548
-     - 1.589
-     - 1.492
-     - 1.535
+     - 1.214
+     - 1.343
+     - 1.407
+     - 1.696
+     - 1.754
+     - 1.622
+     - 1.658
+     - 1.317
+     - 1.361
+   * - off_current
+     - 0.1846
+     - 0.2588
+     - 0.6458
+     - 0.2063
+     - 0.9879
+     - 0.1992
+     - 0.2844
+     - 0.1868
+     - 0.1892
+   * - settle_2mv
+     - 1.331
+     - 1.29
+     - 1.369
+     - 1.265
+     - 1.806
+     - 1.613
+     - 2.066
+     - 2.384
+     - 2.036
+   * - out_min
+     - -0.001283
+     - -0.0045
+     - -0.006895
+     - -0.003863
+     - -0.01634
+     - -0.004113
+     - -0.007821
+     - -0.003233
+     - -0.00425
    * - trim_overlap
-     - 12.35
-     - 11.76
-     - 13.41
-     - 5.796
-     - 5.547
-     - 4.146
-     - 3.956
+     - 12.13
+     - 11.73
+     - 13.47
+     - no value (not measured)
+     - no value (not measured)
+     - no value (not measured)
+     - 4.079
+     - 8.529
+     - 14.03
    * - trim_span_high
-     - 84.42
-     - 75.5
-     - 72.78
-     - 10.43
-     - 5.309
-     - 12.24
-     - 6.971
+     - 80.25
+     - 73.36
+     - 71.49
+     - no value (not measured)
+     - no value (not measured)
+     - no value (not measured)
+     - 6.527
+     - 38.79
+     - 79.92
    * - trim_span_low
-     - 18.07
-     - 21.92
-     - 24.93
-     - 50.21
-     - 52.49
-     - 48.41
-     - 50.79
+     - 19.82
+     - 22.89
+     - 25.46
+     - no value (not measured)
+     - no value (not measured)
+     - no value (not measured)
+     - 50.97
+     - 37.82
+     - 21.91
    * - trim_fast_low_supply
      - 2
      - 2
@@ -207,5 +325,15 @@ Figures, with any verdict other than met in parentheses:
      - 2
      - 2
      - 2
-
-Every row was met at every crossing.
+     - 2
+     - 2
+   * - servo_noise
+     - 3.937 (missed)
+     - 3.712 (missed)
+     - 2.035
+     - 1.767
+     - no value (not measured)
+     - 2.687
+     - 1.573
+     - 3.29
+     - 3.074

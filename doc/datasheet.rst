@@ -237,17 +237,18 @@ corners pair fast transistors with low resistance and capacitance.
      - 85 C
      - low
 
-Beyond these, ``make crossings`` runs the chain's benches at seven crossings
-of process, supply, temperature and passives that the specification's ranges
-allow (slow transistors with fast passives, for example), and the macro's two
-AC benches at those and at two more, typical and fast transistors at -40 C and
-1.62 V. The Crossings document's table was taken before hp_servo. With the
-servo holding, the macro's transimpedance misses at two crossings of passives
-against transistors: 70.34 dBOhm at slow transistors with low R and C, -40 C
-and 1.62 V, and 76.06 dBOhm at fast transistors with high R and C, 85 C and
-1.98 V. At typical transistors, -40 C and 1.62 V it is 73.17 dBOhm, and at
-fast transistors with low R and C there the chain gives 72.27 dBOhm (the
-macro's runs are void). The README gives every figure.
+Beyond these, ``make crossings`` runs the chain's benches and the macro's two
+AC benches at nine crossings of process, supply, temperature and passives
+that the specification's ranges allow (slow transistors with low R and C,
+for example). Not every row holds there with the servo holding. The
+transimpedance misses at two crossings of passives against transistors,
+70.34 dBOhm at slow transistors with low R and C, -40 C and 1.62 V, and
+76.06 dBOhm at fast transistors with high R and C, 85 C and 1.98 V. The
+settled 50 uA step reads 76.02 to 76.15 dBOhm at three crossings with high
+R and C, and the servo's noise share is 3.71 and 3.94 nA at the two slow
+crossings with low R and C. A few runs give no value, voided by the kit
+varactor's cosh overflow. The Crossings document lists every row, from
+``make crossings`` on commit 29b2b14.
 
 Electrical characteristics
 --------------------------
@@ -595,11 +596,12 @@ the end of the bank.
      - 2.000
      - 13.4, 72.8, 24.9
 
-Every figure in this table is extracted, from the trim bench of
-``signoff run signoff/humanpulse.toml``. The project rows ask for an overlap
-of at least 0 % and at least 3 % of room at each end. The last line is the
-project row trim_fast_low_supply, which runs the search at ff_hot with the
-supply at 1.62 V.
+The trim code and VFINE columns were taken before hp_servo. With the servo
+holding they no longer give 2.0 MHz, so they show only how the setting moves
+across corners, and every part is trimmed. The project rows ask for an
+overlap of at least 0 % and at least 3 % of room at each end. The last line
+is the project row trim_fast_low_supply, which runs the search at ff_hot
+with the supply at 1.62 V.
 
 The bank alone is checked by its own configuration. Its capacitance at code 7
 and VFINE = 1.8 V is 2.18 to 2.31 times that at code 0 and VFINE = 0 over the
@@ -609,8 +611,8 @@ corners, 2.24 at tt, against at least 1.91 (extracted,
 Trim in production
 ~~~~~~~~~~~~~~~~~~
 
-The setting changes from code 0 to code 5 across the corners, so every part
-must be trimmed at test. We suggest the integrating team repeats the bench's
+In the table above the setting changes from code 0 to code 5 across the
+corners, and every part must be trimmed at test. We suggest the integrating team repeats the bench's
 search on each part.
 
 1. Power the front end with EN high and RANGE = 1, and wait for start-up.
@@ -624,15 +626,12 @@ search on each part.
 4. Store CODE and the VFINE setting in the microcontroller's non-volatile
    memory, and apply them at every power-up before the narrow range is used.
 
-Note that the setting found depends on temperature. The slow corners differ
-only in temperature, and the search picks code 0 at both, with VFINE at
-0.804 V at 85 C and 0.829 V at -40 C. At the fast corners it picks code 5,
-with 0.567 V at 85 C and 0.557 V at -40 C. Supply matters less, and at
-ff_hot the search gives 0.554 V at 1.62 V against 0.567 V at 1.98 V. How far
-the bandwidth of a fixed setting moves over temperature has not been
-simulated, so the team should either trim at the application's temperature or
-check the drift on silicon. In every bench CODE and VFINE are static, and a
-change of setting while the front end runs has not been simulated.
+A fixed setting does not hold 1.9 to 2.1 MHz over the supply and
+temperature ranges. Set at 1.8 V and 27 C, it fails at -40 C and 1.62 V and
+at 85 C and 1.98 V. Supply moves it as much as temperature, because the
+servo's target follows VDD, so trim at the application's supply and
+temperature. In every bench CODE and VFINE are static, and a change of
+setting while the front end runs has not been simulated.
 
 Power-down and start-up
 -----------------------

@@ -46,3 +46,11 @@ def test_row_of_chain_and_macro_kept_apart():
 def test_unknown_crossing_fails():
     with pytest.raises(SystemExit, match="unknown crossing"):
         crossings.main(CASES, ["unlisted_corner"])
+
+
+def test_outcome_names_misses_and_voids_per_crossing():
+    sentences = crossings.outcome(CASES, ["ss_cold_low_rc", "ff_hot_1v62"])
+    assert len(sentences) == 2
+    assert sentences[0].startswith("At ss_cold_low_rc, ")
+    assert "bw_narrow_trim" in sentences[0] and "pm_wide" in sentences[0]
+    assert sentences[1] == "At ff_hot_1v62, tz_wide (hp_frontend) missed."

@@ -67,17 +67,21 @@ def gather(folder, name):
     return found
 
 
-def table(folder, names):
+def labelled(folder, names):
+    """Each crossing's rows, a row that the chain and the macro both print
+    carrying its configuration's name."""
     gathered = {name: gather(folder, name) for name in names}
-
-    # the chain and the macro print rows of the same name
     configs = {}
     for found in gathered.values():
         for config, row in found:
             configs.setdefault(row, set()).add(config)
-    results = {name: {(row if len(configs[row]) == 1 else f"{row} ({config})"): result
-                      for (config, row), result in found.items()}
-               for name, found in gathered.items()}
+    return {name: {(row if len(configs[row]) == 1 else f"{row} ({config})"): result
+                   for (config, row), result in found.items()}
+            for name, found in gathered.items()}
+
+
+def table(folder, names):
+    results = labelled(folder, names)
     rows = []
     for found in results.values():
         rows += [row for row in found if row not in rows]
@@ -94,12 +98,29 @@ def table(folder, names):
     return lines, misses
 
 
+def outcome(folder, names):
+    """One sentence for each crossing that has a row not met."""
+    sentences = []
+    for name, found in labelled(folder, names).items():
+        missed = [row for row, (_, verdict) in found.items()
+                  if not verdict.startswith("met") and not verdict.startswith("not measured")]
+        void = [row for row, (_, verdict) in found.items() if verdict.startswith("not measured")]
+        parts = []
+        if missed:
+            parts.append(f"{', '.join(missed)} missed")
+        if void:
+            parts.append(f"{', '.join(void)} gave no value")
+        if parts:
+            sentences.append(f"At {name}, {' and '.join(parts)}.")
+    return sentences
+
+
 def main(folder, names):
     known = crossings()
     unknown = [name for name in names if name not in known]
     if unknown:
         raise SystemExit(f"crossings: unknown crossing {' '.join(unknown)}")
-    lines, misses = table(folder, names)
+    lines, _ = table(folder, names)
     out = [
         "Crossings",
         "=========",
@@ -115,6 +136,13 @@ def main(folder, names):
         "",
     ]
     out += [f"- {line}" for line in netlists(folder)]
+    sentences = outcome(folder, names)
+    out += [""]
+    if sentences:
+        out += ["These rows do not hold at the crossings:", ""]
+        out += [f"- {sentence}" for sentence in sentences]
+    else:
+        out += ["Every row was met at every crossing."]
     out += [
         "",
         "",
@@ -127,10 +155,6 @@ def main(folder, names):
     for name in names:
         out += [f"   * - {name}", f"     - {known[name]}"]
     out += ["", "Figures, with any verdict other than met in parentheses:", ""] + lines + [""]
-    if misses:
-        out += ["Rows not met:", ""] + [f"- {row} at {name}" for row, name in misses] + [""]
-    else:
-        out += ["Every row was met at every crossing.", ""]
     sys.stdout.write("\n".join(out))
 
 

@@ -10,10 +10,10 @@ fine voltage, and needs no inductive peaking.
 
 In this release the front end is one drawn hard macro, hp_frontend, with its
 GDS, a LEF written by Magic and every row of the specification met on its
-whole extraction. Its six leaf cells (hp_tia with Rt and Cf, hp_gain,
-hp_bank, hp_bias, hp_buffer and hp_ctrl) are laid out in Magic from the
-kit's device generators and standard cells, and the macro's script places
-them and draws the straps between them. The chain's benches, which also
+whole extraction except those in Open items. Its six leaf cells (hp_tia with
+Rt and Cf, hp_gain, hp_bank, hp_bias, hp_buffer and hp_ctrl) are laid out in
+Magic from the kit's device generators and standard cells, and the macro's
+script places them and draws the straps between them. The chain's benches, which also
 break the TIA loop and run the mismatch samples, simulate the six extracted
 leaves in a bench-side top level (benches/chain.spice) whose wire loads are
 read from a hierarchical extraction of the macro. The release also holds a
@@ -291,41 +291,39 @@ reason.
 
 ## Crossings
 
-Beyond the five sign-off corners, `make crossings` runs the chain's benches
-and each drawn cell's bench at seven crossings that the specification's
-ranges allow: slow at both temperatures with fast passives, fast at 85 C and
-1.62 V, fast with slow passives at both temperatures, and slow at 1.98 V at
-both temperatures. It runs outside CI and writes doc/crossings.rst, failures
-included. One case failed on the first cut: the trim search at fast, 85 C and
-1.62 V was voided by an overflow in the kit varactor during the operating
-point search. It was mended in the simulator settings (doc/failures.rst) and
-is kept as the project row trim_fast_low_supply. That table was taken
-before hp_servo.
+Beyond the five sign-off corners, `make crossings` runs the chain's benches,
+the macro's two AC benches on its whole extraction and the block benches of
+hp_tia, hp_gain and hp_bank at nine crossings that the specification's
+ranges allow: slow at both temperatures with low R and C at 1.62 V, fast at
+85 C and 1.62 V, fast and slow with high R and C at both temperatures and
+1.98 V, and typical and fast at -40 C and 1.62 V. It runs outside CI and
+writes doc/crossings.rst, failures included. The block benches of hp_bias,
+hp_buffer, hp_ctrl and hp_servo have no configuration there yet.
 
-The macro's two AC benches on its whole extraction (crossings/hp_frontend.toml)
-run at the same crossings and at two more, typical and fast transistors at
--40 C and 1.62 V, with hp_servo holding. Their transimpedance, wide and
-narrow, from `signoff sim crossings/hp_frontend.toml ac_wide ac_narrow` at
-each crossing on commit 8c50dbb:
+With hp_servo holding, `make crossings` on commit 29b2b14 gives these
+transimpedances in dBOhm, from the AC benches in both ranges (the chain and
+the macro alike where both ran) and from the chain's settled 50 uA step:
 
-| crossing | wide | narrow |
-|---|---|---|
-| tt, -40 C, 1.62 V | 73.17 | 73.15 |
-| ff, -40 C, 1.62 V, low R and C | voided | voided |
-| ss, -40 C, 1.62 V, low R and C | 70.34, missed | 70.32, missed |
-| ss, 85 C, 1.62 V, low R and C | 72.23 | 72.22 |
-| ff, 85 C, 1.62 V, low R and C | 72.76 | 72.75 |
-| ff, -40 C, 1.98 V, high R and C | 75.76 | 75.73 |
-| ff, 85 C, 1.98 V, high R and C | 76.06, missed | 76.03, missed |
-| ss, -40 C, 1.98 V, high R and C | 75.17 | 75.14 |
-| ss, 85 C, 1.98 V, high R and C | 75.81 | 75.79 |
+| crossing | wide | narrow | 50 uA step |
+|---|---|---|---|
+| ss, -40 C, 1.62 V, low R and C | 70.34, missed | 70.32, missed | 71.76, missed |
+| ss, 85 C, 1.62 V, low R and C | 72.23 | 72.22 | 72.69 |
+| ff, 85 C, 1.62 V, low R and C | 72.76 | 72.75 | 72.99 |
+| ff, -40 C, 1.98 V, high R and C | 75.76 | 75.73 | 76.02, missed |
+| ff, 85 C, 1.98 V, high R and C | 76.06, missed | 76.03 (macro), missed | 76.15, missed |
+| ss, -40 C, 1.98 V, high R and C | 75.17 | 75.14 | 75.69 |
+| ss, 85 C, 1.98 V, high R and C | 75.81 | 75.79 | 76.09, missed |
+| tt, -40 C, 1.62 V | 73.17 | 73.15 | 73.96 |
+| ff, -40 C, 1.62 V, low R and C | 72.27 (chain) | 72.26 (chain) | 72.70 |
 
-At fast transistors, -40 C and 1.62 V both runs print the varactor's cosh
-overflow in the held-state search and are void; the chain's decks
-(crossings/humanpulse.toml) give 72.27 and 72.26 dBOhm there. The two misses
-are crossings of passives against transistors, and no ratio of VDD for the
-servo's target meets both (doc/failures.rst). All three stand in
-signoff/pending.
+The servo's noise share misses its 3.5 nA at both slow crossings with low R
+and C (3.94 and 3.71 nA), while noise_narrow holds there (7.81 and
+8.97 nA). Several runs print the kit varactor's cosh overflow and give no
+value: the macro's two AC runs at fast, -40 C and 1.62 V, and the chain's
+loop, trim, noise or narrow-range runs at three crossings with high R and
+C. The misses are crossings of passives against transistors, and no ratio
+of VDD for the servo's target meets both ends (doc/failures.rst). Every one
+stands in signoff/pending.
 
 ## Real-number model
 
@@ -535,8 +533,11 @@ signoff/pending lists what is not met or not built, and CI prints it:
   ss_cold (one more ss_cold sample gave no value), and servo_loop at ss_cold
   and ff_cold. Two planted faults of the chain cannot be judged, since their
   faulted runs are voided the same way;
-- two crossings of passives against transistors that miss the
-  transimpedance window on the macro (76.06 dBOhm at fast, 85 C, 1.98 V
-  with high R and C, 70.34 dBOhm at slow, -40 C, 1.62 V with low R and C),
-  and the macro's voided AC runs at fast, -40 C, 1.62 V;
-- the crossings of the four cells drawn last, which have not been run.
+- the crossings that miss or give no value (see Crossings): the
+  transimpedance at slow, -40 C, 1.62 V with low R and C (70.34 dBOhm) and
+  at fast, 85 C, 1.98 V with high R and C (76.06 dBOhm), the 50 uA step
+  above 76 dBOhm at three crossings with high R and C, the servo's noise
+  share at both slow crossings with low R and C, and the runs voided by the
+  varactor's cosh overflow;
+- the crossings of the block benches of hp_bias, hp_buffer, hp_ctrl and
+  hp_servo, which have not been run.
