@@ -393,3 +393,9 @@ says ``make sim``.
      - high
      - VT = VDD/2 after review; SRC widened; hold nodes start at threshold.
      - tz rows; crossings tt_cold_1v62, ff_cold_1v62
+   * - S2
+     - EN tied high on a 1 us ramp: the detector never tripped, and a latch
+       race could skip the window.
+     - high
+     - A power-on timer (PON, 0.8 pF) holds the reset.
+     - macro rows ``fast_ramp_*``

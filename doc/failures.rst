@@ -779,3 +779,39 @@ servo's logic drives WS high while EN is low.
 *Fix:* WS's forcing source follows the supply until EN rises and then goes
 low, so that it only holds what the logic itself holds until the window
 opens.
+
+The servo could skip its window on a fast supply ramp with EN tied high
+-----------------------------------------------------------------------
+
+*Seen:* on the macro's whole extraction, with EN tied to VDD through
+1 kOhm and the supply ramped from rest in 1 us, OUT stood at 1.593 V
+140 us after the ramp at ff_cold, and at 1.557 and 1.559 V in two of 16
+fixed-seed mismatch samples at ss_cold, against 0.5 to 1.3 V. In those
+runs the window never opened. Five more ss_cold samples opened it at once,
+about 6 us after the ramp, without the power-up delay (servo_fast_ramp
+bench, on commit ec24d60's circuit).
+
+*Cause:* the supply detector's output DT rises through a weak load into
+its slowing capacitor, so on a ramp of a few us it never reaches the
+inverter's threshold before the divider turns SD on. LOW_SUPPLY stays low,
+PUP is never set and DONE is never cleared, so both latches come up as
+their own race gives. A part whose DONE comes up high never opens the
+window, and its source hold node stays where the ramp left it, near VSS,
+with SRC passing its full current into IIN. Nothing else forces the hold
+nodes while EN is high and the window has not run.
+
+*Fix:* a power-on timer beside the detector. PON starts at VSS, is charged
+by a tenth of a bias unit (the delay's own mirror) onto 0.8 pF, and holds
+LOW_SUPPLY high until it crosses an inverter's threshold, about a fifth of
+the power-up delay. PUP is then set, DONE and the entry latch are cleared,
+and both hold nodes are held at their threshold precharge whatever the
+latches' race gives, and the window runs after the delay. A PMOS holds PON
+at VDD while EN is low, so that EN rising on a good supply starts no delay.
+With it, every run of the same bench keeps OUT at 0.811 to 0.990 V over the
+five corners and at 0.805 to 0.819 V in all 16 ss_cold samples, with the
+window ending 54 to 115 us after the ramp.
+The project rows fast_ramp_* keep it. The first cut built the timer's
+inverters and the gate that joins it to the detector from the logic's
+0.15 um devices, and their off leakage raised the macro's supply current
+with EN low from 0.99 to 1.065 uA at ff_hot, against 1 uA. With those gates
+1 um long it is 0.955 uA (startup bench, ff_hot).

@@ -112,8 +112,10 @@ held lowest (0.11 V).
 ### Start-up offset servo
 
 hp_servo drives OUT to VDD/2 after each EN rising, and at power-up with
-EN already high once its supply detector and power-up delay have run out,
-then holds its correction until EN falls. Its rows run on the chain above
+EN already high once its power-up delay has run out, then holds its
+correction until EN falls. At power-up a supply detector (slow ramps) and a
+power-on timer (fast ramps) hold it in reset, with both latches cleared
+and both hold nodes at threshold, until the delay starts. Its rows run on the chain above
 with the drawn hp_servo in it (benches/chain.spice), from the same `signoff
 run signoff/humanpulse.toml` of commit 8c50dbb; the transient benches run
 the window itself.
@@ -242,7 +244,7 @@ on each cell's configuration.
 | hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
 | hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
-| hp_servo | 218.9 x 207.7 um | 45176 | 3749 | the MIMs (CHN, CHP, CT, CD, CSD) in the bottom row, then an NMOS power row with SINK beside its copy PRN, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA and SRC beside its copy PRP, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge at a fixed x, where the macro's straps meet it |
+| hp_servo | 231.8 x 209.3 um | 47960 | 3952 | the MIMs (CHN, CHP, CT, CD, CSD and the power-on timer's CPON) in the bottom row, then an NMOS power row with SINK beside its copy PRN, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA and SRC beside its copy PRP, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge at a fixed x, where the macro's straps meet it |
 | hp_frontend | 336.6 x 428.6 um | 144280 | 7176 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
