@@ -796,18 +796,19 @@ baseline of the same size. The sequence is:
    their followers, the OTA and the divider switch off, and RANGE reaches
    hp_ctrl.
 
-At power-up with EN already high, the servo is held in reset, with both
-hold nodes at threshold and both latches cleared, until the supply has come
-up, and the window starts only after a delay of about 45 to 100 us from
-then. Two circuits assert the reset. A supply detector, which by its sizing
+At power-up with EN already high, the servo is held in reset, with both hold
+nodes at threshold and both latches cleared, until the supply has come up,
+and the window starts only after a delay of about 45 to 100 us from then.
+Two circuits set the reset. A supply detector, which by its sizing
 (cells/hp_servo.table) trips between about 1.2 and 1.55 V of VDD over the
 corners, serves slow ramps. A power-on timer serves fast ones, on which the
-detector cannot follow the supply: a 0.8 pF capacitor starts at VSS and is
-charged by a tenth of a bias unit, and the reset holds until it crosses an
-inverter's threshold, about a fifth of the delay. EN may be tied to VDD for
-supply ramps from 1 to 100 us (the servo_ramp row below, and the fast-ramp
-rows of the macro). With EN low the timer's capacitor is held at VDD, so
-EN rising on a good supply starts the window at once.
+detector cannot follow the supply. Its 0.8 pF capacitor starts at VSS and is
+charged by a tenth of a bias unit, and until it crosses an inverter's
+threshold the timer pulls the detector's output high whenever the reset
+latch is not set. EN may be tied to VDD for supply ramps from 1 to 100 us
+(the servo_ramp row below, and the fast-ramp rows of the macro). With EN low
+the timer's capacitor is held at VDD, so EN rising on a good supply starts
+the sequence above with no delay.
 
 Figures from one `signoff run signoff/humanpulse.toml` of commit 8c50dbb,
 on the extracted hp_servo in the bench-side chain. The starred figures come
@@ -911,8 +912,8 @@ holds OUT within 10 mV of VDD/2 (100 at ss_hot, 99 at ss_cold, sigma
 
 The macro's own deck ties EN to VDD through 1 kOhm and ramps the supply
 from rest in 1 us. On the whole extraction, OUT reads 0.811 to 0.990 V 140 us
-after the ramp over the five corners and 0.805 to 0.819 V in all 16
-fixed-seed mismatch samples at ss_cold, and every window ends 54 to 115 us
+after the ramp over the five corners and 0.806 to 0.815 V in all 16
+fixed-seed mismatch samples at ss_cold, and every window ends 54 to 123 us
 after the ramp, once the power-up delay has run (``signoff sim
 signoff/hp_frontend.toml servo_fast_ramp``). Ramps of 3, 10, 30 and 100 us
 at ss_cold, ff_cold and ff_hot give the same OUT (``--at
@@ -1236,8 +1237,8 @@ which is the residue of the white and flicker fit.
 Physical design
 ---------------
 
-The front end is delivered as the hard macro hp_frontend, 336.6 x 430.2 um
-(144815 um^2), with a GDS written by Magic (build/layout/hp_frontend.gds) and
+The front end is delivered as the hard macro hp_frontend, 336.6 x 431.0 um
+(145085 um^2), with a GDS written by Magic (build/layout/hp_frontend.gds) and
 a LEF abstract (build/layout/hp_frontend.lef) that ``signoff run
 signoff/hp_frontend.toml`` checks against the layout. Every pin is on metal
 at the macro's edge. The coordinates below are those of the LEF, with the
@@ -1282,11 +1283,11 @@ origin at the lower left corner.
    * - VDD
      - north
      - met4
-     - 187.30, 423.23, 189.30, 430.23
+     - 187.30, 424.03, 189.30, 431.03
    * - VSS
      - north
      - met5
-     - 0.00, 426.23, 336.60, 430.23 (the ring's outer band)
+     - 0.00, 427.03, 336.60, 431.03 (the ring's outer band)
 
 A VSS band (outside) and a VDD band (inside) on met5, each 4 um wide, ring
 the core. hp_bias sits in the lower left corner with hp_tia above it, so

@@ -800,18 +800,32 @@ window, and its source hold node stays where the ramp left it, near VSS,
 with SRC passing its full current into IIN. Nothing else forces the hold
 nodes while EN is high and the window has not run.
 
-*Fix:* a power-on timer beside the detector. PON starts at VSS, is charged
-by a tenth of a bias unit (the delay's own mirror) onto 0.8 pF, and holds
-LOW_SUPPLY high until it crosses an inverter's threshold, about a fifth of
-the power-up delay. PUP is then set, DONE and the entry latch are cleared,
-and both hold nodes are held at their threshold precharge whatever the
-latches' race gives, and the window runs after the delay. A PMOS holds PON
-at VDD while EN is low, so that EN rising on a good supply starts no delay.
-With it, every run of the same bench keeps OUT at 0.811 to 0.990 V over the
-five corners and at 0.805 to 0.819 V in all 16 ss_cold samples, with the
-window ending 54 to 115 us after the ramp.
-The project rows fast_ramp_* keep it. The first cut built the timer's
-inverters and the gate that joins it to the detector from the logic's
-0.15 um devices, and their off leakage raised the macro's supply current
-with EN low from 0.99 to 1.065 uA at ff_hot, against 1 uA. With those gates
-1 um long it is 0.955 uA (startup bench, ff_hot).
+*Fix:* a power-on timer beside the detector. PON starts at VSS and is
+charged by a tenth of a bias unit (the delay's own mirror) onto 0.8 pF.
+While it is below an inverter's threshold and PUP is not set, two series
+PMOS pull DT high over SD, so LOW_SUPPLY rises and sets PUP, which clears
+DONE and the entry latch and holds both hold nodes at their threshold
+precharge, whatever the latches' race gives. Once PUP is set the pull lets
+go, DT falls and the delay runs; should PUP fall again while PON is still
+low, the pull sets it again. A PMOS holds PON at VDD while EN is low, so
+that EN rising on a good supply starts no delay.
+
+The first cut joined the timer to the detector's output inverter as a NAND
+(LOW_SUPPLY from DT_B and the timer). It met the fast-ramp rows, but in CI
+the macro's narrow-range AC, noise and trim decks at tt and ff_hot printed
+the varactor's cosh overflow. PON is a node that only 50 nA drives, so
+gmin stepping can hold it low and take LOW_SUPPLY high on the way, past the
+DC decks' forced DT, as DT itself once did (above); that path is inferred
+from the two topologies' runs, not traced. Acting on DT puts the whole
+timer behind the DC decks' forcing of DT. The same
+first cut built its gates from the logic's 0.15 um devices, whose off
+leakage raised the macro's supply current with EN low from 0.99 to
+1.065 uA at ff_hot, against 1 uA; the timer's inverters and the detector's
+output inverter now have 1 um gates.
+
+With the timer acting on DT, the same bench keeps OUT at 0.811 to 0.990 V
+over the five corners and at 0.806 to 0.815 V in all 16 ss_cold samples,
+every window ending 54 to 123 us after the ramp, and the macro's supply
+current with EN low is 0.978 uA at ff_hot. Ramps of 3, 10, 30 and 100 us at
+ss_cold, ff_cold and ff_hot keep OUT at 0.811 to 0.991 V, each window
+running after the ramp.

@@ -154,10 +154,13 @@ source 2.0 uA; the noise deck's held state puts the net 2.4 uA in the sink
 alone.
 
 The drawn macro's own configuration, signoff/hp_frontend.toml, holds the
-specification's rows (locked in signoff/hp_frontend.limits.toml) and three
-project rows of the start-up bench. Its decks (benches/macro) read only the
-macro's pins and hp_servo's four labelled nets (WS, CHN, CHP and DT, which
-each deck proves by its charging current before it uses them), on the flat
+specification's rows (locked in signoff/hp_frontend.limits.toml), three
+project rows of the start-up bench and six of the fast-ramp bench (OUT, the
+window and the power-up delay after a 1 us supply ramp with EN tied to VDD,
+at every corner and over 16 mismatch samples at ss_cold). Its decks
+(benches/macro) read only the macro's pins and hp_servo's four labelled nets
+(WS, CHN, CHP and DT). Each deck that forces them proves them first by their
+charging current, and the fast-ramp deck only reads WS. They run on the flat
 extraction of the whole macro with the straps between the cells. These
 figures come from one `signoff run signoff/hp_frontend.toml` of commit
 8c50dbb, in the same CI run, source "extracted macro", with hp_servo holding
@@ -244,7 +247,7 @@ on each cell's configuration.
 | hp_bias | 151.3 x 106.6 um | 16129 | 1156 | MNP, MBN and MNF (L = 8 um) in one row with MBN in the middle, RREF, RSP and RSF side by side at their own w and l, MBP and MBF (two fingers, each source row strapped to the VDD rail) in one n-well, RF as one strip, CFB as one 90 x 90 um MIM, the enable switches on the edge; the delay of EN and the precharge replica in a band over CFB, the replica resistors under CFB and CDLY in a strip on the east side |
 | hp_buffer | 73.1 x 12.8 um | 936 | 230 | MF in its own n-well tied to OUT, MCS in a VDD well beside it with a dummy finger between its six finger pairs, MPD (16 fingers) east of MCS under the OUT strap, GOUT on the west edge and OUT on the east |
 | hp_ctrl | 11.9 x 3.2 um | 38 | 18 | and2_1, three and3_1 and inv_2 of sky130_fd_sc_hd in one row between two tap cells, wired in metal1 and metal2 |
-| hp_servo | 231.8 x 209.3 um | 47960 | 3952 | the MIMs (CHN, CHP, CT, CD, CSD and the power-on timer's CPON) in the bottom row, then an NMOS power row with SINK beside its copy PRN, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA and SRC beside its copy PRP, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge at a fixed x, where the macro's straps meet it |
+| hp_servo | 231.8 x 210.1 um | 48144 | 3968 | the MIMs (CHN, CHP, CT, CD, CSD and the power-on timer's CPON) in the bottom row, then an NMOS power row with SINK beside its copy PRN, NMOS and PMOS logic rows, a PMOS power row with the input pair in ABBA and SRC beside its copy PRP, and a resistor row with the VT divider and the supply detector divider each in common centroid between dummies; m3 tracks between rows, m4 trunks, every port on the top edge at a fixed x, where the macro's straps meet it |
 | hp_frontend | 336.6 x 428.6 um | 144280 | 7176 (cells included) | the seven cells as subcells along the signal path, hp_bias under hp_tia, hp_gain east of hp_tia with TOUT level, hp_bank in the east half, hp_buffer and hp_ctrl in one row under it, hp_servo upside down over hp_tia and hp_gain with its ports on a channel below it, straps on met3 (north and south) and met4 (east and west), a VSS and a VDD band on met5 round the core, every pin on the edge |
 
 ![hp_tia](doc/img/layout_hp_tia.png)
