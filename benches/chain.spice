@@ -24,11 +24,11 @@ xservo EN OUT IIN VBF RANGE RANGE_W SERVO_VDD SERVO_VSS hp_servo
 vservo_vdd VDD SERVO_VDD 0
 vservo_vss SERVO_VSS VSS 0
 
-* The servo's window switch and hold nodes, and its supply detector's
-* output DT, nets that its layout labels, each behind 1e15 Ohm until a deck
-* forces it (benches/servo_held.spice). CHP is forced from VDD, so that zero
-* correction follows a supply ramp. WS's source has a waveform that a
-* transient deck may set.
+* The servo's window switch and hold nodes, its supply detector's output DT
+* and its power-on timer's capacitor PON, nets that its layout labels, each
+* behind 1e15 Ohm until a deck forces it (benches/servo_held.spice). CHP and
+* PON are forced from VDD, so that they follow a supply ramp. WS's source
+* has a waveform that a transient deck may set.
 vforce_ws force_ws 0 dc 0 pwl(0 0 1 0)
 rforce_ws force_ws xservo.ws 1e15
 vforce_n force_n 0 0
@@ -37,6 +37,8 @@ vforce_p VDD force_p 0
 rforce_p force_p xservo.chp 1e15
 vforce_dt force_dt 0 0
 rforce_dt force_dt xservo.dt 1e15
+vforce_pon VDD force_pon 0
+rforce_pon force_pon xservo.pon 1e15
 
 * wire loads between blocks
 cw_iin IIN VSS {wire_iin}

@@ -46,6 +46,7 @@ alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
+alter r.xdut.xchain.rforce_pon = 1
 
 * wide range: TIA at TOUT and the whole chain at OUT
 ac dec 40 10k 1g
@@ -67,6 +68,7 @@ alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
+alter r.xdut.xchain.rforce_pon = 1
 
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg

@@ -30,6 +30,7 @@ alter r.xwide.xchain.rforce_ws = 1
 alter r.xwide.xchain.rforce_n = 1
 alter r.xwide.xchain.rforce_p = 1
 alter r.xwide.xchain.rforce_dt = 1
+alter r.xwide.xchain.rforce_pon = 1
 set current_a = @ISTEP@
 op
 let start_error = v(out) - 0.5 * v(vdd) - 0.1
@@ -61,6 +62,7 @@ alter r.xwide.xchain.rforce_ws = 1e15
 alter r.xwide.xchain.rforce_n = 1e15
 alter r.xwide.xchain.rforce_p = 1e15
 alter r.xwide.xchain.rforce_dt = 1e15
+alter r.xwide.xchain.rforce_pon = 1e15
 
 tran 2n 13u 0 5n
 * The drawn hp_servo labels WS but not its latches: the entry is read as

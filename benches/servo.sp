@@ -11,8 +11,10 @@ isig VDD IIN 0
 * its own forcing sources (benches/chain.spice) for their gain to OUT. The
 * hold current comes from the hold nodes of a copy
 * of hp_servo whose pins sit at the chain's held voltages. At DC with EN
-* high the copy's latches settle in hold, with the window shut. The copy's
-* supply is off during the transient.
+* high the copy's latches settle in hold, with the window shut, once its
+* supply detector's DT is held low and its power-on timer's PON at the
+* copy's supply, where both settle. The copy's supply is off during the
+* transient.
 
 xhold HOLD_EN HOLD_OUT HOLD_IIN HOLD_VBF VSS HOLD_RANGE_W HOLD_VDD VSS hp_servo
 vhold_en HOLD_EN 0 0
@@ -24,6 +26,8 @@ vhold_n hold_n 0 0
 rhold_n hold_n xhold.chn 1e15
 vhold_p hold_p 0 0
 rhold_p hold_p xhold.chp 1e15
+rhold_pon HOLD_VDD xhold.pon 1e15
+rhold_dt xhold.dt 0 1e15
 
 * one hold capacitor alone, for its value at the corner
 xcap cap_top 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
@@ -98,6 +102,12 @@ alter v.xwide.xchain.vforce_n dc=$chn_held
 alter v.xwide.xchain.vforce_p dc=$chp_below
 alter r.xwide.xchain.rforce_n = 1
 alter r.xwide.xchain.rforce_p = 1
+
+* the window shut, DT low and PON high, as in benches/servo_held.spice
+alter v.xwide.xchain.vforce_ws dc=0
+alter r.xwide.xchain.rforce_ws = 1
+alter r.xwide.xchain.rforce_dt = 1
+alter r.xwide.xchain.rforce_pon = 1
 op
 let out_base = v(out)
 set out_base = $&out_base
@@ -115,6 +125,9 @@ set gain_p = $&gain_p
 * chain is switched off for it, since its varactors fail gmin stepping at
 * that gmin.
 option gmin=1e-15 abstol=1e-15
+alter r.xwide.xchain.rforce_ws = 1e15
+alter r.xwide.xchain.rforce_dt = 1e15
+alter r.xwide.xchain.rforce_pon = 1e15
 alter vsupply dc=0
 alter ven dc=0
 alter vhold_vdd dc=$supply
@@ -126,6 +139,8 @@ alter vhold_n dc=$chn_held
 alter vhold_p dc=$chp_held
 alter rhold_n = 1
 alter rhold_p = 1
+alter rhold_pon = 1
+alter rhold_dt = 1
 op
 let leak_n_pa = i(vhold_n)*1e12
 let leak_p_pa = i(vhold_p)*1e12

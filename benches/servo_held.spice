@@ -4,10 +4,11 @@
 *
 * Every net of the servo that its layout labels is forced through 1 Ohm in
 * each operating point here: the window switch's gate WS low (the window
-* shut), the hold nodes CHN and CHP, and the supply detector's output DT low
-* (the supply has settled). An operating point with the servo's own loop
-* closed at DC leaves ngspice's gmin stepping to fail at some corners, and so
-* does DT left free (doc/failures.rst gives the forcing runs that show it).
+* shut), the hold nodes CHN and CHP, the supply detector's output DT low and
+* the power-on timer's PON at VDD (the supply has settled). An operating
+* point with the servo's own loop closed at DC leaves ngspice's gmin stepping
+* to fail at some corners, and so does DT or PON left free (doc/failures.rst
+* gives the forcing runs that show it).
 * The held state is therefore searched
 * for: OUT at zero correction gives the side (above 0.5 VDD the chain needs
 * the sink, CHN; below it the source, CHP), and regula falsi on a bracket
@@ -48,7 +49,7 @@ foreach range $servo_ranges
   alter $range dc=0
 end
 
-* zero correction, the window shut, DT low
+* zero correction, the window shut, DT low, PON high
 foreach chain $servo_chains
   alter v.{$chain}.vforce_ws dc=0
   alter v.{$chain}.vforce_n dc=0
@@ -57,6 +58,7 @@ foreach chain $servo_chains
   alter r.{$chain}.rforce_n = 1
   alter r.{$chain}.rforce_p = 1
   alter r.{$chain}.rforce_dt = 1
+  alter r.{$chain}.rforce_pon = 1
 end
 
 * Each chain in turn. The searched value x is CHN for the sink and VDD - CHP

@@ -51,6 +51,7 @@ while code < 8
   alter r.xdut.xchain.rforce_p = 1
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
+  alter r.xdut.xchain.rforce_pon = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -63,6 +64,7 @@ while code < 8
   alter r.xdut.xchain.rforce_p = 1
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
+  alter r.xdut.xchain.rforce_pon = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -117,6 +119,7 @@ while step < 12
   alter r.xdut.xchain.rforce_p = 1
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
+  alter r.xdut.xchain.rforce_pon = 1
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -138,6 +141,7 @@ alter r.xdut.xchain.rforce_n = 1
 alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
+alter r.xdut.xchain.rforce_pon = 1
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k
 meas ac search_hz when vdb(out)=search_tz-3 fall=1

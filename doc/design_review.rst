@@ -241,11 +241,12 @@ says ``make sim``.
    * - R25
      - The macro's decks cannot set the held state from pins alone.
      - medium
-     - hp_servo's layout labels CHN, CHP, WS and DT. It has two hold nodes,
-       one for each side of the correction, so more than two nets are
-       labelled; DT, the supply detector's output, is held low in the DC
-       decks because left free it leaves ngspice's gmin stepping to fail
-       (the forcing runs are in doc/failures.rst). Every DC deck forces these nets
+     - hp_servo's layout labels CHN, CHP, WS, DT and PON. It has two hold
+       nodes, one for each side of the correction, so more than two nets
+       are labelled; DT, the supply detector's output, is held low and PON,
+       the power-on timer's capacitor, high in the DC decks, because left
+       free either leaves ngspice's gmin stepping to fail now and then (the
+       forcing runs are in doc/failures.rst). Every DC deck forces these nets
        through 1 Ohm (benches/servo_held.spice, and
        benches/macro/servo_held.spice on the macro's flat extraction) and
        searches the held state with the window shut. The macro's decks then

@@ -813,11 +813,27 @@ that EN rising on a good supply starts no delay.
 The first cut joined the timer to the detector's output inverter as a NAND
 (LOW_SUPPLY from DT_B and the timer). It met the fast-ramp rows, but in CI
 the macro's narrow-range AC, noise and trim decks at tt and ff_hot printed
-the varactor's cosh overflow. PON is a node that only 50 nA drives, so
-gmin stepping can hold it low and take LOW_SUPPLY high on the way, past the
-DC decks' forced DT, as DT itself once did (above); that path is inferred
-from the two topologies' runs, not traced. Acting on DT puts the whole
-timer behind the DC decks' forcing of DT. The same
+the varactor's cosh overflow. With the timer acting on DT instead, the
+same decks printed it at ff_cold, and the chain's noise deck at ff_hot.
+Gmin factors of 2, 2.5 and 4 in place of 3, or no noopiter, each left some
+other run void. PON is a node that only 50 nA drives, so along gmin
+stepping it stays low until gmin is tiny, and its late swing changes the
+stepping of the whole circuit; that is inferred, not traced. With PON held
+at VDD through 1 Ohm in a copy of the macro's ff_cold ac_narrow deck, the
+run gave its value with no overflow. Every DC deck now holds PON at VDD, as
+it holds DT low, since both are settled there once the supply is up, and
+the macro's decks prove PON by its charging current as they do the other
+four nets. The servo bench's operating points after its transient hold
+WS, DT and PON the same way, and so does its hold copy, whose leakage
+operating point at ff_cold (gmin 1e-15) otherwise failed every stepping
+and gave a hold current of tens of uA. With PON held, the macro at a gmin
+factor of 3 still voids its trim search at ff_cold, and a factor of 2
+voids it at tt. The chain at a factor of 2 voids its noise deck at ff_hot,
+while at 3 every chain bench but the mismatch one gave its values at the
+five corners, apart from servo_loop at ff_cold, which was void before too.
+Both configurations now step gmin by 3, and the macro's trim at ff_cold
+stands in signoff/pending as a void.
+The same
 first cut built its gates from the logic's 0.15 um devices, whose off
 leakage raised the macro's supply current with EN low from 0.99 to
 1.065 uA at ff_hot, against 1 uA; the timer's inverters and the detector's

@@ -2,11 +2,12 @@
 * deck's own analyses; benches/servo_held.spice does the same for the chain.
 *
 * The flat extraction names the servo's labelled nets xservo_ws, xservo_chn,
-* xservo_chp and xservo_dt. Each is forced behind 1e15 Ohm until the
-* procedure below lowers that to 1 Ohm. CHP is forced from VDD. The supply
-* has settled in these operating points, so the supply detector's output DT
-* is held low throughout: left free, it leaves ngspice's gmin stepping to
-* fail (doc/failures.rst gives the forcing runs that show it).
+* xservo_chp, xservo_dt and xservo_pon. Each is forced behind 1e15 Ohm until
+* the procedure below lowers that to 1 Ohm. CHP and PON are forced from VDD.
+* The supply has settled in these operating points, so the supply
+* detector's output DT is held low and the power-on timer's PON high
+* throughout: left free, either leaves ngspice's gmin stepping to fail now
+* and then (doc/failures.rst gives the forcing runs that show it).
 vforce_ws force_ws 0 0
 rforce_ws force_ws xdut.xservo_ws 1e15
 vforce_n force_n 0 0
@@ -15,9 +16,11 @@ vforce_p VDD force_p 0
 rforce_p force_p xdut.xservo_chp 1e15
 vforce_dt force_dt 0 0
 rforce_dt force_dt xdut.xservo_dt 1e15
+vforce_pon VDD force_pon 0
+rforce_pon force_pon xdut.xservo_pon 1e15
 
 * Every forced net is held through 1 Ohm in each operating point here, the
-* window shut (WS low) and DT low; an operating point with the servo's own
+* window shut (WS low), DT low and PON high; an operating point with the servo's own
 * loop closed at DC leaves ngspice's gmin stepping to fail at some corners.
 * The held state is searched for as in benches/servo_held.spice: OUT at zero
 * correction gives the side (above 0.5 VDD the sink, CHN; below it the
@@ -42,7 +45,7 @@ let range_level = @vrange[dc]
 set range_level = "$&range_level"
 alter vrange dc=0
 
-* zero correction, the window shut, DT low
+* zero correction, the window shut, DT low, PON high
 alter vforce_ws dc=0
 alter vforce_n dc=0
 alter vforce_p dc=0
@@ -50,6 +53,7 @@ alter rforce_ws = 1
 alter rforce_n = 1
 alter rforce_p = 1
 alter rforce_dt = 1
+alter rforce_pon = 1
 op
 let error_now = v(out) - 0.5 * v(vdd)
 set error_a = "$&error_now"
@@ -139,18 +143,21 @@ alter @vforce_ws[acmag] = 1
 alter @vforce_n[acmag] = 1
 alter @vforce_p[acmag] = 1
 alter @vforce_dt[acmag] = 1
+alter @vforce_pon[acmag] = 1
 ac lin 1 1meg 1meg
 let ws_na = 1e9 * abs(i(vforce_ws))
 let chn_na = 1e9 * abs(i(vforce_n))
 let chp_na = 1e9 * abs(i(vforce_p))
 let dt_na = 1e9 * abs(i(vforce_dt))
-echo servo nets at 1 MHz: WS $&ws_na nA, CHN $&chn_na nA, CHP $&chp_na nA, DT $&dt_na nA
-if ws_na < 10 or chn_na < 10 or chp_na < 10 or dt_na < 10
-  echo "error: servo_held: xdut.xservo_ws, xdut.xservo_chn, xdut.xservo_chp or xdut.xservo_dt is not a net of the macro"
+let pon_na = 1e9 * abs(i(vforce_pon))
+echo servo nets at 1 MHz: WS $&ws_na nA, CHN $&chn_na nA, CHP $&chp_na nA, DT $&dt_na nA, PON $&pon_na nA
+if ws_na < 10 or chn_na < 10 or chp_na < 10 or dt_na < 10 or pon_na < 10
+  echo "error: servo_held: xdut.xservo_ws, xdut.xservo_chn, xdut.xservo_chp, xdut.xservo_dt or xdut.xservo_pon is not a net of the macro"
   quit 1
 end
 alter @vforce_ws[acmag] = 0
 alter @vforce_n[acmag] = 0
 alter @vforce_p[acmag] = 0
 alter @vforce_dt[acmag] = 0
+alter @vforce_pon[acmag] = 0
 .endc

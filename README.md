@@ -158,8 +158,8 @@ specification's rows (locked in signoff/hp_frontend.limits.toml), three
 project rows of the start-up bench and six of the fast-ramp bench (OUT, the
 window and the power-up delay after a 1 us supply ramp with EN tied to VDD,
 at every corner and over 16 mismatch samples at ss_cold). Its decks
-(benches/macro) read only the macro's pins and hp_servo's four labelled nets
-(WS, CHN, CHP and DT). Each deck that forces them proves them first by their
+(benches/macro) read only the macro's pins and hp_servo's five labelled nets
+(WS, CHN, CHP, DT and PON). Each deck that forces them proves them first by their
 charging current, and the fast-ramp deck only reads WS. They run on the flat
 extraction of the whole macro with the straps between the cells. These
 figures come from one `signoff run signoff/hp_frontend.toml` of commit
