@@ -828,11 +828,14 @@ WS, DT and PON the same way, and so does its hold copy, whose leakage
 operating point at ff_cold (gmin 1e-15) otherwise failed every stepping
 and gave a hold current of tens of uA. With PON held, the macro at a gmin
 factor of 3 still voids its trim search at ff_cold, and a factor of 2
-voids it at tt. The chain at a factor of 2 voids its noise deck at ff_hot,
-while at 3 every chain bench but the mismatch one gave its values at the
-five corners, apart from servo_loop at ff_cold, which was void before too.
-Both configurations now step gmin by 3, and the macro's trim at ff_cold
-stands in signoff/pending as a void.
+voids it at tt. The chain at a factor of 2 voided its noise deck at
+ff_hot in a local run, and at 3 a local run gave every chain bench's
+values but servo_loop's at ff_cold. CI on a clean clone of commit 9f0dbcf,
+at 3, then voided the chain's loop, noise and trim runs at ff_cold as
+well, so which run overflows moves with the build and the gmin factor. Both
+configurations step gmin by 3; the void runs, the macro's trim at ff_cold
+among them, stand in signoff/pending, and no setting that clears them all
+was found.
 The same
 first cut built its gates from the logic's 0.15 um devices, whose off
 leakage raised the macro's supply current with EN low from 0.99 to

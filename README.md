@@ -163,7 +163,7 @@ at every corner and over 16 mismatch samples at ss_cold). Its decks
 charging current, and the fast-ramp deck only reads WS. They run on the flat
 extraction of the whole macro with the straps between the cells. These
 figures come from one `signoff run signoff/hp_frontend.toml` of commit
-8c50dbb, in the same CI run, source "extracted macro", with hp_servo holding
+9f0dbcf, in CI on a clean clone, source "extracted macro", with hp_servo holding
 as in the chain.
 
 | figure | limit | tt | worst | range over corners | source | run |
@@ -171,7 +171,7 @@ as in the chain.
 | transimpedance, wide range | 72 to 76 dBOhm | 74.17 | 75.01 (ss_hot) | 73.01 to 75.01 | extracted macro | ac_wide |
 | transimpedance, narrow range | 72 to 76 dBOhm | 74.16 | 73.00 (ff_cold) | 73.00 to 74.99 | extracted macro | ac_narrow |
 | wide-range bandwidth | at least 40 MHz | 88.7 | 74.2 (ss_hot) | 74.2 to 107.8 | extracted macro | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 2.000 | 2.000 at every corner | extracted macro | trim |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | voided at ff_cold | 2.000 at the four other corners | extracted macro | trim |
 | input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.63 | 8.40 (ff_hot) | 6.40 to 8.40 | extracted macro | noise |
 | quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.900 | 0.990 (ff_hot, ff_cold) | 0.810 to 0.990 | extracted macro | tran |
 | OUT at 50 uA | 0.3 to 1.5 V | 1.166 | 1.221 (ff_hot) | 1.083 to 1.221 | extracted macro | tran |
@@ -179,16 +179,20 @@ as in the chain.
 | the same at every corner | 72 to 76 dBOhm | 74.50 | 75.58 (ss_hot) | 73.20 to 75.58 | extracted macro | tran |
 | start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted macro | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted macro | tran |
-| supply current with EN low (project row) | at most 1 uA | 0.22 | 0.99 (ff_hot) | 0.18 to 0.99 | extracted macro | startup |
-| OUT within 2 mV of its final value after EN, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.49 (ss_hot) | 1.05 to 2.49 | extracted macro | startup |
-| lowest OUT after EN rises (project row) | at least -50 mV | -6 mV | -19 mV | -19 to -0.6 mV | extracted macro | startup |
+| supply current with EN low (project row) | at most 1 uA | 0.22 | 0.98 (ff_hot) | 0.18 to 0.98 | extracted macro | startup |
+| OUT within 2 mV of its final value after EN, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.50 (ss_hot) | 1.05 to 2.50 | extracted macro | startup |
+| lowest OUT after EN rises (project row) | at least -50 mV | -6 mV | -14 mV (ff_hot) | -14 to -0.6 mV | extracted macro | startup |
+| OUT 140 us after a 1 us supply ramp, EN tied to VDD (project row) | 0.5 to 1.3 V | 0.901 | 0.990 (ff_cold) | 0.811 to 0.990; 0.806 to 0.815 in 16 samples at ss_cold | extracted macro | servo_fast_ramp |
+| the window opens and shuts after that ramp (project row) | every run | yes | yes | every corner and every sample | extracted macro | servo_fast_ramp |
+| end of the ramp to the end of the window (project row) | at least 40 us | 73.6 | 54.0 (ff_cold) | 54.0 to 95.5; 79.3 to 122.6 in the samples | extracted macro | servo_fast_ramp |
 
-Every row of the macro is met at every corner. Its DRC ends open on the
-licon.16 item of the kit's varactors in hp_bank, as hp_bank's own does (see
-Layout), so the run ends SIGNOFF OPEN; LVS, the LEF check and the planted
-fault pass. The supply current with EN low is 0.99 uA at ff_hot, within
-1 % of its row; in a one-off operating point of the chain with EN low at
-ff_hot, hp_servo drew 0.54 of 0.77 uA.
+Every row of the macro is met at every corner where its run has a value. The
+trim search at ff_cold prints the kit varactor's cosh overflow in its first
+narrow-range operating point and is void (signoff/pending), and its DRC ends
+open on the licon.16 item of the kit's varactors in hp_bank, as hp_bank's
+own does (see Layout), so the run ends SIGNOFF OPEN; LVS, the LEF check and
+the planted fault pass. The supply current with EN low is 0.98 uA at ff_hot,
+within 2 % of its row.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
 signoff/hp_gain.toml, signoff/hp_bank.toml, signoff/hp_bias.toml,
@@ -533,11 +537,15 @@ signoff/pending lists what is not met or not built, and CI prints it:
 - the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
   and in the macro that holds it (two 'tool:' items), so `signoff run
   signoff/hp_bank.toml` ends SIGNOFF OPEN on DRC alone;
+- runs at ff_cold voided by the kit varactor's "out of range for cosh" in
+  an operating point since hp_servo has its power-on timer: the chain's
+  loop, noise and trim runs and the macro's trim search (CI of commit
+  9f0dbcf; their other corners meet every row);
 - runs voided by the kit varactor's "out of range for cosh" in an operating
-  point with the servo held: five mismatch samples at ss_hot and one at
-  ss_cold (one more ss_cold sample gave no value), and servo_loop at ss_cold
-  and ff_cold. Two planted faults of the chain cannot be judged, since their
-  faulted runs are voided the same way;
+  point with the servo held: two of the 200 mismatch samples and servo_loop
+  at ff_cold (CI of commit 9f0dbcf). Three planted faults of the chain
+  cannot be judged, since their rows or faulted runs are voided the same
+  way;
 - the crossings that miss or give no value (see Crossings): the
   transimpedance at slow, -40 C, 1.62 V with low R and C (70.34 dBOhm) and
   at fast, 85 C, 1.98 V with high R and C (76.06 dBOhm), the 50 uA step
