@@ -453,20 +453,18 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit 8c50dbb,
-with an empty HOME, took 4108 s on 8 cores, over the 30 minutes that CI aims
-at: 2377 s for the chain's rows of signoff/humanpulse.toml (the 200
-mismatch samples alone took about 7100 s of CPU time, about 35 s each), 768 s
-for its four planted faults (two of which cannot be judged while their
-faulted runs are voided), 560 s for the macro's rows on its whole
-extraction, and the rest for the netlists, the layouts, the tests, the
-wire-load and model checks and the seven drawn cells' configurations. It
-ended with every configuration SIGNOFF PASS or SIGNOFF OPEN, OPEN on the
-items of signoff/pending only. The previous commit's benches run at about
-the same pace here (four mismatch samples at ss_hot took 174 s, against
-187 s for this commit), so this machine is slower today than in that
-commit's CI run (1580 s); the model bench and the trim search, which now
-run to their end at every corner, add to the time.
+signoff/pending. The last whole CI run on a clean clone of commit bf001b6, with an empty
+HOME, took 2039 s on 8 cores, over the 30 minutes that CI aims at; the
+chain's configuration (its rows, the 200 mismatch samples and its four
+planted faults) took most of it. It ended with every configuration SIGNOFF
+PASS or SIGNOFF OPEN, OPEN on the items of signoff/pending only, and exit
+status 0. The chain's results table and the servo's table above still give
+the figures of the CI run of commit 8c50dbb, before the power-on timer. Of
+the chain figures of the CI runs of 9f0dbcf and bf001b6, which share the
+circuit and the decks, only these were read: the transimpedance (the same to
+0.01 dB), the supply current with EN low (0.978 uA at ff_hot) and the rows
+at ff_cold that are now void, which signoff/pending lists with the other
+corners' figures.
 
 ## Layout of the tree
 
