@@ -16,7 +16,9 @@ set num_threads=1
 * which this sample's mismatch moves. With the window forced open and the
 * working side's hold node still forced, a secant search on that node finds
 * where the forcing source carries no current, and OUT's distance from
-* 0.5 VDD there is the residual.
+* 0.5 VDD there is the residual. OUT must answer the hold here, so the pin
+* that benches/servo_held.spice put on GOUT is let go.
+alter r.xdut.xchain.rforce_gout = 1e15
 alter v.xdut.xchain.vforce_ws dc=$supply
 op
 let current_now = i($source)

@@ -18,7 +18,10 @@ set wr_singlescale
 set wr_vecnames
 
 * OUT with the servo at zero correction, where the model starts, then the
-* operating point with the servo holding, EN high and low
+* operating point with the servo holding, EN high and low. OUT must answer
+* the hold here, so the pin that benches/servo_held.spice put on GOUT is let
+* go.
+alter r.xdut.xchain.rforce_gout = 1e15
 alter v.xdut.xchain.vforce_n dc=0
 alter v.xdut.xchain.vforce_p dc=0
 op
@@ -39,7 +42,8 @@ print idd_off_a
 
 alterparam en_start = 1
 reset
-* a reset drops the servo's hold: the held voltages go back
+* a reset drops the servo's hold and the pin on GOUT: the held voltages go
+* back, and the pin at GOUT's held value (benches/servo_held.spice)
 alter v.xdut.xchain.vforce_n dc=$held_n
 alter v.xdut.xchain.vforce_p dc=$below_p
 alter r.xdut.xchain.rforce_n = 1
@@ -47,6 +51,8 @@ alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
 alter r.xdut.xchain.rforce_pon = 1
+alter v.xdut.xchain.vforce_gout dc=$held_gout
+alter r.xdut.xchain.rforce_gout = 1m
 
 * wide range: TIA at TOUT and the whole chain at OUT
 ac dec 40 10k 1g
@@ -69,6 +75,8 @@ alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
 alter r.xdut.xchain.rforce_pon = 1
+alter v.xdut.xchain.vforce_gout dc=$held_gout
+alter r.xdut.xchain.rforce_gout = 1m
 
 option noisemode=1
 noise v(out) isig dec 20 1k 10meg

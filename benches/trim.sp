@@ -38,8 +38,10 @@ let trim_vfine_v = 0
 let bw_mhz = 0
 
 * Reach of each code: VFINE = 0 gives the least capacitance, 1.8 V the
-* most. Each reset drops the servo's hold, so the held voltages that
-* benches/servo_held.spice found are put back after it.
+* most. Each reset drops the servo's hold and the pin on GOUT, so the held
+* voltages and the pinned value that benches/servo_held.spice found are put
+* back after it. A code or VFINE setting moves no DC current into GOUT but
+* that of the 1 GOhm shunts on the bank's nodes.
 let code = 0
 while code < 8
   alterparam code = $&code
@@ -52,6 +54,8 @@ while code < 8
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
   alter r.xdut.xchain.rforce_pon = 1
+  alter v.xdut.xchain.vforce_gout dc=$pin_gout
+  alter r.xdut.xchain.rforce_gout = 1m
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -65,6 +69,8 @@ while code < 8
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
   alter r.xdut.xchain.rforce_pon = 1
+  alter v.xdut.xchain.vforce_gout dc=$pin_gout
+  alter r.xdut.xchain.rforce_gout = 1m
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -120,6 +126,8 @@ while step < 12
   alter r.xdut.xchain.rforce_ws = 1
   alter r.xdut.xchain.rforce_dt = 1
   alter r.xdut.xchain.rforce_pon = 1
+  alter v.xdut.xchain.vforce_gout dc=$pin_gout
+  alter r.xdut.xchain.rforce_gout = 1m
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -142,6 +150,8 @@ alter r.xdut.xchain.rforce_p = 1
 alter r.xdut.xchain.rforce_ws = 1
 alter r.xdut.xchain.rforce_dt = 1
 alter r.xdut.xchain.rforce_pon = 1
+alter v.xdut.xchain.vforce_gout dc=$pin_gout
+alter r.xdut.xchain.rforce_gout = 1m
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k
 meas ac search_hz when vdb(out)=search_tz-3 fall=1

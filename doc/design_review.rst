@@ -252,7 +252,11 @@ says ``make sim``.
        searches the held state with the window shut. The macro's decks then
        drive each forcing source with 1 V at 1 MHz and stop with an error
        unless each draws at least 10 nA, since a forcing resistor would
-       otherwise make a node of a net that the extraction lacks.
+       otherwise make a node of a net that the extraction lacks. GOUT, which
+       the macro's top level labels, is pinned through 1 GH in every DC
+       deck, its value searched until the pin carries under 2 nA, so that
+       gmin stepping cannot throw the bank's varactors out of the range of
+       their cosh; OUT following the pin proves the net.
      - LVS of hp_servo (``signoff run signoff/hp_servo.toml``) and of the
        macro, and every deck of ``signoff run signoff/hp_frontend.toml``
    * - R26

@@ -833,9 +833,8 @@ ff_hot in a local run, and at 3 a local run gave every chain bench's
 values but servo_loop's at ff_cold. CI on a clean clone of commit 9f0dbcf,
 at 3, then voided the chain's loop, noise and trim runs at ff_cold as
 well, so which run overflows moves with the build and the gmin factor. Both
-configurations step gmin by 3; the void runs, the macro's trim at ff_cold
-among them, stand in signoff/pending, and no setting that clears them all
-was found.
+configurations step gmin by 3. No gmin setting cleared every run; the
+cause lay elsewhere, and the next note gives it and its fix.
 The same
 first cut built its gates from the logic's 0.15 um devices, whose off
 leakage raised the macro's supply current with EN low from 0.99 to
@@ -848,3 +847,45 @@ every window ending 54 to 123 us after the ramp, and the macro's supply
 current with EN low is 0.978 uA at ff_hot. Ramps of 3, 10, 30 and 100 us at
 ss_cold, ff_cold and ff_hot keep OUT at 0.811 to 0.991 V, each window
 running after the ramp.
+
+Runs voided by the kit varactor's cosh: GOUT thrown off in gmin stepping
+------------------------------------------------------------------------
+
+*Seen:* after hp_servo's power-on timer went in, CI of commit bf001b6
+voided the chain's loop, noise, trim and servo_loop runs at ff_cold and
+the macro's trim search at ff_cold: each log printed "out of range for
+cosh" from a kit varactor in an operating point, although the point then
+converged and gave the same figures as a clean run. Mismatch samples had
+done the same now and then since hp_servo went into the chain.
+
+*Cause:* the varactors' lower plates are the bank's nodes, which the
+bank's switches join to GOUT. In a copy of the noise deck's failing
+operating point at ff_cold, a stiff source on the bank node B3 removed the
+overflow, and stiff sources on VFINE, or 1 MOhm on B3 or on the varactor's
+inner node, did not: a Newton step of ngspice's gmin stepping throws GOUT,
+whose own DC path is about 8 kOhm, hundreds of volts off, the varactor
+evaluates its charge there, and the step is then rejected. Which
+operating point takes such a step changes with the gmin factor and with
+any change of the circuit, which is why no gmin factor, source stepping or
+iteration limit cleared every run. A stress deck of 48 narrow-range operating points a corner (the eight codes,
+VFINE at 0, 0.6 and 1.2 V, two hold states; a throwaway deck on this
+commit's chain netlist, not kept) overflowed in 31 of 48 at ff_cold with
+the committed gmin factor of 3, in 6 with an iteration limit of 20, and
+with source stepping alone in none at ff_cold but in 3 at tt and 3 at
+ss_hot.
+
+*Fix:* every DC deck pins GOUT through 1 mOhm and 1 GH to a source: a
+short at DC, so that no Newton step can move GOUT, and over 6 TOhm from
+1 kHz up, so that no AC or noise figure feels it. The held-state search
+finds the pin's value that puts OUT at 0.5 VDD, then moves the hold until
+the pin carries under 2 nA, which is the chain's own operating point within
+16 uV at GOUT; with RANGE and the light put back it brings the pin under
+2 nA again (benches/servo_held.spice and its macro twin). With the pin, the
+same stress deck overflowed in none of the 48 points at any of the five
+corners, and the voided runs at ff_cold give their values: noise 6.70 nA,
+phase margins 63.6 and 63.5 deg, trim 2.000 MHz on the chain and 1.9997 MHz
+on the macro (signoff sim of each bench at ff_cold). At tt the chain's AC,
+tran, thd and servo loop figures moved by under 0.1 %. The mismatch deck
+lets the pin go before it reads the servo's own residual, since OUT must
+answer the hold there, and so does the model bench before it reads OUT at
+zero correction.
