@@ -7,8 +7,8 @@
 xwide VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend
 isig VDD IIN 0
 
-* After the transient, the chain's hold nodes are stepped by 1 mV through
-* its own forcing sources (benches/chain.spice) for their gain to OUT. The
+* After the transient, the chain's hold nodes are driven through its own
+* forcing sources (benches/chain.spice) for their gain to OUT. The
 * hold current comes from the hold nodes of a copy
 * of hp_servo whose pins sit at the chain's held voltages. At DC with EN
 * high the copy's latches settle in hold, with the window shut, once its
@@ -35,7 +35,7 @@ vcap cap_top 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xwide.xchain.xservo.chn) v(xwide.xchain.xservo.chp) v(xwide.xchain.xservo.ws) i(v.xwide.xchain.vservo_vdd) i(v.xwide.xchain.vservo_vss) v(iin) v(xwide.xchain.vbf) i(vhold_n) i(vhold_p) i(vcap)
+save v(out) v(vdd) v(xwide.xchain.gout) v(xwide.xchain.xservo.chn) v(xwide.xchain.xservo.chp) v(xwide.xchain.xservo.ws) i(v.xwide.xchain.vservo_vdd) i(v.xwide.xchain.vservo_vss) v(iin) v(xwide.xchain.vbf) i(vhold_n) i(vhold_p) i(vcap)
 tran 2n 16u 0 5n
 * window: EN rising to the servo's hold
 meas tran hold_at when v(xwide.xchain.xservo.ws)=0.9 fall=1
@@ -79,47 +79,50 @@ meas tran chn_held find v(xwide.xchain.xservo.chn) at=16u
 meas tran chp_held find v(xwide.xchain.xservo.chp) at=16u
 meas tran iin_held find v(iin) at=16u
 meas tran vbf_held find v(xwide.xchain.vbf) at=16u
+meas tran gout_held find v(xwide.xchain.gout) at=16u
 meas tran supply find v(vdd) at=16u
-let chn_up = chn_held + 1m
-let chp_up = chp_held + 1m
 let chp_below = supply - chp_held
-let chp_up_below = supply - chp_up
 set supply = $&supply
 set chn_held = $&chn_held
 set chp_held = $&chp_held
-set chn_up = $&chn_up
-set chp_up = $&chp_up
 set chp_below = $&chp_below
-set chp_up_below = $&chp_up_below
 set out_held = $&out_end
 set iin_held = $&iin_held
 set vbf_held = $&vbf_held
+set gout_held = $&gout_held
 
-* gain from each hold node to OUT, the chain at rest with EN high
+* Gain from each hold node to OUT, the chain at rest with EN high. GOUT is
+* pinned at its value as the window left it, through the 1 GH that
+* benches/servo_held.spice gives the reason for, so that gmin stepping
+* cannot throw the bank's varactors out of their cosh's range. The 1 GH is
+* over 6 GOhm at 1 Hz, against GOUT's 8 kOhm, so each gain is read as the
+* 1 Hz response of OUT to a 1 V AC drive on that hold node's forcing source
+* (CHP is forced from VDD, so its drive moves CHP by -1 V).
 alter vsupply dc=$supply
 alter ven dc=$supply
 alter v.xwide.xchain.vforce_n dc=$chn_held
 alter v.xwide.xchain.vforce_p dc=$chp_below
 alter r.xwide.xchain.rforce_n = 1
 alter r.xwide.xchain.rforce_p = 1
+alter v.xwide.xchain.vforce_gout dc=$gout_held
+alter r.xwide.xchain.rforce_gout = 1m
 
 * the window shut, DT low and PON high, as in benches/servo_held.spice
 alter v.xwide.xchain.vforce_ws dc=0
 alter r.xwide.xchain.rforce_ws = 1
 alter r.xwide.xchain.rforce_dt = 1
 alter r.xwide.xchain.rforce_pon = 1
-op
-let out_base = v(out)
-set out_base = $&out_base
-alter v.xwide.xchain.vforce_n dc=$chn_up
-op
-let gain_n = (v(out) - $out_base)/1m
+alter @v.xwide.xchain.vforce_n[acmag] = 1
+ac lin 1 1 1
+let gain_n = real(v(out))
 set gain_n = $&gain_n
-alter v.xwide.xchain.vforce_n dc=$chn_held
-alter v.xwide.xchain.vforce_p dc=$chp_up_below
-op
-let gain_p = (v(out) - $out_base)/1m
+alter @v.xwide.xchain.vforce_n[acmag] = 0
+alter @v.xwide.xchain.vforce_p[acmag] = 1
+ac lin 1 1 1
+let gain_p = -real(v(out))
 set gain_p = $&gain_p
+alter @v.xwide.xchain.vforce_p[acmag] = 0
+echo hold node gains to OUT at 1 Hz: CHN $gain_n, CHP $gain_p
 
 * Hold: the node currents of the copy, with gmin and abstol at 1e-15. The
 * chain is switched off for it, since its varactors fail gmin stepping at
@@ -128,6 +131,7 @@ option gmin=1e-15 abstol=1e-15
 alter r.xwide.xchain.rforce_ws = 1e15
 alter r.xwide.xchain.rforce_dt = 1e15
 alter r.xwide.xchain.rforce_pon = 1e15
+alter r.xwide.xchain.rforce_gout = 1e15
 alter vsupply dc=0
 alter ven dc=0
 alter vhold_vdd dc=$supply

@@ -889,3 +889,14 @@ tran, thd and servo loop figures moved by under 0.1 %. The mismatch deck
 lets the pin go before it reads the servo's own residual, since OUT must
 answer the hold there, and so does the model bench before it reads OUT at
 zero correction.
+
+CI of that commit (295ab6b) gave a value in every run it had voided, all
+200 mismatch samples among them, and the three planted faults of the chain
+were caught. It voided the servo bench at ff_cold instead, in the first of
+the operating points after its transient that stepped each hold node by
+1 mV for its gain to OUT, a deck with no pin. Those points now pin GOUT at
+its value as the window left it, and read each gain as OUT's 1 Hz response
+to an AC drive on the hold node's forcing source, where the 1 GH is over
+6 GOhm against GOUT's 8 kOhm. The hold drift that the gains feed moved by
+0.3 % at tt and ss_cold against the 1 mV steps (4.258 against 4.271 uV at
+tt).
