@@ -9,6 +9,7 @@
 * point with the servo's own loop closed at DC leaves ngspice's gmin stepping
 * to fail at some corners, and so does DT or PON left free (doc/failures.rst
 * gives the forcing runs that show it).
+*
 * The kit varactors sit on the bank's nodes, which the bank's switches join
 * to GOUT. When ngspice's gmin stepping tries a Newton step that throws GOUT
 * hundreds of volts off, the varactor's cosh overflows and the run is void,
@@ -17,7 +18,7 @@
 * 1 GH (benches/chain.spice), a short at DC and over 6 TOhm from 1 kHz up,
 * to a source whose value is searched for like the hold.
 *
-* The held state is therefore searched for in two steps, in the wide range
+* The held state is searched for in two steps, in the wide range
 * (RANGE is put back after it). With GOUT pinned, OUT follows the pin's
 * value alone, and the secant method finds the value that puts OUT within
 * 20 uV of 0.5 VDD. The pin's current at zero correction then gives the

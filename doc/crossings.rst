@@ -16,16 +16,13 @@ its runs name:
 - hp_tia: Extracted netlists
 - humanpulse: Configured netlists
 
-Not every row holds at the crossings, and the table's parentheses give each
-verdict other than met.
+These rows do not hold at the crossings:
 
 - At ss_cold_low_rc, tz_wide (hp_frontend), tz_narrow (hp_frontend), tz_wide (humanpulse), tz_narrow (humanpulse), tran_tz, tran_tz_all, servo_noise missed.
 - At ss_hot_low_rc, servo_noise missed.
-- At ff_cold_high_rc, tran_tz, tran_tz_all missed and bw_narrow_trim, pm_wide, pm_narrow, trim_overlap, trim_span_high, trim_span_low gave no value.
-- At ff_hot_high_rc, tz_wide (hp_frontend), tz_narrow (hp_frontend), tz_wide (humanpulse), tran_tz, tran_tz_all missed and tz_narrow (humanpulse), bw_narrow_trim, noise_narrow, trim_overlap, trim_span_high, trim_span_low, servo_noise gave no value.
-- At ss_cold_1v98, bw_narrow_trim, pm_wide, pm_narrow, trim_overlap, trim_span_high, trim_span_low gave no value.
+- At ff_cold_high_rc, tran_tz, tran_tz_all missed.
+- At ff_hot_high_rc, tz_wide (hp_frontend), tz_narrow (hp_frontend), tz_wide (humanpulse), tz_narrow (humanpulse), tran_tz, tran_tz_all missed.
 - At ss_hot_1v98, tran_tz, tran_tz_all missed.
-- At ff_cold_1v62, tz_wide (hp_frontend), tz_narrow (hp_frontend), bw_wide (hp_frontend) gave no value.
 
 
 .. list-table::
@@ -86,7 +83,7 @@ Figures, with any verdict other than met in parentheses:
      - 75.17
      - 75.81
      - 73.17
-     - no value (not measured)
+     - 72.27
    * - tz_narrow (hp_frontend)
      - 70.32 (missed)
      - 72.22
@@ -96,17 +93,17 @@ Figures, with any verdict other than met in parentheses:
      - 75.14
      - 75.79
      - 73.15
-     - no value (not measured)
+     - 72.26
    * - bw_wide (hp_frontend)
      - 122.7
-     - 90.66
+     - 90.65
      - 83.32
-     - 87.7
+     - 87.69
      - 73.94
      - 92.01
-     - 78.8
+     - 78.79
      - 95.76
-     - no value (not measured)
+     - 103.1
    * - gain
      - 1.468
      - 1.419
@@ -142,7 +139,7 @@ Figures, with any verdict other than met in parentheses:
      - 72.22
      - 72.75
      - 75.73
-     - no value (not measured)
+     - 76.03 (missed)
      - 75.14
      - 75.79
      - 73.15
@@ -154,16 +151,16 @@ Figures, with any verdict other than met in parentheses:
      - 86.7
      - 73.25
      - 91.03
-     - 78.09
+     - 78.08
      - 94.89
      - 102.2
    * - bw_narrow_trim
      - 2
      - 2
      - 2
-     - no value (not measured)
-     - no value (not measured)
-     - no value (not measured)
+     - 2
+     - 2
+     - 2
      - 2
      - 2
      - 2
@@ -171,9 +168,9 @@ Figures, with any verdict other than met in parentheses:
      - 58.68
      - 61.74
      - 65.49
-     - no value (not measured)
+     - 66.73
      - 65.38
-     - no value (not measured)
+     - 64.62
      - 62.91
      - 64.28
      - 64.45
@@ -181,9 +178,9 @@ Figures, with any verdict other than met in parentheses:
      - 56.5
      - 61.74
      - 65.95
-     - no value (not measured)
+     - 66.29
      - 65.2
-     - no value (not measured)
+     - 63.73
      - 62.38
      - 63.78
      - 64.53
@@ -192,7 +189,7 @@ Figures, with any verdict other than met in parentheses:
      - 8.967
      - 8.345
      - 5.35
-     - no value (not measured)
+     - 6.577
      - 5.868
      - 6.411
      - 6.841
@@ -245,7 +242,7 @@ Figures, with any verdict other than met in parentheses:
      - 1.359
      - 1.433
      - 1.621
-     - 1.068
+     - 1.069
      - 0.9248
    * - power
      - 1.214
@@ -255,45 +252,45 @@ Figures, with any verdict other than met in parentheses:
      - 1.754
      - 1.622
      - 1.658
-     - 1.317
+     - 1.318
      - 1.361
    * - off_current
-     - 0.1846
-     - 0.2588
-     - 0.6458
-     - 0.2063
-     - 0.9879
-     - 0.1992
-     - 0.2844
+     - 0.1845
+     - 0.2589
+     - 0.6396
+     - 0.2062
+     - 0.9754
+     - 0.1991
+     - 0.2852
      - 0.1868
-     - 0.1892
+     - 0.1888
    * - settle_2mv
-     - 1.331
+     - 1.33
      - 1.29
-     - 1.369
-     - 1.265
-     - 1.806
-     - 1.613
-     - 2.066
-     - 2.384
-     - 2.036
+     - 1.422
+     - 1.267
+     - 1.81
+     - 1.612
+     - 2.064
+     - 2.38
+     - 2.057
    * - out_min
-     - -0.001283
-     - -0.0045
-     - -0.006895
-     - -0.003863
-     - -0.01634
-     - -0.004113
-     - -0.007821
-     - -0.003233
-     - -0.00425
+     - -0.001366
+     - -0.003391
+     - -0.008727
+     - -0.004293
+     - -0.02094
+     - -0.003954
+     - -0.008836
+     - -0.003222
+     - -0.003614
    * - trim_overlap
      - 12.13
      - 11.73
      - 13.47
-     - no value (not measured)
-     - no value (not measured)
-     - no value (not measured)
+     - 5.97
+     - 5.712
+     - 4.25
      - 4.079
      - 8.529
      - 14.03
@@ -301,19 +298,19 @@ Figures, with any verdict other than met in parentheses:
      - 80.25
      - 73.36
      - 71.49
-     - no value (not measured)
-     - no value (not measured)
-     - no value (not measured)
-     - 6.527
+     - 10.43
+     - 5.328
+     - 11.36
+     - 6.528
      - 38.79
      - 79.92
    * - trim_span_low
      - 19.82
      - 22.89
      - 25.46
-     - no value (not measured)
-     - no value (not measured)
-     - no value (not measured)
+     - 50.21
+     - 52.45
+     - 48.8
      - 50.97
      - 37.82
      - 21.91
@@ -328,12 +325,12 @@ Figures, with any verdict other than met in parentheses:
      - 2
      - 2
    * - servo_noise
-     - 3.937 (missed)
-     - 3.712 (missed)
-     - 2.035
-     - 1.767
-     - no value (not measured)
+     - 3.943 (missed)
+     - 3.713 (missed)
+     - 2.029
+     - 1.76
+     - 2.302
      - 2.687
-     - 1.573
-     - 3.29
-     - 3.074
+     - 1.576
+     - 3.292
+     - 3.075

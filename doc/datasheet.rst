@@ -246,9 +246,8 @@ transimpedance misses at two crossings of passives against transistors,
 76.06 dBOhm at fast transistors with high R and C, 85 C and 1.98 V. The
 settled 50 uA step reads 76.02 to 76.15 dBOhm at three crossings with high
 R and C, and the servo's noise share is 3.71 and 3.94 nA at the two slow
-crossings with low R and C. A few runs give no value, voided by the kit
-varactor's cosh overflow. The Crossings document lists every row, from
-``make crossings`` on commit 29b2b14.
+crossings with low R and C. Every run gives its value. The Crossings
+document lists every row, from ``make crossings`` on commit 30f39cd.
 
 Electrical characteristics
 --------------------------
@@ -266,11 +265,9 @@ wiring capacitance but no wiring resistance.
 **With hp_servo holding** (the start-up offset servo, below), the
 operating point moves to OUT = VDD/2 at every corner and the figures move
 with it; they are in the README's results table, from one ``signoff run
-signoff/humanpulse.toml`` of commit 8c50dbb, and the table below predates
+signoff/humanpulse.toml`` of commit 30f39cd, and the table below predates
 the servo. Every binding row holds there at each of the five corners
-where its run has a value (73.00 to 75.01 dBOhm in both ranges, on the
-chain and on the macro); a few mismatch and servo-loop runs are void (see
-the README's open items).
+(73.00 to 75.01 dBOhm in both ranges, on the chain and on the macro).
 
 This table was not rerun for this release, in which all six leaf cells are
 drawn and hp_gain has its enable. The README's results table holds this
@@ -810,10 +807,8 @@ latch is not set. EN may be tied to VDD for supply ramps from 1 to 100 us
 the timer's capacitor is held at VDD, so EN rising on a good supply starts
 the sequence above with no delay.
 
-Figures from one `signoff run signoff/humanpulse.toml` of commit 8c50dbb,
-on the extracted hp_servo in the bench-side chain. The starred figures come
-from runs that the sign-off tool voids, since they printed the kit
-varactor's cosh overflow in an operating point.
+Figures from one `signoff run signoff/humanpulse.toml` of commit 30f39cd,
+on the extracted hp_servo in the bench-side chain.
 
 .. list-table::
    :header-rows: 1
@@ -831,21 +826,21 @@ varactor's cosh overflow in an operating point.
      - 1.84
      - 1.57
      - -0.09
-     - -0.29
+     - -0.28
      - within 10
    * - The same with RANGE rising 2 us after EN (mV)
      - 1.00
      - 1.84
-     - 1.57
+     - 1.58
      - -0.02
-     - -0.28
+     - -0.27
      - within 10
    * - The same after a 100 us supply ramp, EN high (mV)
      - 0.90
-     - 1.59
+     - 1.60
      - 1.40
-     - -0.11
-     - 0.18
+     - -0.17
+     - -0.06
      - within 10
    * - OUT against VDD/2 4 us after EN (mV)
      - 0.80
@@ -879,14 +874,14 @@ varactor's cosh overflow in an operating point.
      - 0.004
      - 0.016
      - 0.0004
-     - 0.0008
-     - 0.025
+     - 0.0009
+     - 0.024
      - at most 2
    * - Servo loop phase margin, both ranges (deg)
      - 88.6
      - 84.8
-     - 83.7*
-     - 84.9*
+     - 83.7
+     - 84.9
      - 84.7
      - at least 60
    * - Servo's share of the input noise (nA rms)
@@ -906,9 +901,11 @@ varactor's cosh overflow in an operating point.
 
 The hold drift is computed, not simulated over 10 ms: the current into each
 hold node in an operating point with gmin and abstol at 1e-15, over its
-capacitor and times its gain to OUT. In mismatch, every sample with a value
-holds OUT within 10 mV of VDD/2 (100 at ss_hot, 99 at ss_cold, sigma
-3.2 mV).
+capacitor and times its gain to OUT, read as OUT's 1 Hz response to the
+hold node. In mismatch, 99 of the 100 samples at
+each of ss_hot and ss_cold hold OUT within 10 mV of VDD/2 (sigma 3.4 and
+3.5 mV); the one other, the same sample at both, holds it 11.6 and 11.8 mV
+below.
 
 The macro's own deck ties EN to VDD through 1 kOhm and ramps the supply
 from rest in 1 us. On the whole extraction, OUT reads 0.811 to 0.990 V 140 us

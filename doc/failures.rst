@@ -899,4 +899,8 @@ its value as the window left it, and read each gain as OUT's 1 Hz response
 to an AC drive on the hold node's forcing source, where the 1 GH is over
 6 GOhm against GOUT's 8 kOhm. The hold drift that the gains feed moved by
 0.3 % at tt and ss_cold against the 1 mV steps (4.258 against 4.271 uV at
-tt).
+tt). CI of commit 30f39cd then gave every row of the chain and the macro a
+value at every corner and in every mismatch sample, and ``make crossings``
+on the same commit gave every run its value at all nine crossings, where
+the run on commit 29b2b14 had voided the macro's two AC runs at one
+crossing and chain runs at three.

@@ -24,10 +24,9 @@ flow/), and the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 A start-up offset servo, hp_servo, holds OUT at VDD/2. It is drawn and
 signed off as a leaf cell of its own, placed in the macro, whose decks hold
-it through its labelled nets, and it is in the model. A few mismatch and
-servo-loop runs are still voided by the kit varactor's cosh overflow, and
-two crossings of passives against transistors miss the transimpedance
-window; see Open items.
+it through its labelled nets, and it is in the model. Two crossings of
+passives against transistors miss the transimpedance window; see Open
+items.
 
 ## Block diagram
 
@@ -59,17 +58,19 @@ for microseconds after it enters its window.
 ## Results
 
 Every figure of the chain comes from one `signoff run signoff/humanpulse.toml`
-of commit 8c50dbb, in CI on a clean clone. That run simulates all seven leaf cells from their
+of commit 30f39cd, in CI on a clean clone. That run simulates all seven leaf cells from their
 extraction (capacitance only, so the resistors keep their drawn values),
 joined by the macro's wire loads in benches/chain.spice, with hp_servo in
 the chain and holding its correction (the AC, loop, noise, trim, tran and
-mismatch decks first search the held state, benches/servo_held.spice); the
-source column reads "extracted" for such a row. The run column names the
+mismatch decks first search the held state, benches/servo_held.spice,
+with GOUT pinned through 1 GH so that ngspice's gmin stepping cannot throw
+the bank's varactors out of the range of their cosh); the source column
+reads "extracted" for such a row. The run column names the
 bench. "Worst" is the corner value nearest its limit, and the range spans
 the five corners. A run that printed the kit varactor's "out of range for
-cosh" in one of its operating points is void for the sign-off tool, whatever
-it measured; such rows are marked "voided at" the corner, with the figures
-that the other corners gave, and they stand in signoff/pending.
+cosh" in one of its operating points would be void for the sign-off tool,
+whatever it measured; in this run none did, and every row has a value at
+every corner and in every mismatch sample.
 
 | figure | limit | tt | worst | range over corners | source | run |
 |---|---|---|---|---|---|---|
@@ -86,13 +87,13 @@ that the other corners gave, and they stand in signoff/pending.
 | the same at every corner | 72 to 76 dBOhm | 74.50 | 75.58 (ss_hot) | 73.20 to 75.58 | extracted | tran |
 | start-up from EN, both ranges | at most 10 us | 1.21 | 1.44 (ss_hot) | 1.03 to 1.44 | extracted | startup |
 | power, 1.8 V, 27 C | at most 3.0 mW | 1.51 | 1.51 | tt only | extracted | tran |
-| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00; 5 ss_hot and 2 ss_cold samples voided | extracted | mc |
+| mismatch yield, 100 samples | at least 0.97 | not run at tt | 1.00 (ss_hot and ss_cold) | 1.00 at both | extracted | mc |
 | THD, 25 uA +- 25 uA at 1 MHz (stretch) | at most -40 dBc | -42.3 | -29.7 (ss_cold) | -56.7 to -29.7 | extracted | thd |
-| supply current with EN low, one front end (project row) | at most 1 uA | 0.22 | 0.99 (ff_hot) | 0.18 to 0.99 | extracted | startup |
-| OUT within 2 mV of its final value after EN, both ranges, servo held off (project row) | at most 3 us | 1.23 wide, 1.30 narrow | 2.48 (ss_hot) | 1.05 to 2.48 | extracted | startup |
-| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -7 mV | -16 mV | -16 to -0.5 mV | extracted | startup |
+| supply current with EN low, one front end (project row) | at most 1 uA | 0.22 | 0.98 (ff_hot) | 0.18 to 0.98 | extracted | startup |
+| OUT within 2 mV of its final value after EN, both ranges, servo held off (project row) | at most 3 us | 1.23 wide, 1.31 narrow | 2.48 (ss_hot) | 1.05 to 2.48 | extracted | startup |
+| lowest OUT after EN rises, both ranges (project row) | at least -50 mV | -7 mV | -18 mV (ff_hot) | -18 to -0.5 mV | extracted | startup |
 | overlap of adjacent codes (project row) | at least 0 % | 8.49 | 4.05 (ss_hot) | 4.05 to 14.18 | extracted | trim |
-| room above 2 MHz at code 0 (project row) | at least 3 % | 36.63 | 5.97 (ss_hot) | 5.97 to 80.79 | extracted | trim |
+| room above 2 MHz at code 0 (project row) | at least 3 % | 36.63 | 5.98 (ss_hot) | 5.98 to 80.79 | extracted | trim |
 | room below 2 MHz at code 7 (project row) | at least 3 % | 38.83 | 21.66 (ff_cold) | 21.66 to 51.18 | extracted | trim |
 | trim at ff, 85 C, 1.62 V (project row) | 1.9 to 2.1 MHz | | 2.000 | ff_hot at 1.62 V only | extracted | trim |
 | model against the transistors, wide-range bandwidth | at most 10 % | 0.001 | 6.27 (ss_cold) | 0.001 to 6.27 | model | model |
@@ -102,10 +103,8 @@ that the other corners gave, and they stand in signoff/pending.
 | flow hold slack, slow and fast, 5 % derate | at least 0 ns | 1.03 | 1.03 | flow's own two corners | routed | flow |
 | flow routing violations | 0 | 0 | 0 | once | routed | flow |
 
-Every mismatch sample with a value kept the quiescent window and 34 MHz
-(100 at ss_hot, 99 at ss_cold); five ss_hot samples and one ss_cold sample
-printed the varactor's cosh overflow, and one ss_cold sample gave no value,
-which voids the row. The THD stretch goal is met at tt, ff_cold and ff_hot
+Every mismatch sample kept the quiescent window and 34 MHz, all 100 at
+ss_hot and all 100 at ss_cold. The THD stretch goal is met at tt, ff_cold and ff_hot
 and missed at the slow corners, worst at ss_cold (-29.7 dBc), where GOUT is
 held lowest (0.11 V).
 
@@ -117,29 +116,29 @@ correction until EN falls. At power-up a supply detector (slow ramps) and a
 power-on timer (fast ramps) hold it in reset, with both latches cleared
 and both hold nodes at threshold, until the delay starts. Its rows run on the chain above
 with the drawn hp_servo in it (benches/chain.spice), from the same `signoff
-run signoff/humanpulse.toml` of commit 8c50dbb; the transient benches run
+run signoff/humanpulse.toml` of commit 30f39cd; the transient benches run
 the window itself.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| OUT against VDD/2 13 us after EN, wide range | within 10 mV | 1.00 mV | 1.84 | 1.57 | -0.09 | -0.29 | servo |
-| the same, RANGE rising 2 us after EN | within 10 mV | 1.00 mV | 1.84 | 1.57 | -0.02 | -0.28 | servo_narrow |
-| the same after a 100 us supply ramp with EN high | within 10 mV | 0.90 mV | 1.59 | 1.40 | -0.11 | 0.18 | servo_ramp |
+| OUT against VDD/2 13 us after EN, wide range | within 10 mV | 1.00 mV | 1.84 | 1.57 | -0.09 | -0.28 | servo |
+| the same, RANGE rising 2 us after EN | within 10 mV | 1.00 mV | 1.84 | 1.58 | -0.02 | -0.27 | servo_narrow |
+| the same after a 100 us supply ramp with EN high | within 10 mV | 0.90 mV | 1.60 | 1.40 | -0.17 | -0.06 | servo_ramp |
 | OUT against VDD/2 at the window's earliest end | within 5 mV | 0.80 mV | 1.58 | 1.37 | -0.37 | -0.37 | servo |
 | end of the window after EN | 4 to 8 us | 5.97 | 7.59 | 7.17 | 4.58 | 4.85 | servo |
 | OUT within 10 mV of its held value after EN | at most 10 us | 1.93 | 2.49 | 2.40 | 1.49 | 1.56 | servo |
 | step of OUT as the window shuts, wide range | at most 5 mV | 0.35 mV | 0.49 | 0.42 | 0.39 | 0.25 | servo |
-| the same, narrow range | at most 5 mV | 0.35 mV | 0.49 | 0.43 | 0.45 | 0.26 | servo_narrow |
-| drift of OUT over 10 ms of hold | at most 2 mV | 0.004 mV | 0.016 | 0.0004 | 0.0008 | 0.025 | servo |
-| servo loop phase margin, both ranges | at least 60 deg | 88.6 | 84.8 | voided (83.7) | voided (84.9) | 84.7 | servo_loop |
+| the same, narrow range | at most 5 mV | 0.35 mV | 0.49 | 0.43 | 0.46 | 0.26 | servo_narrow |
+| drift of OUT over 10 ms of hold | at most 2 mV | 0.004 mV | 0.016 | 0.0004 | 0.0009 | 0.024 | servo |
+| servo loop phase margin, both ranges | at least 60 deg | 88.6 | 84.8 | 83.7 | 84.9 | 84.7 | servo_loop |
 | the servo's share of the input noise | at most 3.5 nA rms | 1.56 | 3.18 | 3.25 | 2.10 | 2.90 | noise |
-| mismatch samples within 10 mV of VDD/2 | at least 97 of 100 | | 100, 5 voided | 99, 2 voided | | | mc |
+| mismatch samples within 10 mV of VDD/2 | at least 97 of 100 | | 99 | 99 | | | mc |
 | power that hp_servo adds | at most 0.2 mW at tt | 0.117 mW | | | | | servo |
 | block residual, 100 mV offset, 5 kOhm stand-in | within 10 mV | 0.94 mV | 1.69 | 1.62 | -0.09 | 0.88 | servo_block, in `signoff run signoff/hp_servo.toml` |
 
-"Voided" runs printed the kit varactor's cosh overflow in an operating
-point; the figure they printed is in brackets. The servo's own rows are met
-wherever they have a value.
+The servo's own rows are met at every corner. In mismatch, sample 50 holds
+OUT 11.6 mV (ss_hot) and 11.8 mV (ss_cold) below VDD/2 and the other 99 at
+each corner within 10 mV (sigma 3.4 and 3.5 mV).
 
 The target is VDD/2 because hp_buffer's follower sits 0.70 V above GOUT at
 ss_cold. There OUT at VDD/2 holds GOUT at 0.11 V, which leaves the gain
@@ -158,12 +157,14 @@ specification's rows (locked in signoff/hp_frontend.limits.toml), three
 project rows of the start-up bench and six of the fast-ramp bench (OUT, the
 window and the power-up delay after a 1 us supply ramp with EN tied to VDD,
 at every corner and over 16 mismatch samples at ss_cold). Its decks
-(benches/macro) read only the macro's pins and hp_servo's five labelled nets
-(WS, CHN, CHP, DT and PON). Each deck that forces them proves them first by their
-charging current, and the fast-ramp deck only reads WS. They run on the flat
+(benches/macro) read only the macro's pins, hp_servo's five labelled nets
+(WS, CHN, CHP, DT and PON) and GOUT, which the top level labels. Each deck
+that forces the servo's nets proves them first by their charging current,
+the held-state search proves GOUT by OUT following its pin, and the
+fast-ramp deck only reads WS. They run on the flat
 extraction of the whole macro with the straps between the cells. These
 figures come from one `signoff run signoff/hp_frontend.toml` of commit
-9f0dbcf, in CI on a clean clone, source "extracted macro", with hp_servo holding
+30f39cd, in CI on a clean clone, source "extracted macro", with hp_servo holding
 as in the chain.
 
 | figure | limit | tt | worst | range over corners | source | run |
@@ -171,7 +172,7 @@ as in the chain.
 | transimpedance, wide range | 72 to 76 dBOhm | 74.17 | 75.01 (ss_hot) | 73.01 to 75.01 | extracted macro | ac_wide |
 | transimpedance, narrow range | 72 to 76 dBOhm | 74.16 | 73.00 (ff_cold) | 73.00 to 74.99 | extracted macro | ac_narrow |
 | wide-range bandwidth | at least 40 MHz | 88.7 | 74.2 (ss_hot) | 74.2 to 107.8 | extracted macro | ac_wide |
-| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | voided at ff_cold | 2.000 at the four other corners | extracted macro | trim |
+| narrow-range bandwidth after trim | 1.9 to 2.1 MHz | 2.000 | 1.9997 (ff_cold) | 1.9997 to 2.0002 | extracted macro | trim |
 | input noise, narrow, 1 kHz to 2 MHz | at most 10 nA rms | 6.63 | 8.40 (ff_hot) | 6.40 to 8.40 | extracted macro | noise |
 | quiescent OUT, the servo holding | 0.5 to 1.3 V | 0.900 | 0.990 (ff_hot, ff_cold) | 0.810 to 0.990 | extracted macro | tran |
 | OUT at 50 uA | 0.3 to 1.5 V | 1.166 | 1.221 (ff_hot) | 1.083 to 1.221 | extracted macro | tran |
@@ -186,12 +187,10 @@ as in the chain.
 | the window opens and shuts after that ramp (project row) | every run | yes | yes | every corner and every sample | extracted macro | servo_fast_ramp |
 | end of the ramp to the end of the window (project row) | at least 40 us | 73.6 | 54.0 (ff_cold) | 54.0 to 95.5; 79.3 to 122.6 in the samples | extracted macro | servo_fast_ramp |
 
-Every row of the macro is met at every corner where its run has a value. The
-trim search at ff_cold prints the kit varactor's cosh overflow in its first
-narrow-range operating point and is void (signoff/pending), and its DRC ends
-open on the licon.16 item of the kit's varactors in hp_bank, as hp_bank's
-own does (see Layout), so the run ends SIGNOFF OPEN; LVS, the LEF check and
-the planted fault pass. The supply current with EN low is 0.98 uA at ff_hot,
+Every row of the macro is met at every corner. Its DRC ends open on the
+licon.16 item of the kit's varactors in hp_bank, as hp_bank's own does (see
+Layout), so the run ends SIGNOFF OPEN; LVS, the LEF check and the planted
+fault pass. The supply current with EN low is 0.98 uA at ff_hot,
 within 2 % of its row.
 
 Each drawn cell also has a configuration of its own (signoff/hp_tia.toml,
@@ -309,7 +308,7 @@ ranges allow: slow at both temperatures with low R and C at 1.62 V, fast at
 writes doc/crossings.rst, failures included. The block benches of hp_bias,
 hp_buffer, hp_ctrl and hp_servo have no configuration there yet.
 
-With hp_servo holding, `make crossings` on commit 29b2b14 gives these
+With hp_servo holding, `make crossings` on commit 30f39cd gives these
 transimpedances in dBOhm, from the AC benches in both ranges (the chain and
 the macro alike where both ran) and from the chain's settled 50 uA step:
 
@@ -319,18 +318,15 @@ the macro alike where both ran) and from the chain's settled 50 uA step:
 | ss, 85 C, 1.62 V, low R and C | 72.23 | 72.22 | 72.69 |
 | ff, 85 C, 1.62 V, low R and C | 72.76 | 72.75 | 72.99 |
 | ff, -40 C, 1.98 V, high R and C | 75.76 | 75.73 | 76.02, missed |
-| ff, 85 C, 1.98 V, high R and C | 76.06, missed | 76.03 (macro), missed | 76.15, missed |
+| ff, 85 C, 1.98 V, high R and C | 76.06, missed | 76.03, missed | 76.15, missed |
 | ss, -40 C, 1.98 V, high R and C | 75.17 | 75.14 | 75.69 |
 | ss, 85 C, 1.98 V, high R and C | 75.81 | 75.79 | 76.09, missed |
 | tt, -40 C, 1.62 V | 73.17 | 73.15 | 73.96 |
-| ff, -40 C, 1.62 V, low R and C | 72.27 (chain) | 72.26 (chain) | 72.70 |
+| ff, -40 C, 1.62 V, low R and C | 72.27 | 72.26 | 72.70 |
 
 The servo's noise share misses its 3.5 nA at both slow crossings with low R
 and C (3.94 and 3.71 nA), while noise_narrow holds there (7.81 and
-8.97 nA). Several runs print the kit varactor's cosh overflow and give no
-value: the macro's two AC runs at fast, -40 C and 1.62 V, and the chain's
-loop, trim, noise or narrow-range runs at three crossings with high R and
-C. The misses are crossings of passives against transistors, and no ratio
+8.97 nA). Every run gives its value at every crossing. The misses are crossings of passives against transistors, and no ratio
 of VDD for the servo's target meets both ends (doc/failures.rst). Every one
 stands in signoff/pending.
 
@@ -453,18 +449,13 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit bf001b6, with an empty
-HOME, took 2039 s on 8 cores, over the 30 minutes that CI aims at; the
+signoff/pending. The last whole CI run on a clean clone of commit 30f39cd, with an empty
+HOME, took 2218 s on 8 cores, over the 30 minutes that CI aims at; the
 chain's configuration (its rows, the 200 mismatch samples and its four
-planted faults) took most of it. It ended with every configuration SIGNOFF
-PASS or SIGNOFF OPEN, OPEN on the items of signoff/pending only, and exit
-status 0. The chain's results table and the servo's table above still give
-the figures of the CI run of commit 8c50dbb, before the power-on timer. Of
-the chain figures of the CI runs of 9f0dbcf and bf001b6, which share the
-circuit and the decks, only these were read: the transimpedance (the same to
-0.01 dB), the supply current with EN low (0.978 uA at ff_hot) and the rows
-at ff_cold that are now void, which signoff/pending lists with the other
-corners' figures.
+planted faults) took most of it. It ended with exit status 0: the chain's
+configuration and hp_bias, hp_buffer, hp_ctrl, hp_gain, hp_servo and hp_tia
+SIGNOFF PASS, and hp_bank and the macro SIGNOFF OPEN on their licon.16
+'tool:' items alone. The tables above give that run's figures.
 
 ## Layout of the tree
 
@@ -514,19 +505,14 @@ and each must turn a passing check into a failing one.
 
 | fault | slip | caught by |
 |---|---|---|
-| tia_without_cf | Cf left out of hp_tia, in the schematic and the layout script | pm_wide, on the extracted hp_tia |
-| bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level of the chain (benches/chain.spice) | trim_overlap |
+| tia_without_cf | Cf left out of hp_tia, in the schematic and the layout script | pm_wide, on the extracted hp_tia (43.2 deg at ss_cold) |
+| bank_vfine_to_vss | the bank's VFINE tied to VSS at the top level of the chain (benches/chain.spice) | trim_overlap (-11.7 to -20.1 % at every corner) |
 | gain_well_to_vdd | M3's n-well tap strapped to VDD in the layout of hp_gain | lvs of hp_gain |
-| gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (77.20 dBOhm at ss_hot) |
+| gain_source_unit_shorted | one unit of Rs shorted in hp_gain, in the schematic and the layout script | model_tz, the model's own transimpedance (76.33 dBOhm at ss_hot) |
 | ctrl_code_swap | CODE[1] and CODE[0] swapped on their way to SEL in rtl/hp_ctrl.sv | logic_bench (12 failures) |
 | macro_sel_crossed | the SEL2 and SEL1 straps crossed in layout/hp_frontend.tcl | lvs of hp_frontend (the bank's 4-unit and 2-unit branches swapped) |
 | servo_inputs_swapped | OUT and VT swapped at hp_servo's OTA pair, in its device table and schematic; the layout script draws from the schematic's netlist, so the drawn cell follows | servo_block_residual, in `signoff run signoff/hp_servo.toml` |
 
-In the last CI run, bank_vfine_to_vss and gain_source_unit_shorted could not
-be judged: their rows (trim_overlap, model_tz) are met without the fault, but
-with it in, the trim run at ff_hot and the model bench at ff_cold print the
-varactor's cosh overflow, so the rows error rather than fail. Both stand in
-signoff/pending.
 
 ## Open items
 
@@ -535,20 +521,10 @@ signoff/pending lists what is not met or not built, and CI prints it:
 - the licon.16 flags of Magic's full rules on the kit's varactors in hp_bank
   and in the macro that holds it (two 'tool:' items), so `signoff run
   signoff/hp_bank.toml` ends SIGNOFF OPEN on DRC alone;
-- runs at ff_cold voided by the kit varactor's "out of range for cosh" in
-  an operating point since hp_servo has its power-on timer: the chain's
-  loop, noise and trim runs and the macro's trim search (CI of commit
-  9f0dbcf; their other corners meet every row);
-- runs voided by the kit varactor's "out of range for cosh" in an operating
-  point with the servo held: two of the 200 mismatch samples and servo_loop
-  at ff_cold (CI of commit 9f0dbcf). Three planted faults of the chain
-  cannot be judged, since their rows or faulted runs are voided the same
-  way;
 - the crossings that miss or give no value (see Crossings): the
   transimpedance at slow, -40 C, 1.62 V with low R and C (70.34 dBOhm) and
   at fast, 85 C, 1.98 V with high R and C (76.06 dBOhm), the 50 uA step
   above 76 dBOhm at three crossings with high R and C, the servo's noise
-  share at both slow crossings with low R and C, and the runs voided by the
-  varactor's cosh overflow;
+  share at both slow crossings with low R and C;
 - the crossings of the block benches of hp_bias, hp_buffer, hp_ctrl and
   hp_servo, which have not been run.
