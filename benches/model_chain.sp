@@ -4,8 +4,10 @@
 .include @ROOT@/benches/chain.spice
 .include @ROOT@/benches/fixture.spice
 .param range_bit=0 code=4 vfine=0.6 en_start=1 t_en=1u
-* Gmin stepping by a factor of 2.5 rather than the configuration's 2, the
-* one factor that kept the kit varactor's cosh in range at every corner here.
+* Gmin stepping by a factor of 2.5 rather than the configuration's 3, the
+* factor that kept the kit varactor's cosh in range at every corner here
+* before GOUT was pinned; it is kept, as it gives every value (CI of commit
+* 30f39cd).
 .option gminfactor=2.5
 
 xdut VDD VSS IIN OUT EN RANGE CODE2 CODE1 CODE0 VFINE IREF hp_frontend

@@ -253,8 +253,9 @@ says ``make sim``.
        drive each forcing source with 1 V at 1 MHz and stop with an error
        unless each draws at least 10 nA, since a forcing resistor would
        otherwise make a node of a net that the extraction lacks. GOUT, which
-       the macro's top level labels, is pinned through 1 GH in every DC
-       deck, its value searched until the pin carries under 2 nA, so that
+       the macro's top level labels, is pinned through 1 GH in each deck
+       that sets the held state, its value searched until the pin carries
+       under 2 nA, so that
        gmin stepping cannot throw the bank's varactors out of the range of
        their cosh; OUT following the pin proves the net.
      - LVS of hp_servo (``signoff run signoff/hp_servo.toml``) and of the

@@ -867,22 +867,26 @@ whose own DC path is about 8 kOhm, hundreds of volts off, the varactor
 evaluates its charge there, and the step is then rejected. Which
 operating point takes such a step changes with the gmin factor and with
 any change of the circuit, which is why no gmin factor, source stepping or
-iteration limit cleared every run. A stress deck of 48 narrow-range operating points a corner (the eight codes,
-VFINE at 0, 0.6 and 1.2 V, two hold states; a throwaway deck on this
-commit's chain netlist, not kept) overflowed in 31 of 48 at ff_cold with
+iteration limit cleared every run. A stress deck of 48 narrow-range
+operating points a corner (the eight codes, VFINE at 0, 0.6 and 1.2 V, two
+hold states; a throwaway deck on the chain netlist of commit 6df89c9, not
+kept) overflowed in 31 of 48 at ff_cold with
 the committed gmin factor of 3, in 6 with an iteration limit of 20, and
 with source stepping alone in none at ff_cold but in 3 at tt and 3 at
 ss_hot.
 
-*Fix:* every DC deck pins GOUT through 1 mOhm and 1 GH to a source: a
-short at DC, so that no Newton step can move GOUT, and over 6 TOhm from
+*Fix:* every deck that sets the servo's held state pins GOUT through
+1 mOhm and 1 GH to a source: a short at DC, so that no Newton step can
+move GOUT, and over 6 TOhm from
 1 kHz up, so that no AC or noise figure feels it. The held-state search
 finds the pin's value that puts OUT at 0.5 VDD, then moves the hold until
 the pin carries under 2 nA, which is the chain's own operating point within
 16 uV at GOUT; with RANGE and the light put back it brings the pin under
-2 nA again (benches/servo_held.spice and its macro twin). With the pin, the
-same stress deck overflowed in none of the 48 points at any of the five
-corners, and the voided runs at ff_cold give their values: noise 6.70 nA,
+2 nA again (benches/servo_held.spice and its macro twin). With GOUT pinned
+at its wide-range value in each narrow-range point, the same stress deck
+overflowed in none of the 48 points at any of the five corners (at the
+four corners other than ff_cold it had overflowed in none without the pin
+either), and the voided runs at ff_cold give their values: noise 6.70 nA,
 phase margins 63.6 and 63.5 deg, trim 2.000 MHz on the chain and 1.9997 MHz
 on the macro (signoff sim of each bench at ff_cold). At tt the chain's AC,
 tran, thd and servo loop figures moved by under 0.1 %. The mismatch deck
