@@ -39,9 +39,10 @@ vforce_dt force_dt 0 0
 rforce_dt force_dt xservo.dt 1e15
 vforce_pon VDD force_pon 0
 rforce_pon force_pon xservo.pon 1e15
-* GOUT is pinned in a deck's narrow-range operating points
-* (benches/servo_held.spice) through 1 GH, a short at DC and over 6 TOhm
-* from 1 kHz up, so that the pin bears on no AC or noise figure.
+* GOUT, pinned behind 1e15 Ohm until a deck that sets the servo's held
+* state (benches/servo_held.spice) lowers that to 1 mOhm: through 1 GH, a
+* short at DC and over 6 TOhm from 1 kHz up, so that the pin bears on no AC
+* or noise figure.
 vforce_gout force_gout 0 0
 lforce_gout force_gout force_gout_l 1e9
 rforce_gout force_gout_l GOUT 1e15

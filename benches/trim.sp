@@ -40,8 +40,9 @@ let bw_mhz = 0
 * Reach of each code: VFINE = 0 gives the least capacitance, 1.8 V the
 * most. Each reset drops the servo's hold and the pin on GOUT, so the held
 * voltages and the pinned value that benches/servo_held.spice found are put
-* back after it. A code or VFINE setting moves no DC current into GOUT but
-* that of the 1 GOhm shunts on the bank's nodes.
+* back after it. The bank has no DC path but the 1 GOhm shunts on its nodes
+* and its switches' leakage, so no code or VFINE setting draws more than
+* their few nA from the pinned GOUT.
 let code = 0
 while code < 8
   alterparam code = $&code
