@@ -8,19 +8,16 @@ log="$SIGNOFF_DIR/trim.log"
 # and the servo is held through the macro's own forcing sources.
 drop_chain=""
 held=""
-rehold=""
 case "${1-}" in
   "") ;;
   macro)
     drop_chain="/benches\/chain\.spice/d"
     held="s|benches/servo_held\.spice|benches/macro/servo_held.spice|"
-    # the macro's forcing sources are the deck's own, not the chain's
-    rehold="s/\([vr]\)\.xdut\.xchain\.\([vr]force_\)/\2/"
     ;;
   *) echo "trim: unknown argument $1" >&2; exit 1 ;;
 esac
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@ROOT@|$PWD|" \
-  ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} ${rehold:+-e "$rehold"} benches/trim.sp > "$deck"
+  ${drop_chain:+-e "$drop_chain"} ${held:+-e "$held"} benches/trim.sp > "$deck"
 ngspice -b "$deck" > "$log" 2>&1 || { tail -n 20 "$log"; echo "trim: ngspice failed" >&2; exit 1; }
 
 # A failed measure or any ngspice error voids the search. ngspice's warning

@@ -38,40 +38,27 @@ let trim_vfine_v = 0
 let bw_mhz = 0
 
 * Reach of each code: VFINE = 0 gives the least capacitance, 1.8 V the
-* most. Each reset drops the servo's hold and the pin on GOUT, so the held
-* voltages and the pinned value that benches/servo_held.spice found are put
-* back after it. The bank has no DC path but the 1 GOhm shunts on its nodes
-* and its switches' leakage, so no code or VFINE setting draws more than
-* their few nA from the pinned GOUT.
+* most. Code and VFINE are set on the fixture's sources, so that the servo's
+* held state and the pin on GOUT that benches/servo_held.spice set stay as
+* they are. The bank has no DC path but the 1 GOhm shunts on its nodes and
+* its switches' leakage, so no code or VFINE setting draws more than their
+* few nA from the pinned GOUT.
+let supply_v = @vsupply[dc]
 let code = 0
 while code < 8
-  alterparam code = $&code
-  alterparam vfine = 0
-  reset
-  alter v.xdut.xchain.vforce_n dc=$held_n
-  alter v.xdut.xchain.vforce_p dc=$below_p
-  alter r.xdut.xchain.rforce_n = 1
-  alter r.xdut.xchain.rforce_p = 1
-  alter r.xdut.xchain.rforce_ws = 1
-  alter r.xdut.xchain.rforce_dt = 1
-  alter r.xdut.xchain.rforce_pon = 1
-  alter v.xdut.xchain.vforce_gout dc=$pin_gout
-  alter r.xdut.xchain.rforce_gout = 1m
+  let setting = code
+  let level = floor(setting/4)*supply_v
+  alter vcode2 dc=$&level
+  let level = (floor(setting/2)-2*floor(setting/4))*supply_v
+  alter vcode1 dc=$&level
+  let level = (setting-2*floor(setting/2))*supply_v
+  alter vcode0 dc=$&level
+  alter vfine_drive dc=0
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
   let fast[code] = search_hz
-  alterparam vfine = 1.8
-  reset
-  alter v.xdut.xchain.vforce_n dc=$held_n
-  alter v.xdut.xchain.vforce_p dc=$below_p
-  alter r.xdut.xchain.rforce_n = 1
-  alter r.xdut.xchain.rforce_p = 1
-  alter r.xdut.xchain.rforce_ws = 1
-  alter r.xdut.xchain.rforce_dt = 1
-  alter r.xdut.xchain.rforce_pon = 1
-  alter v.xdut.xchain.vforce_gout dc=$pin_gout
-  alter r.xdut.xchain.rforce_gout = 1m
+  alter vfine_drive dc=1.8
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -117,18 +104,14 @@ let high = 1.8
 let step = 0
 while step < 12
   let middle = (low + high)/2
-  alterparam code = $&best
-  alterparam vfine = $&middle
-  reset
-  alter v.xdut.xchain.vforce_n dc=$held_n
-  alter v.xdut.xchain.vforce_p dc=$below_p
-  alter r.xdut.xchain.rforce_n = 1
-  alter r.xdut.xchain.rforce_p = 1
-  alter r.xdut.xchain.rforce_ws = 1
-  alter r.xdut.xchain.rforce_dt = 1
-  alter r.xdut.xchain.rforce_pon = 1
-  alter v.xdut.xchain.vforce_gout dc=$pin_gout
-  alter r.xdut.xchain.rforce_gout = 1m
+  let setting = best
+  let level = floor(setting/4)*supply_v
+  alter vcode2 dc=$&level
+  let level = (floor(setting/2)-2*floor(setting/4))*supply_v
+  alter vcode1 dc=$&level
+  let level = (setting-2*floor(setting/2))*supply_v
+  alter vcode0 dc=$&level
+  alter vfine_drive dc=$&middle
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
   meas ac search_hz when vdb(out)=search_tz-3 fall=1
@@ -141,18 +124,14 @@ while step < 12
 end
 let trim_code = best
 let trim_vfine_v = (low + high)/2
-alterparam code = $&best
-alterparam vfine = $&trim_vfine_v
-reset
-alter v.xdut.xchain.vforce_n dc=$held_n
-alter v.xdut.xchain.vforce_p dc=$below_p
-alter r.xdut.xchain.rforce_n = 1
-alter r.xdut.xchain.rforce_p = 1
-alter r.xdut.xchain.rforce_ws = 1
-alter r.xdut.xchain.rforce_dt = 1
-alter r.xdut.xchain.rforce_pon = 1
-alter v.xdut.xchain.vforce_gout dc=$pin_gout
-alter r.xdut.xchain.rforce_gout = 1m
+let setting = best
+let level = floor(setting/4)*supply_v
+alter vcode2 dc=$&level
+let level = (floor(setting/2)-2*floor(setting/4))*supply_v
+alter vcode1 dc=$&level
+let level = (setting-2*floor(setting/2))*supply_v
+alter vcode0 dc=$&level
+alter vfine_drive dc=$&trim_vfine_v
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k
 meas ac search_hz when vdb(out)=search_tz-3 fall=1

@@ -9,8 +9,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SERVO_HELD = re.compile(r"^\.include\s+\S*servo_held\.spice")
-# a deck's lines that put the servo's hold back after a reset
-SERVO_REHOLD = re.compile(r"^\s*alter\s+[vr]\.xdut\.xchain\.[vr]force_")
 
 
 class DeckError(RuntimeError):
@@ -61,8 +59,7 @@ def run_trim(netlist, params, folder):
     """benches/trim.sh as the sign-off tool calls it, with a header of our own.
 
     It runs in a copy of benches/ whose trim deck leaves out the servo's held
-    state and the lines that put it back after each reset, as assemble()
-    does."""
+    state, as assemble() does."""
     header = Path(folder) / "header.spice"
     header.write_text(f"* test header\n.param vdd=1.8\n{params}\n.temp 27\n")
     copy = Path(folder) / "root"
@@ -71,7 +68,7 @@ def run_trim(netlist, params, folder):
         if source.is_file():
             lines = source.read_text().splitlines(keepends=True)
             if source.name == "trim.sp":
-                lines = [line for line in lines if not (SERVO_HELD.search(line) or SERVO_REHOLD.search(line))]
+                lines = [line for line in lines if not SERVO_HELD.search(line)]
             (copy / "benches" / source.name).write_text("".join(lines))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
     return subprocess.run(["bash", "benches/trim.sh"], cwd=copy, env=environment, capture_output=True, text=True, timeout=600)
