@@ -546,7 +546,9 @@ so the later analyses ran with the servo's hold nodes free.
 the forcing sources went back to 0 V behind 1e15 Ohm.
 
 *Fix:* each deck that resets (trim and model_chain) puts the held voltages
-and the 1 Ohm forcing resistors back after each reset.
+and the 1 Ohm forcing resistors back after each reset. The trim deck has
+since stopped resetting: it sets code and VFINE on the fixture's sources,
+so that the hold and the pin on GOUT stay.
 
 The model started from the held level
 -------------------------------------

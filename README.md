@@ -449,13 +449,16 @@ with NumPy and pytest, and the sky130A kit under $PDK_ROOT.
 CI (`.ci/run`) installs rsync, make, pytest and NumPy, checks that the tools of this
 machine are there, copies the locked limits with
 `rsync -rl --exclude pending ../shared/lock/ .`, runs `make check` and prints
-signoff/pending. The last whole CI run on a clean clone of commit 30f39cd, with an empty
-HOME, took 2218 s on 8 cores, over the 30 minutes that CI aims at; the
+signoff/pending. The last whole CI run on a clean clone of commit 8ba0a4b, with an empty
+HOME, took 1961 s on 8 cores, over the 30 minutes that CI aims at; the
 chain's configuration (its rows, the 200 mismatch samples and its four
 planted faults) took most of it. It ended with exit status 0: the chain's
 configuration and hp_bias, hp_buffer, hp_ctrl, hp_gain, hp_servo and hp_tia
 SIGNOFF PASS, and hp_bank and the macro SIGNOFF OPEN on their licon.16
-'tool:' items alone. The tables above give that run's figures.
+'tool:' items alone. The tables above give the figures of the CI run of
+commit 30f39cd; that of 8ba0a4b, whose trim deck sets code and VFINE
+without a reset, gave the chain the same figures to the digits that the
+sign-off tool prints at each corner.
 
 ## Layout of the tree
 
