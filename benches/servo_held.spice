@@ -30,9 +30,8 @@
 * servo benches read (at most a few mV). Once RANGE and the light are put
 * back, the pin is moved until it carries under 2 nA again. A deck that
 * moves the hold or reads OUT's own DC response lets the pin go
-* (rforce_gout back to 1e15 Ohm). The held GOUT is kept in held_gout, and the
-* last chain's pinned value in pin_gout, for decks that put the pin back
-* after a reset.
+* (rforce_gout back to 1e15 Ohm). The last chain's held GOUT is kept in
+* held_gout, for a deck that puts the pin back after a reset.
 *
 * The hold is through 1 Ohm, since the 1 GOhm shunt of
 * the AC, loop and noise decks would pull a softer hold; the hold capacitor is
@@ -264,7 +263,6 @@ foreach chain $servo_chains
     echo "error: servo_held: the pin on GOUT of $chain still carries $pin_b A at $g_b V"
     quit 1
   end
-  set pin_gout = $g_b
   echo servo held in $chain with RANGE and the light put back: GOUT pinned at $g_b V, pin current $pin_b A
 end
 .endc

@@ -102,15 +102,15 @@ end
 let low = 0
 let high = 1.8
 let step = 0
+let setting = best
+let level = floor(setting/4)*supply_v
+alter vcode2 dc=$&level
+let level = (floor(setting/2)-2*floor(setting/4))*supply_v
+alter vcode1 dc=$&level
+let level = (setting-2*floor(setting/2))*supply_v
+alter vcode0 dc=$&level
 while step < 12
   let middle = (low + high)/2
-  let setting = best
-  let level = floor(setting/4)*supply_v
-  alter vcode2 dc=$&level
-  let level = (floor(setting/2)-2*floor(setting/4))*supply_v
-  alter vcode1 dc=$&level
-  let level = (setting-2*floor(setting/2))*supply_v
-  alter vcode0 dc=$&level
   alter vfine_drive dc=$&middle
   ac dec 100 10k 20meg
   meas ac search_tz find vdb(out) at=10k
@@ -124,13 +124,6 @@ while step < 12
 end
 let trim_code = best
 let trim_vfine_v = (low + high)/2
-let setting = best
-let level = floor(setting/4)*supply_v
-alter vcode2 dc=$&level
-let level = (floor(setting/2)-2*floor(setting/4))*supply_v
-alter vcode1 dc=$&level
-let level = (setting-2*floor(setting/2))*supply_v
-alter vcode0 dc=$&level
 alter vfine_drive dc=$&trim_vfine_v
 ac dec 100 10k 20meg
 meas ac search_tz find vdb(out) at=10k

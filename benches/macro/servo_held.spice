@@ -220,7 +220,6 @@ if abs(pin_now) >= 2n
   echo "error: servo_held: the pin on GOUT of xdut still carries $pin_b A at $g_b V"
   quit 1
 end
-set pin_gout = $g_b
 echo servo held in xdut with RANGE put back: GOUT pinned at $g_b V, pin current $pin_b A
 
 * net check in the held state
